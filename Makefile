@@ -1,0 +1,41 @@
+# nipmatchlna: the flow, in order.
+#   make network     simulate Y_L at the RFIN pad at every corner, design the board network
+#   make rtl         compile the test controller for the whole-circuit decks (Icarus, d_cosim)
+#   make sim BENCH=sparam CORNER=tt    one bench at one corner while designing
+#   make test        the project's own tests (measurement code, network script, controller)
+#   make signoff     the sign-off run, whole (only a last line SIGNOFF PASS is signed off)
+#   make crossings   each block's shortest bench at the specification's crossings (outside CI)
+PYTHON ?= python3
+CONFIG := signoff/nipmatchlna.toml
+BENCH ?= sparam
+CORNER ?= tt
+COSIM := build/rtl/ctrl_cosim.vvp
+
+.PHONY: network rtl sim test signoff crossings stimulus clean
+
+network:
+	$(PYTHON) design/match.py
+
+rtl: $(COSIM)
+
+$(COSIM): rtl/test_ctrl.sv benches/rtl/ctrl_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+stimulus:
+	$(PYTHON) benches/modes_gen.py
+
+sim: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+crossings: rtl
+	bash design/crossings.sh
+
+clean:
+	rm -rf build

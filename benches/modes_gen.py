@@ -1,0 +1,173 @@
+#!/usr/bin/env python3
+"""Types out the stimulus of the modes bench: benches/modes_stimulus.inc and benches/modes_windows.txt.
+
+The sequence follows the architecture (section Modes) and the design review (R2, R3, R5, R7): a
+power-up with RSTN high, PD low and no frame, from flops that woke in each test state in turn
+(DET_RF, DET_ZERO, BIAS: the bench wrapper of the controller loads them); the key stepping through
+BIAS, DET_ZERO and DET_RF with the tone on in both detector states; a wrong key; a wrong command; a
+partial frame; a reset and the first frame after it; PD during a test state and the first frame after
+it. Each window is read after the tester's probe (1 Mohm || 10 pF) has settled from the state before.
+
+Frames: CSN low, 16 bits MSB first at 10 MHz, SDI set 50 ns before SCLK's rising edge; every edge of
+the host's drivers takes 1 ns. The host's supply rails (VDD and VDDD) ramp in 1 us.
+
+Run `python3 benches/modes_gen.py` after changing the sequence; both outputs are committed.
+"""
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+KEY = 0xA5C              # the controller's fixed key (rtl/test_ctrl.sv)
+STEP = (KEY << 4) | 1
+EDGE = 1.0               # ns
+RAMP = 1000.0            # supply ramp, ns
+OFF = 25000.0            # supply off between power-ups, ns: the power-on reset's RC node drains
+SETTLE_DRIVEN = 1500.0   # probe settling into a driven state, ns
+DECAY = 8000.0           # window for an undriven pad: its probe decays with 10 us
+
+
+class Wave:
+    """A piecewise-linear level in units of the supply (0 or 1), with 1 ns edges."""
+
+    def __init__(self, start):
+        self.points = [(0.0, start)]
+
+    def set(self, t, level, edge=EDGE):
+        last_t, last = self.points[-1]
+        if level == last:
+            return
+        if t <= last_t:
+            raise ValueError(f"edge at {t} ns overlaps the one ending at {last_t} ns")
+        self.points += [(t, last), (t + edge, level)]
+
+    def pwl(self, scale):
+        return " ".join(f"{t:g}n {{{scale}*{v:g}}}" if v else f"{t:g}n 0" for t, v in self.points)
+
+
+class Sequence:
+    def __init__(self):
+        self.t = 0.0
+        self.supply = Wave(0)
+        self.rstn = Wave(1)
+        self.pd = Wave(0)
+        self.csn = Wave(1)
+        self.sclk = Wave(0)
+        self.sdi = Wave(0)
+        self.tone = Wave(0)
+        self.windows = []
+
+    def power_up(self):
+        self.t += 10
+        self.supply.set(self.t, 1, RAMP)
+        self.t += RAMP
+
+    def power_down(self):
+        self.supply.set(self.t, 0, RAMP)
+        self.t += RAMP + OFF
+
+    def frame(self, word, bits=16):
+        t0 = self.t
+        self.csn.set(t0, 0)
+        for i in range(bits):
+            bit = (word >> (15 - i)) & 1 if i < 16 else word & 1
+            self.sdi.set(t0 + 20 + 100 * i, bit)
+            self.sclk.set(t0 + 70 + 100 * i, 1)
+            self.sclk.set(t0 + 120 + 100 * i, 0)
+        self.csn.set(t0 + 100 * bits + 70, 1)
+        self.sdi.set(t0 + 100 * bits + 80, 0)
+        self.t = t0 + 100 * bits + 200
+
+    def wait(self, ns):
+        self.t += ns
+
+    def window(self, name, expect, length):
+        """expect: isolated (TEST undriven), vmon (TEST at VMON), zero or rf (TEST at VDET)."""
+        self.windows.append((name, expect, self.t, self.t + length))
+        self.t += length
+
+
+def modes_sequence():
+    s = Sequence()
+    s.power_up()
+    s.wait(6000)                      # the power-on reset releases about 3.5 us after the ramp
+    s.window("powerup_from_det_rf", "isolated", DECAY)
+    s.frame(STEP)
+    s.wait(SETTLE_DRIVEN)
+    s.window("bias", "vmon", 500)
+    s.tone.set(s.t, 1)
+    s.frame(STEP)
+    s.wait(SETTLE_DRIVEN)
+    s.window("det_zero_after_bias", "zero", 500)
+    s.frame(STEP)
+    s.wait(SETTLE_DRIVEN)
+    s.window("det_rf", "rf", 500)
+    s.tone.set(s.t, 0)
+    s.frame(STEP)
+    s.window("normal_after_det_rf", "isolated", DECAY)
+    s.frame(STEP)
+    s.wait(SETTLE_DRIVEN)
+    s.window("bias_before_wrong_key", "vmon", 300)
+    s.frame(((KEY ^ 0x001) << 4) | 1)
+    s.window("wrong_key", "isolated", DECAY)
+    s.frame(STEP)
+    s.wait(SETTLE_DRIVEN)
+    s.window("bias_before_wrong_command", "vmon", 300)
+    s.frame((KEY << 4) | 2)
+    s.window("wrong_command", "isolated", DECAY)
+    s.frame(STEP)
+    s.wait(SETTLE_DRIVEN)
+    s.window("bias_before_partial_frame", "vmon", 300)
+    s.frame(STEP, bits=15)
+    s.window("partial_frame", "isolated", DECAY)
+    s.frame(STEP)
+    s.wait(SETTLE_DRIVEN)
+    s.window("bias_before_reset", "vmon", 300)
+    s.rstn.set(s.t, 0)
+    s.wait(200)
+    s.rstn.set(s.t, 1)
+    s.window("after_reset", "isolated", DECAY)
+    s.frame(STEP)                     # RSTN rose 8 us before CSN falls (>= 20 ns, R5)
+    s.wait(SETTLE_DRIVEN)
+    s.window("first_frame_after_reset", "vmon", 300)
+    s.pd.set(s.t, 1)
+    s.window("pd_during_bias", "isolated", DECAY)
+    s.pd.set(s.t, 0)
+    s.wait(2000)                      # the LNA and bias restart
+    s.window("after_pd", "isolated", DECAY)
+    s.frame(STEP)
+    s.wait(SETTLE_DRIVEN)
+    s.window("first_frame_after_pd", "vmon", 300)
+    s.power_down()
+    s.power_up()
+    s.wait(6000)
+    s.window("powerup_from_det_zero", "isolated", DECAY)
+    s.power_down()
+    s.power_up()
+    s.wait(6000)
+    s.window("powerup_from_bias", "isolated", DECAY)
+    return s
+
+
+def main():
+    s = modes_sequence()
+    header = ["* Generated by benches/modes_gen.py; do not edit. The modes bench's host signals, in units",
+              "* of the host's supply: supply rails, RSTN, PD, CSN, SCLK, SDI, and the tone's enable.",
+              f".param modes_stop = {s.t * 1e-9:.9g}"]
+    lines = header + [
+        f"Vsupply host_supply 0 pwl({s.supply.pwl('vdd')})",
+        f"Vsupplyd host_supplyd 0 pwl({s.supply.pwl('vddd')})",
+        f"Vrstn host_rstn 0 pwl({s.rstn.pwl('vddd')})",
+        f"Vpd host_pd 0 pwl({s.pd.pwl('vddd')})",
+        f"Vcsn host_csn 0 pwl({s.csn.pwl('vddd')})",
+        f"Vsclk host_sclk 0 pwl({s.sclk.pwl('vddd')})",
+        f"Vsdi host_sdi 0 pwl({s.sdi.pwl('vddd')})",
+        f"Vtone tone_on 0 pwl({s.tone.pwl('1')})",
+    ]
+    (HERE / "modes_stimulus.inc").write_text("\n".join(lines) + "\n")
+    rows = ["# Generated by benches/modes_gen.py; do not edit. name expect from_s to_s"]
+    rows += [f"{name} {expect} {t1 * 1e-9:.9g} {t2 * 1e-9:.9g}" for name, expect, t1, t2 in s.windows]
+    (HERE / "modes_windows.txt").write_text("\n".join(rows) + "\n")
+    print(f"{len(s.windows)} windows, run of {s.t / 1000:.1f} us")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,55 @@
+* noise: noise figure of nipmatchlna at 2.45 GHz, board network included, estimated from .noise
+* IEEE definition (architecture, section Budgets): both port resistors are noiseless, the source is
+* taken at T0 = 290 K by the post (meas.post noise), the die's devices make noise at the corner's
+* temperature. The board lines (LTRA) are silent in .noise, so the post adds their noise as
+* (L_a - 1) T_board from the network's available loss, simulated here between two more noiseless
+* 50 ohm ports (R1), and prints the network's share.
+.include benches/instruments.cir
+.include board/match.cir
+.include ip/nipmatchlna.cir
+Xnet p1 rfin board_match
+Xdie rfin p2 die_normal
+Vp1 s1 0 dc 0 ac 1
+Rp1 s1 p1 50 noisy=0
+Vp2 s2 0 dc 0 ac 0
+Rp2 s2 p2 50 noisy=0
+* the board network alone, for its available loss
+Xnet2 p5 p6 board_match
+Vp5 s5 0 dc 0 ac 0
+Rp5 s5 p5 50 noisy=0
+Vp6 s6 0 dc 0 ac 0
+Rp6 s6 p6 50 noisy=0
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(p2) vp1 lin 3 2.44e9 2.46e9 1
+setplot previous
+wrdata noise.txt inoise_spectrum
+* shares of the output noise density at 2.45 GHz (nV/sqrt(Hz)): R_F (rppd) shows that the kit's
+* resistors make noise in .noise; M1 and the PMOS load beside it
+let rf_share = onoise_n.xdie.xdut.xlna.xrf.nr1[1]*1e9
+let m1_share = onoise_n.xdie.xdut.xlna.xm1.nsg13_lv_nmos[1]*1e9
+let load_share = onoise_n.xdie.xdut.xlna.xmp.nsg13_lv_pmos[1]*1e9
+let total_out = onoise_spectrum[1]*1e9
+echo "onoise_rf_nv = $&rf_share"
+echo "onoise_m1_nv = $&m1_share"
+echo "onoise_load_nv = $&load_share"
+echo "onoise_total_nv = $&total_out"
+alter @vp1[acmag]=0
+alter @vp5[acmag]=1
+ac lin 1 2.45e9 2.45e9
+let v1 = v(p5)
+let i1 = -i(vp5)
+let v2 = v(p6)
+let i2 = -i(vp6)
+wrdata net_p1.txt v1 i1 v2 i2
+alter @vp5[acmag]=0
+alter @vp6[acmag]=1
+ac lin 1 2.45e9 2.45e9
+let v1 = v(p5)
+let i1 = -i(vp5)
+let v2 = v(p6)
+let i2 = -i(vp6)
+wrdata net_p2.txt v1 i1 v2 i2
+.endc
+.end

@@ -1,0 +1,54 @@
+// Bench wrapper of the test controller for ngspice's d_cosim (Icarus): one input vector, one output
+// vector. This is part of the bench, not of the product; the product is rtl/test_ctrl.sv.
+//
+//   din  = {alive, pd, rstn, csn, sdi, sclk}     alive: VDDD above the level where flops hold state
+//   dout = {sel_mon, sel_det, det_en, det_zero}
+//
+// Power-up: silicon flops wake with random content once VDDD is high enough to hold state; only a
+// reset defines them. RTL has no such moment (it starts unknown, and a cosimulated input's first
+// edge at time zero would reset it for free). So at each rising edge of `alive` this wrapper loads
+// the controller's flops with the next entry of WAKE, a test state chosen by the bench, and only then
+// lets the die's reset (RSTI, from the power-on reset) and PD reach the controller. While VDDD is
+// dead the controller sees neither. A controller held in reset by a level at that moment resets;
+// one whose reset is high keeps the test state it woke in.
+`timescale 1ns / 1ps
+module ctrl_cosim #(
+    // wake states of the successive power-ups: DET_RF, DET_ZERO, BIAS, then DET_RF again
+    parameter logic [7:0] WAKE = {2'd3, 2'd1, 2'd2, 2'd3}
+) (
+    input  logic [5:0] din,
+    output logic [3:0] dout
+);
+  logic alive, gate;
+  assign alive = din[5];
+  initial gate = 1'b0;
+  integer wakes;
+  initial wakes = 0;
+
+  test_ctrl dut (
+      .sclk(din[0]),
+      .sdi(din[1]),
+      .csn(din[2]),
+      .rstn(gate ? din[3] : 1'b1),
+      .pd(gate ? din[4] : 1'b0),
+      .sel_mon(dout[3]),
+      .sel_det(dout[2]),
+      .det_en(dout[1]),
+      .det_zero(dout[0])
+  );
+
+  logic [1:0] woke;
+  always @(posedge alive) begin
+    woke = WAKE[2*(wakes%4)+:2];
+    dut.state = woke;
+    dut.sel_mon = (woke == 2'd1);
+    dut.sel_det = (woke >= 2'd2);
+    dut.det_en = (woke >= 2'd2);
+    dut.det_zero = (woke == 2'd2);
+    $display("ctrl_cosim: power-up %0d at %t, flops woke in state %0d", wakes, $realtime, woke);
+    wakes = wakes + 1;
+    #0.001 gate = 1'b1;
+  end
+
+  always @(negedge alive) gate = 1'b0;
+endmodule

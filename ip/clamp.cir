@@ -1,0 +1,21 @@
+* clamp: RC-triggered rail clamp across VDD and VSS.
+* An ESD edge (ns) leaves the RC node low, the inverter drives the wide sg13_hv NMOS on and it sinks
+* the pulse; a supply ramp (1 us or slower) lets the RC node follow, so the clamp stays nearly off.
+* RC = 250 kohm x 2 pF = 0.5 us: over ten times an HBM rise, half of the fastest supply ramp the
+* benches apply (R8: the start-up bench prints the clamp's peak current and charge on each ramp).
+.subckt clamp VDD VSS
+* timing resistor: rhigh 0.5 x 92 um, 184 squares of 1.36 kohm
+XRt VDD rc VSS rhigh w=0.5u l=92u
+* timing capacitor: cap_cmim 36.5 x 36.5 um, 2 pF
+XCt rc VSS cap_cmim w=36.5u l=36.5u
+* estimated wire load of the RC node and the inverter input
+Crc rc VSS 5f
+* trigger inverter: the PMOS (40 um) charges the clamp's 2.5 pF gate in a few ns
+XMip gate rc VDD VDD sg13_hv_pmos w=40u l=0.45u ng=8
+XMin gate rc VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
+* clamp device: 800 um of sg13_hv NMOS, 80 fingers of 10 um; off-state leakage sets the
+* power-down share (150 nA budget at fast_hot)
+XMc VDD gate VSS VSS sg13_hv_nmos w=800u l=0.45u ng=80
+* estimated wire load of the gate line
+Cgate gate VSS 20f
+.ends clamp

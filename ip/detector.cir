@@ -1,0 +1,69 @@
+* detector: RF power detector on the RFOUT node, a square-law source follower in weak inversion.
+*
+* IN    the RFOUT node (about 95 mV peak at 2.45 GHz for -25 dBm at RFIN, tt)
+* OUT   VDET, the follower's source, filtered; to the test mux
+* EN    det_en from the controller (VDDD level): low = off, no current
+* ZERO  det_zero from the controller: high = the tone is shunted away from the gate
+* VBD   gate voltage of the bias block's reference unit (sg13_lv_nmos w=1u l=2u at 2.5 uA)
+* VREFD the gate's DC level from the bias block (about 0.7 V, decoupled there by >= 2 pF)
+*
+* Transfer: with the source held by the filter, the sink fixes the follower's mean current, so
+*   V(OUT) rises by U_T ln I0(Vg/(n U_T)), Vg = IN peak x Cdet/(Cdet + Cg), Cg the gate net's load.
+* The gate's DC level comes from VREFD through rhigh alone, in both states: the shunt of ZERO only
+* takes the tone away, so opening it leaves no pedestal (the review, R2).
+*
+* ZERO shunt: an NMOS from the gate to VREFD (0.7 V) sees Vgs = VDD - VREFD = 0.5 V with its threshold
+* raised by 0.7 V of source-body bias: 20u/0.13u measures 2.5 kohm at tt and is off at slow_cold.
+* The shunt is therefore an NMOS with its source on VSS (full VDD overdrive), in series with Cz to the
+* gate: 2 pF (32 ohm at 2.45 GHz) plus the switch's ~30 ohm, about 45 ohm of RF shunt against
+* Cdet's 650 ohm. Off, the switch's drain capacitance in series with Cz adds ~15 fF to the gate net.
+.subckt detector IN OUT EN ZERO VBD VREFD VDD VSS
+* --- coupling and gate bias ---
+* Cdet 100 fF (8.2u x 8.2u at 1.5 fF/um^2): the budget's maximum load on RFOUT; bottom plate on IN
+XCdet g IN cap_cmim w=8.2u l=8.2u
+Cwin IN VSS 3f
+* estimated wire load: Cdet bottom plate and its feed from the RFOUT node
+Cwg g VSS 3f
+* estimated wire load: gate net (Cdet top plate, follower gate, Cz top plate)
+* R_G: rhigh 0.5u x 10u, about 30 kohm: DC path from VREFD (R2, >= 20 kohm); 46x Cdet's reactance at
+* 2.45 GHz (no loss of tone), and (Cdet + Cz) x R_G = 60 ns lets the switch's charge leave in a window
+XRg g VREFD VSS rhigh w=0.5u l=10u
+* --- zero shunt ---
+* Cz 2 pF (36.5u x 36.5u): 32 ohm at 2.45 GHz; top plate on the gate, bottom plate on the switch
+XCz g z cap_cmim w=36.5u l=36.5u
+Cwz z VSS 8f
+* estimated wire load: Cz bottom plate to substrate and the switch's drain wire
+* Mz: 10u/0.13u in 2 fingers, Vgs = VDD: about 60 ohm, so ~70 ohm of shunt in all (gate tone in ZERO
+* ~10% of live, zero shift ~ U_T x^2/4 < 1 mV); 10u rather than 20u halves its ~10 fF off-state load
+XMz z ZERO VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+* R_Z: rhigh 0.5u x 3.5u, about 10 kohm, holds the switch side of Cz at VSS while Mz is open, so that
+* closing Mz kicks no charge into the gate (a floating z rose with the supply ramp and dropped the gate
+* by 0.5 V when ZERO closed); 15x Cdet's reactance, it takes < 0.5% of the tone when open
+XRz z VSS VSS rhigh w=0.5u l=3.5u
+* --- follower ---
+* Mf: 20u/0.13u in 4 fingers at 10 uA: inversion coefficient ~0.1, weak inversion, so the square-law
+* (exponential) step holds; gate load ~15 fF keeps Cdet's divider near 0.83. Body on VSS (substrate).
+XMf VDD g OUT VSS sg13_lv_nmos w=10u l=0.13u ng=2
+* --- sink: four reference units at 2.5 uA each, 10 uA ---
+* 10 uA slews the probe's 10 pF at 1 V/us, so the test pad follows a falling step within a window;
+* units repeated one a line so that each draws its own mismatch, as the bias block's unit does
+XMk1 OUT vbg VSS VSS sg13_lv_nmos w=1u l=2u
+XMk2 OUT vbg VSS VSS sg13_lv_nmos w=1u l=2u
+XMk3 OUT vbg VSS VSS sg13_lv_nmos w=1u l=2u
+XMk4 OUT vbg VSS VSS sg13_lv_nmos w=1u l=2u
+* --- enable: VBD passes to the sink gates on EN, they are held at VSS otherwise ---
+* enb inverter: minimum devices, it drives three small gates
+XMip enb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMin enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* VBD pass gate: 1u/0.13u each; it carries only the sink gates' charge (~60 fF)
+XMtn vbg EN  VBD VSS sg13_lv_nmos w=1u l=0.13u
+XMtp vbg enb VBD VDD sg13_lv_pmos w=1u l=0.13u
+* clamp of the sink gates when off: no current through the follower
+XMoff vbg enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* --- output filter ---
+* Cf 1 pF (26u x 26u): holds the source against the tone (65 ohm at 2.45 GHz against the follower's
+* 1/gm ~ 3 kohm), leaving sub-mV ripple; with the probe's 10 pF behind the mux it settles in ~50 ns
+XCf OUT VSS cap_cmim w=26u l=26u
+Cwf OUT VSS 10f
+* estimated wire load: Cf bottom plate and the VDET route to the test mux
+.ends detector

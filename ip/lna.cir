@@ -1,0 +1,42 @@
+* lna: inductorless cascode common-source LNA with drain-to-gate resistive feedback, 2.45 GHz.
+* IN is the RFIN pad node, OUT the RFOUT pad node. M1 is self-biased through R_F (and R_B), the
+* PMOS load (gate on VBP) sets the current, M2's gate sits on VCAS from the bias block's replica (R4).
+* PD high pulls M1's gate, and through R_F the drain, to VSS; the bias block rails VBP and VCAS.
+* Design point at tt, 1.2 V: 4.4 mA, gm 43 mS, gate with Miller ~313 fF, R_in at IN ~505 ohm.
+.subckt lna IN OUT VDD VSS VBP VCAS PD
+* input DC block: 2.2 pF (38.3 um square) is 30 ohm at 2.45 GHz, small beside the input; bottom
+* plate (MINUS) on the pad side, where it counts in the pad's share
+XCblk  g1 IN cap_cmim w=38.3u l=38.3u
+* estimated wire load: Cblk bottom plate (Metal5) to substrate, 1467 um^2 x 7.1 aF/um^2 + 153 um x 53 aF/um
+Cblkbp IN VSS 19f
+* M1: 180 um (36 x 5 um fingers) at minimum length: gm ~43 mS at 4.4 mA (gm/Id ~9.7) with the gate
+* at 231 fF (cgg with overlaps) + 80 fF of C_gd x ~1.0 Miller = ~313 fF, inside the 330 fF share;
+* 200 um gives 45 mS but ~345 fF. L = 0.13 um also gives the highest V_GS (this kit's threshold falls
+* with length), which is the cascode's headroom
+XM1    d1 g1 VSS VSS sg13_lv_nmos w=180u l=0.13u ng=36
+* M2: cascode, 200 um (40 x 5 um): V_dsat ~0.19 V, the drain adds ~110 fF at the output
+XM2    d2 VCAS d1 VSS sg13_lv_nmos w=200u l=0.13u ng=40
+* PMOS current-source load: 98 fingers of 2.5 um x 0.2 um, each a copy of the bias block's VBP diode
+* finger (45 uA): 4.4 mA; L = 0.2 um keeps the drain at ~140 fF with ~400 ohm output resistance;
+* V_dsat ~0.27 V against 0.34 V of V_SD at 1.08 V (L = 0.3 um, 400 um was tried: no gain, more current)
+XMP    d2 VBP VDD VDD sg13_lv_pmos w=245u l=0.2u ng=98
+* R_F: ~1.1 kohm (rppd 2 um x 8.2 um) sets R_in at IN ~505 ohm with OUT on a 50 ohm port
+XRF    d2 g1 VSS rppd w=2u l=8.2u
+* R_B: gate to VSS, ~8.8 kohm = 8 x R_F: lifts the drain DC to 1.125 x V_GS1 so M1 and M2 both keep
+* >= 50 mV above V_dsat at fast_hot (with the gate DC equal to the drain DC the two margins share
+* only ~90 mV there); its noise current is 1/8 of R_F's, and it shunts the input by 8.8 kohm
+XRB    g1 VSS VSS rppd w=1u l=33.6u
+* output coupling: 6 pF (63.2 um square) is 11 ohm at 2.45 GHz in series with the 50 ohm port
+XCout  d2 OUT cap_cmim w=63.2u l=63.2u
+* estimated wire load: Cout bottom plate to substrate, 3994 um^2 x 7.1 aF/um^2 + 253 um x 53 aF/um
+Cootbp OUT VSS 42f
+* AC grounds for the cascode gate (1 pF) and the load gate (2 pF), beside the devices they quiet
+XCcas  VCAS VSS cap_cmim w=25.8u l=25.8u
+XCbp   VBP VDD cap_cmim w=36.5u l=36.5u
+* power-down: pulls M1's gate to VSS; 4 um adds ~3 fF at the gate. The load's off leakage
+* (~200 nA at fast_hot) runs through R_F and this switch
+XMpd   g1 PD VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+* estimated wire loads: M1 gate routing; cascode drain routing to R_F, Cout and the detector tap
+Cg1w   g1 VSS 5f
+Cd2w   d2 VSS 10f
+.ends lna

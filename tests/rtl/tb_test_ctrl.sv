@@ -1,0 +1,68 @@
+// Short self-checking Icarus run of the test controller: steps through the states, then a wrong
+// key, a wrong command, a short and a long frame, a reset followed by one frame (obeyed, R5), and PD
+// during a test state (R7). Prints "tb_test_ctrl: N failures" and, when N is 0, "PASS".
+`timescale 1ns / 1ps
+module tb_test_ctrl;
+  logic sclk = 0, sdi = 0, csn = 0, rstn = 1, pd = 0;
+  logic sel_mon, sel_det, det_en, det_zero;
+  integer failures = 0;
+  localparam logic [11:0] KEY = 12'hA5C;
+
+  test_ctrl #(.KEY(KEY)) dut (.*);
+
+  // one frame of n bits, MSB first, SCLK at 10 MHz; bits past 16 repeat the last one
+  task automatic frame(input logic [15:0] word, input integer n);
+    integer i;
+    csn = 0;
+    #50;
+    for (i = 0; i < n; i++) begin
+      sdi = word[(i < 16) ? 15 - i : 0];
+      #50 sclk = 1;
+      #50 sclk = 0;
+    end
+    #50 csn = 1;
+    #100;
+  endtask
+
+  task automatic expect_outputs(input logic [3:0] want, input string what);
+    if ({sel_mon, sel_det, det_en, det_zero} !== want) begin
+      failures++;
+      $display("FAIL %s: outputs %b, want %b", what, {sel_mon, sel_det, det_en, det_zero}, want);
+    end
+  endtask
+
+  localparam logic [15:0] STEP = {KEY, 4'd1};
+
+  // The controller has no initial values and starts unknown. A reset acts on edges in RTL, so the
+  // run starts with an edge of CSN (bus going idle) and a reset pulse.
+  initial begin
+    #5 csn = 1;
+    #5 rstn = 0;
+    #100 rstn = 1;
+    #30;
+    expect_outputs(4'b0000, "after reset");
+    frame(STEP, 16); expect_outputs(4'b1000, "BIAS");
+    frame(STEP, 16); expect_outputs(4'b0111, "DET_ZERO");
+    frame(STEP, 16); expect_outputs(4'b0110, "DET_RF");
+    frame(STEP, 16); expect_outputs(4'b0000, "back to NORMAL");
+    frame(STEP, 16); expect_outputs(4'b1000, "BIAS again");
+    frame({KEY ^ 12'h001, 4'd1}, 16); expect_outputs(4'b0000, "wrong key");
+    frame(STEP, 16);
+    frame({KEY, 4'd2}, 16); expect_outputs(4'b0000, "wrong command");
+    frame(STEP, 16);
+    frame(STEP, 15); expect_outputs(4'b0000, "15-bit frame");
+    frame(STEP, 16);
+    frame(STEP, 17); expect_outputs(4'b0000, "17-bit frame");
+    frame(STEP, 16); frame(STEP, 16); expect_outputs(4'b0111, "DET_ZERO before reset");
+    rstn = 0; #1; expect_outputs(4'b0000, "RSTN low");
+    #100 rstn = 1; #20;
+    frame(STEP, 16); expect_outputs(4'b1000, "first frame after reset obeyed");
+    pd = 1; #1; expect_outputs(4'b0000, "PD high");
+    frame(STEP, 16); expect_outputs(4'b0000, "frame under PD ignored");
+    pd = 0; #30;
+    frame(STEP, 16); expect_outputs(4'b1000, "first frame after PD obeyed");
+    $display("tb_test_ctrl: %0d failures", failures);
+    if (failures == 0) $display("PASS");
+    $finish;
+  end
+endmodule
