@@ -11,7 +11,7 @@ BENCH ?= sparam
 CORNER ?= tt
 COSIM := build/rtl/ctrl_cosim.vvp
 
-.PHONY: network rtl sim test signoff crossings stimulus clean
+.PHONY: network rtl sim test signoff crossings stimulus generated clean
 
 network:
 	$(PYTHON) design/match.py
@@ -25,13 +25,18 @@ $(COSIM): rtl/test_ctrl.sv benches/rtl/ctrl_cosim.sv
 stimulus:
 	$(PYTHON) benches/modes_gen.py
 
+# fresh copies of the generated files, which the sign-off compares with the committed ones
+generated:
+	$(PYTHON) design/match.py --out build/generated/match_values.inc
+	$(PYTHON) benches/modes_gen.py --out-dir build/generated
+
 sim: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl generated
 	signoff run $(CONFIG)
 
 crossings: rtl

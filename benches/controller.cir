@@ -1,12 +1,13 @@
 * The test controller in the whole-circuit decks: rtl/test_ctrl.sv run by Icarus inside ngspice's
 * d_cosim (through the bench wrapper benches/rtl/ctrl_cosim.sv, built by `make rtl`), one input vector
-* and one output vector. Its inputs are read by adc_bridges with 10 ps delays at 30% and 70% of VDDD;
-* ALIVE tells the wrapper that VDDD can hold flop state (above 0.6 V). Its outputs leave through
+* and one output vector. Its inputs are read by adc_bridges with 10 ps delays at half of VDDD, one
+* threshold with no band between (a band reads as unknown, and 0 -> x -> 1 is two rising edges to the
+* RTL); ALIVE tells the wrapper that VDDD can hold flop state (above 0.55 V). Its outputs leave through
 * dac_bridges with 0.2 ns edges into 1 kohm and two sg13_lv inverters on VDDD, standing for the
 * controller's output cells, so the one-hot lines swing with VDDD and have real edges and drive.
 .subckt controller SCLK SDI CSN RSTI PD VDDD VSS SELM SELD DETEN DETZ
-.model ctrl_in adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=10p fall_delay=10p)
-.model ctrl_alive adc_bridge(in_low=0.5 in_high=0.6 rise_delay=10p fall_delay=10p)
+.model ctrl_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p)
+.model ctrl_alive adc_bridge(in_low=0.55 in_high=0.55 rise_delay=10p fall_delay=10p)
 .model ctrl_out dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)
 .model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_cosim.vvp"]
 Ain [PD RSTI CSN SDI SCLK] [d_pd d_rsti d_csn d_sdi d_sclk] ctrl_in

@@ -15,3 +15,13 @@ Oline P1 0 PAD 0 board_line
 .model board_stub ltra r={match_r_stub} l={match_l_stub} g=0 c={match_c_stub} len={match_len_stub}
 .model board_line ltra r={match_r_line} l={match_l_line} g=0 c={match_c_line} len={match_len_line}
 .ends board_match
+*
+* The same network as the pad sees it at 2.45 GHz alone, with port 1's 50 ohm generator: its exact
+* Thevenin equivalent from design/match.py's ABCD model (which agrees with LTRA to 1e-5 in S21). For
+* the long transient benches of a single tone: ngspice's LTRA convolves over its whole history, so a
+* run's cost grows with the square of its length (a 0.65 us detector run took over ten minutes). EMF
+* is the generator's open-circuit voltage times match_th_gain.
+.subckt board_thevenin EMF PAD
+Rth EMF mid {match_th_r}
+Lth mid PAD {match_th_l}
+.ends board_thevenin

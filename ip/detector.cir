@@ -13,10 +13,13 @@
 * takes the tone away, so opening it leaves no pedestal (the review, R2).
 *
 * ZERO shunt: an NMOS from the gate to VREFD (0.7 V) sees Vgs = VDD - VREFD = 0.5 V with its threshold
-* raised by 0.7 V of source-body bias: 20u/0.13u measures 2.5 kohm at tt and is off at slow_cold.
+* raised by 0.7 V of source-body bias: 20u/0.13u measured 2.5 kohm at tt, and at 1.08 V with VREFD
+* at 0.8 V its Vgs of 0.28 V is below threshold.
 * The shunt is therefore an NMOS with its source on VSS (full VDD overdrive), in series with Cz to the
-* gate: 2 pF (32 ohm at 2.45 GHz) plus the switch's ~30 ohm, about 45 ohm of RF shunt against
-* Cdet's 650 ohm. Off, the switch's drain capacitance in series with Cz adds ~15 fF to the gate net.
+* gate: 2 pF (32 ohm at 2.45 GHz) plus the switch's ~60 ohm, about 70 ohm of RF shunt against
+* Cdet's 650 ohm. Off, the switch's drain capacitance in series with Cz adds ~12 fF to the gate net.
+* Development bench at tt (95 mV peak at IN): gate 73 mV peak live, 10 mV peak in ZERO; Cdet's
+* divider 0.78 (gate net ~28 fF: follower 11 fF, open shunt 12 fF, wiring 4 fF).
 .subckt detector IN OUT EN ZERO VBD VREFD VDD VSS
 * --- coupling and gate bias ---
 * Cdet 100 fF (8.2u x 8.2u at 1.5 fF/um^2): the budget's maximum load on RFOUT; bottom plate on IN
@@ -32,7 +35,7 @@ XRg g VREFD VSS rhigh w=0.5u l=10u
 * Cz 2 pF (36.5u x 36.5u): 32 ohm at 2.45 GHz; top plate on the gate, bottom plate on the switch
 XCz g z cap_cmim w=36.5u l=36.5u
 Cwz z VSS 8f
-* estimated wire load: Cz bottom plate to substrate and the switch's drain wire
+* estimated wire load: Cz bottom plate to substrate (~1300 um^2) and the switch's drain wire
 * Mz: 10u/0.13u in 2 fingers, Vgs = VDD: about 60 ohm, so ~70 ohm of shunt in all (gate tone in ZERO
 * ~10% of live, zero shift ~ U_T x^2/4 < 1 mV); 10u rather than 20u halves its ~10 fF off-state load
 XMz z ZERO VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
@@ -41,8 +44,9 @@ XMz z ZERO VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 * by 0.5 V when ZERO closed); 15x Cdet's reactance, it takes < 0.5% of the tone when open
 XRz z VSS VSS rhigh w=0.5u l=3.5u
 * --- follower ---
-* Mf: 20u/0.13u in 4 fingers at 10 uA: inversion coefficient ~0.1, weak inversion, so the square-law
-* (exponential) step holds; gate load ~15 fF keeps Cdet's divider near 0.83. Body on VSS (substrate).
+* Mf: 10u/0.13u in 2 fingers at 10 uA, weak to moderate inversion: the exponential law still gives
+* ~80% of the ideal step, and 11 fF of gate load (20u gave 19 fF and a 0.68 divider) keeps the divider
+* at 0.78. Body on VSS (substrate). V(OUT) = VREFD - 0.40 V at tt (10 uA).
 XMf VDD g OUT VSS sg13_lv_nmos w=10u l=0.13u ng=2
 * --- sink: four reference units at 2.5 uA each, 10 uA ---
 * 10 uA slews the probe's 10 pF at 1 V/us, so the test pad follows a falling step within a window;

@@ -5,6 +5,7 @@
     python3 -m meas.post top --from T1 --to T2
     python3 -m meas.post detector --zero-off T1 T2 --zero T3 T4 --rf T5 T6
     python3 -m meas.post startup --case NAME --event pd T [--case NAME --event vdd98 ...]
+    python3 -m meas.post modes --windows FILE
 
 The deck's data are in $SIGNOFF_DIR; the corner's temperature in $SIGNOFF_TEMP (C). Figures go to
 stdout as `name = number`, one a line; notes to stderr. Any input that is missing, empty, truncated,
@@ -19,7 +20,7 @@ import sys
 import numpy as np
 
 from meas import MeasError
-from meas import noise, sparam, timing, tone
+from meas import modes, noise, sparam, timing, tone
 from meas.waves import read_in
 from meas.window import window_mean, worst
 
@@ -205,6 +206,16 @@ def post_startup(args):
     emit("settle_ns", 1e9 * worst(settle, "max")[1])
 
 
+def post_modes(args):
+    folder = run_dir()
+    w = read_in(folder, "modes.txt", scale="time", need=("v(test)", "vmon", "vdet"))
+    results = modes.judge(w.scale, w["v(test)"], w["vmon"], w["vdet"], modes.read_windows(args.windows))
+    for name, kind, reading, ok, why in results:
+        print(f"meas: {name} ({kind}): {'right' if ok else 'WRONG'}: {why}", file=sys.stderr)
+        emit(f"{name}_mv", 1000 * reading)
+    emit("mode_errors", sum(not ok for *_, ok, _ in results))
+
+
 def parser():
     p = argparse.ArgumentParser(prog="python3 -m meas.post", description=__doc__.split("\n\n")[0])
     sub = p.add_subparsers(dest="post", required=True)
@@ -220,11 +231,13 @@ def parser():
     det.add_argument("--rf", nargs=2, type=number, required=True, metavar=("T5", "T6"))
     st = sub.add_parser("startup", help="settling of the LNA current after PD release or VDD at 98%")
     st.add_argument("rest", nargs="*", metavar="--case NAME --event {pd T | vdd98}")
+    md = sub.add_parser("modes", help="TEST pad readings held to each state, as mode errors")
+    md.add_argument("--windows", required=True, help="lines 'name kind from_s to_s'")
     return p
 
 
 POSTS = {"sparam": post_sparam, "noise": post_noise, "top": post_top, "detector": post_detector,
-         "startup": post_startup}
+         "startup": post_startup, "modes": post_modes}
 
 
 def main(argv=None):

@@ -19,9 +19,12 @@ module ctrl_cosim #(
     input  logic [5:0] din,
     output logic [3:0] dout
 );
-  logic alive, gate;
+  logic alive, gate, dead;
   assign alive = din[5];
   initial gate = 1'b0;
+  // a power-up counts only from a dead supply: a wiggle of VDDD through the bridge's unknown band
+  // (1 -> x -> 1) is no new power-up
+  initial dead = 1'b1;
   integer wakes;
   initial wakes = 0;
 
@@ -38,7 +41,8 @@ module ctrl_cosim #(
   );
 
   logic [1:0] woke;
-  always @(posedge alive) begin
+  always @(posedge alive) if (dead && alive === 1'b1) begin
+    dead = 1'b0;
     woke = WAKE[2*(wakes%4)+:2];
     dut.state = woke;
     dut.sel_mon = (woke == 2'd1);
@@ -50,5 +54,9 @@ module ctrl_cosim #(
     #0.001 gate = 1'b1;
   end
 
-  always @(negedge alive) gate = 1'b0;
+  always @(negedge alive)
+    if (alive === 1'b0) begin
+      gate = 1'b0;
+      dead = 1'b1;
+    end
 endmodule
