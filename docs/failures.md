@@ -1,0 +1,97 @@
+# Design failures
+
+Each failure met while building the first cut: symptom, cause, fix. Figures are from schematic
+simulations (ngspice, the kit's models) at the corner named.
+
+## LNA and bias
+
+1. **Cascode headroom.** Symptom: at fast_hot the Vds - Vdsat margins of M1 and M2 summed to about
+   90 mV, so one of them was always under 50 mV (R4). Cause: resistive feedback pins the drain DC at
+   V_GS1 (about 0.51 V there), and both Vdsat are about 0.2 V. Fix: R_B = 8 R_F from M1's gate to
+   VSS lifts the drain DC to 1.125 V_GS1; VCAS retuned with a 0.4 um self-cascode bottom device.
+2. **Gate capacitance over its share.** Symptom: M1 at 200 um gave about 345 fF of gate with Miller
+   against 330 fF (R11). Cause: PSP's cgg leaves out the overlaps (about 0.43 fF/um each). Fix: M1 at
+   180 um; the sparam bench prints cgg and cgd with the overlaps added.
+3. **Input resistance high.** Symptom: 618 ohm at IN with R_F = 1.35 kohm. Cause: the series Cblk
+   raises the parallel-equivalent resistance, and A_v came out below 2. Fix: R_F about 1.1 kohm.
+4. **Bias power-down leakage.** Symptom: 264 nA at fast_hot. Cause: the VBP pull-up put the whole
+   supply across the 9-unit NMOS mirror. Fix: a series switch on the inverted PD above that mirror and
+   above the VBD mirror.
+5. **Longer PMOS load.** Symptom: L = 0.3 um, 400 um gained 0.03 dB and raised the current to 4.63 mA.
+   Cause: its drain capacitance ate the gain of its lower output conductance. Fix: kept L = 0.2 um.
+6. **Gain under budget.** Symptom: A_v about 1.6 against the budget's 2.0; S21 11.9 dB at tt and
+   11.1 dB at slow_hot against the 13.5 and 11.5 dB targets (limit 10 dB, met). Cause: the PMOS load's
+   2.5 mS, about 10% of M1's current lost at the cascode node, about 0.5 pF at the drain. Not fixed in
+   the first cut: recorded as a target missed, not a limit.
+
+## Detector and test mux
+
+7. **ZERO shunt to VREFD too weak.** Symptom: 2.5 kohm for a 20/0.13 um NMOS at tt against the
+   100 ohm target. Cause: Vgs of only VDD - VREFD = 0.5 V, with body bias on top. Fix: the shunt is a
+   2 pF cap_cmim from the gate to an NMOS switch on VSS (full VDD drive), about 70 ohm at 2.45 GHz;
+   the gate's DC still comes only from VREFD through rhigh.
+8. **Step small.** Symptom: 18.5 mV at tt on the stand-in bench, Cdet divider 0.67. Cause: the
+   follower and the open shunt loaded the gate net. Fix: both at 10 um: 0.78.
+9. **Gate kicked when ZERO closes.** Symptom: the gate dropped 0.5 V. Cause: the switch side of the
+   shunt capacitor floated up with the supply. Fix: rhigh from that side to VSS.
+
+## Power-on reset and the controller in the decks
+
+10. **Power-on reset released at once.** Symptom: RSTI rose 0.5 us into a 1 us ramp. Cause: the PMOS
+    meant to drain the RC node at power-off had its gate on VSS, so it conducted whenever VDDD was up
+    and shorted the RC node to VDDD. Fix: gate and drain on VDDD, so it conducts only when VDDD falls
+    below the RC node.
+11. **Frames not obeyed in the whole-circuit deck.** Symptom: mode_errors = 9 at tt; the controller
+    counted 17 bits in a 16-bit frame and saw CSN rise twice. Cause: adc_bridge's band between in_low
+    and in_high reads as unknown, and 0 -> x -> 1 is two rising edges to the RTL. Fix: one threshold
+    per input bridge, no band.
+12. **Power-up wrapper loaded the flops twice.** Symptom: two power-ups logged 80 ns apart on one
+    ramp. Cause: VDDD wiggled through the bridge's band (1 -> x -> 1). Fix: a power-up counts only
+    after the supply was read dead (0).
+13. **A bypassed power-on reset went unseen.** Symptom: with the power-on reset left out of RSTI, the
+    powerup bench still read 0 errors. Cause: the input bridges read RSTI against a fixed 0.6 V, above
+    VDDD when the flops wake, so a pin at VDDD read low and reset the controller for free. Fix: the
+    controller's input cells compare each input with half of their own VDDD, as CMOS inputs do; the
+    planted fault por_bypassed now fails the row.
+14. **Short frame lost in the controller's own bench.** Symptom: the first frame after reset was
+    dropped in Icarus. Cause: a level set by a variable's initializer is no edge, so the receiver's
+    asynchronous clear never acted and its count stayed unknown. Fix: the bench starts with an edge of
+    CSN and a reset pulse; the product RTL keeps no initial values (a test bans them).
+
+## Benches and the board lines
+
+15. **Transient runs with the lines too slow.** Symptom: the detector bench ran over ten minutes at
+    tt (0.65 us simulated); a modes run at that rate would take hours. Cause: ngspice's LTRA keeps its
+    whole history for the lossy lines' convolution, so each step costs more than the one before, and
+    the time step stays under the lines' 25 ps delay. Fix: the long transient benches (detector,
+    modes, powerup) drive RFIN through the network's exact Thevenin equivalent at 2.45 GHz from
+    design/match.py (a single tone); the AC benches and the top bench keep the lines.
+16. **LTRA's nosteplimit.** Symptom: "Panic: breakpoint in the past" and an aborted run. Cause: a step
+    longer than the lines' delay. Fix: not used; the step stays under the delay.
+17. **Design script against LTRA.** Symptom: the network's available loss differed by 0.09 dB between
+    the script and ngspice. Cause: the script took gamma = alpha + j beta and a real Z. Fix: the
+    script uses the RLC line's exact Zc and gamma; S21 now agrees to 1e-5.
+18. **Co-simulated controller doubles the steps under a tone.** Symptom: about 5 ps a step and 25%
+    rejected steps in modes, against about 10 ps without the controller. Cause: not found; the
+    adc_bridge and d_cosim events are the difference. Fix for now: the tone is on only around the two
+    detector readings (250 ns of settling and a 50 ns window each).
+19. **power bench run time.** Symptom: a 3 us power run went past ten minutes. Cause: the lines' delay
+    set the time step. Fix: start from the operating point, average over 200-300 ns, and print the
+    drift against 100-200 ns.
+20. **{vdd} in .control.** Symptom: "vector vdd is not available". Cause: ngspice does not substitute
+    .param values inside .control. Fix: use the supply node's voltage.
+21. **ESD gate peak over the stretch limit.** Symptom: 6.6 to 8.2 V on the LNA gate under a 1 A
+    pulse against 4 V (stretch row). Cause: the pad's MOS drain diodes behave like 16 to 20 ohm at 1 A
+    (the kit models them with imax = 2 mA and runs them linear above that), and the gate follows the
+    pad through Cblk. Not fixed: larger diodes cost pad capacitance in the match's budget.
+
+## Measurement code
+
+22. **Tone amplitude 0.5% low.** Cause: a harmonic leaking into a fit over 4.9 periods. Fix: the fit
+    runs over whole periods and says so.
+23. **Noise plot not found.** Cause: ngspice numbers its plots across analyses. Fix: `setplot
+    previous` after the noise analysis.
+24. **A window ending at the run's end refused.** Cause: 3 x 1e-9 rounds above 3e-9. Fix: a slack of
+    1e-9 of the run's length.
+25. **A ramp still rising reported as settled.** Cause: the final value came from a record still
+    moving. Fix: a case fails if its current moves by more than 0.5% over the last 2% of the run.
