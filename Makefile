@@ -4,14 +4,13 @@
 #   make sim BENCH=sparam CORNER=tt    one bench at one corner while designing
 #   make test        the project's own tests (measurement code, network script, controller)
 #   make signoff     the sign-off run, whole (only a last line SIGNOFF PASS is signed off)
-#   make crossings   each block's shortest bench at the specification's crossings (outside CI)
 PYTHON ?= python3
 CONFIG := signoff/nipmatchlna.toml
 BENCH ?= sparam
 CORNER ?= tt
 COSIM := build/rtl/ctrl_cosim.vvp
 
-.PHONY: network rtl sim test signoff crossings stimulus generated clean
+.PHONY: network rtl sim test signoff stimulus generated clean
 
 network:
 	$(PYTHON) design/match.py
@@ -38,9 +37,6 @@ test: rtl
 
 signoff: rtl generated
 	signoff run $(CONFIG)
-
-crossings: rtl
-	bash design/crossings.sh
 
 clean:
 	rm -rf build

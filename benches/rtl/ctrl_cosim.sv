@@ -28,16 +28,22 @@ module ctrl_cosim #(
   integer wakes;
   initial wakes = 0;
 
+  // The outputs reach d_cosim through 100 ps, the output cells' clock-to-output, inertial: a change
+  // and its undoing within the same picosecond (loading the flops and resetting them at once) never
+  // leaves, so d_cosim sees only where the flops settle. (Without it, d_cosim kept the old level.)
+  logic [3:0] q;
+  assign #0.1 dout = q;
+
   test_ctrl dut (
       .sclk(din[0]),
       .sdi(din[1]),
       .csn(din[2]),
       .rstn(gate ? din[3] : 1'b1),
       .pd(gate ? din[4] : 1'b0),
-      .sel_mon(dout[3]),
-      .sel_det(dout[2]),
-      .det_en(dout[1]),
-      .det_zero(dout[0])
+      .sel_mon(q[3]),
+      .sel_det(q[2]),
+      .det_en(q[1]),
+      .det_zero(q[0])
   );
 
   logic [1:0] woke;

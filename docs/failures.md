@@ -95,3 +95,8 @@ simulations (ngspice, the kit's models) at the corner named.
     1e-9 of the run's length.
 25. **A ramp still rising reported as settled.** Cause: the final value came from a record still
     moving. Fix: a case fails if its current moves by more than 0.5% over the last 2% of the run.
+26. **A controller output change lost in d_cosim.** Symptom: after the second power-up of the modes
+    bench, TEST followed VMON while the controller's flops were in NORMAL. Cause: loading the flops and
+    resetting them came 1 ps apart; d_cosim kept the output's old level. Fix: the bench wrapper's
+    outputs pass through a 100 ps inertial delay (the output cells' clock-to-output), so only where the
+    flops settle leaves the controller.
