@@ -1,0 +1,131 @@
+# nipmatchlna
+
+nipmatchlna is a 2.45 GHz receive front end for the radio of a wearable medical patch, on IHP SG13G2
+(ihp-sg13g2). It is an inductorless cascode LNA with resistive feedback, matched by a filter-type
+network of board lines: a single-pole Chebyshev bandpass made of one K-inverter (a shunt
+short-circuited stub), one quarter-wave line, and a shortening of that line that cancels the pad's
+susceptance. Around the LNA are pad ESD, a rail clamp, a bias mirror with power-down, an RF power
+detector, and a DC test path that a SystemVerilog test controller unlocks with a fixed key. A power-on
+reset holds the controller in normal mode while its supply ramps. A production tester applies a CW
+tone and reads only DC pins.
+
+This is the first cut: every block is transistors on the kit's models, simulated as schematics at the
+four locked corners. Nothing is drawn yet.
+
+## Block diagram
+
+```
+ board (patch substrate, LTRA lines)          die: VDD/VSS 1.08-1.32 V, VDDD for the controller
+ P1 50R -+- Z1 line (l/4 - dl) -- RFIN [rfpad] -Cblk- M1 -- M2 -- PMOS load --+-- Cout -- RFOUT [rfpad] -- P2 50R
+         |                                       ^----------- R_F -----------'        |
+    shorted stub (K01)                                                    Cdet -- detector -- VDET
+ IREF (host, from VDD) -> bias: VBP, VCAS (replica), VBD, VREFD, VMON;  PD opens IREF
+ testmux: VMON | VDET -> TEST [rfpad] -> tester's probe 1 Mohm || 10 pF
+ SCLK SDI CSN -> test_ctrl (RTL) -> SELM SELD DETEN DETZ (one-hot, all 0 in NORMAL)
+ por: power-on reset on VDDD, with RSTN and PD -> RSTI (the controller's reset); PD's pull-up
+ clamp: RC-triggered sg13_hv NMOS across VDD and VSS
+```
+
+| Block | File | What it is |
+|---|---|---|
+| rfpad | ip/rfpad.cir | pad with gate-off sg13_hv NMOS and PMOS drain diodes (about 109 fF in all) |
+| clamp | ip/clamp.cir | RC-triggered (0.5 us) sg13_hv NMOS rail clamp |
+| lna | ip/lna.cir | cascode common source, 180 um M1, R_F 1.1 kohm, 4.4 mA |
+| bias | ip/bias.cir | mirrors of the host's 20 uA; wide-swing VCAS; detector references; VMON |
+| detector | ip/detector.cir | 100 fF into a weak-inversion source follower, gate on VREFD through rhigh |
+| testmux | ip/testmux.cir | two transmission gates, off under PD |
+| por | ip/por.cir | RC power-on reset combined with RSTN and PD; PD's pull-up |
+| die top | ip/nipmatchlna.cir | the blocks wired; included by the benches |
+| network | design/match.py, board/match.cir | the filter-type match, its values generated in board/match_values.inc |
+| controller | rtl/test_ctrl.sv | serial frame, key, NORMAL -> BIAS -> DET_ZERO -> DET_RF |
+
+## Results
+
+Every figure below comes from one whole run, `signoff run signoff/nipmatchlna.toml`, on the
+schematic (transistors on the kit's models, estimated wire loads; no extracted layout), at the
+four locked corners; the worst corner is named.
+
+| Row | Limit | Worst (corner) | Range | Status |
+|---|---|---|---|---|
+| S21 at 2.45 GHz, with the board lines | >= 10 dB | 11.12 dB (slow_hot) | 11.12 to 11.95 | met, schematic |
+| worst S11, 2.400-2.4835 GHz | <= -8 dB | -17.23 dB (slow_cold) | -19.11 to -17.23 | met, schematic |
+| noise figure at 2.45 GHz, lines' noise added | <= 5 dB | 3.44 dB (fast_hot) | 2.53 to 3.44 | met, schematic |
+| normal-mode supply power (tt) | <= 10 mW | 5.55 mW | | met, schematic |
+| power-down current (fast_hot) | <= 2 uA | 0.292 uA | | met, schematic |
+| detector step, -25 dBm | >= 5 mV | 9.32 mV (fast_hot) | 9.32 to 12.60 | met, schematic |
+| detector step under mismatch, 8 samples | >= 5 mV | 8.81 mV (fast_hot) | 8.81 to 12.82 | met, schematic |
+| whole circuit, tone gain, tt (function_tt) | >= 10 dB | 11.88 dB | | met, schematic |
+| whole circuit, tone gain, every corner | >= 10 dB | 11.04 dB (slow_hot) | 11.04 to 11.88 | met, schematic |
+| test modes: wrong readings | 0 | see the run | | see signoff/pending |
+| stability, least mu 0.1-20 GHz, 16 points | >= 1 | 1.026 (fast_hot, -20 C, 1.32 V) | 1.026 to 1.047 | met, schematic |
+| start-up settling | <= 1000 ns | 73.7 ns (slow_cold) | 48.8 to 73.7 | met, schematic |
+| power-up reset (own row) | 0 | 0 | | met, schematic |
+| model S21 agreement; logic bench and reset test; flow | | | | not built: signoff/pending |
+| IP1dB (stretch, model) | >= -20 dBm | | | not measured: no model yet |
+| ESD gate peak under 1 A (stretch) | <= 4 V | 7.1 V (tt, printed by the esd bench) | 6.6 to 8.2 | missed; not judged by the run, whose deck is unpowered |
+
+The CI run's wall time is printed at the end of `.ci/run`.
+
+## Running it
+
+The project needs `signoff`, the sign-off command (`signoff help`), with ngspice, Icarus Verilog and
+the ihp-sg13g2 kit under `$PDK_ROOT`. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means that everything that failed stands in `signoff/pending`.
+
+The main job, the sign-off run, whole:
+
+    make signoff
+
+The tests (what `.ci/run` calls):
+
+    make test
+
+Other steps of the flow: `make network` (simulate the pad admittance at every corner and design the
+board network), `make rtl` (compile the controller for the decks), `make sim BENCH=sparam CORNER=tt`
+(one bench at one corner while designing), `make stimulus` (type out the modes and powerup stimuli).
+
+## How it is checked
+
+Benches are plain ngspice decks in `benches/`: sparam (S21, S11, mu, with M1's and M2's headroom and
+gate capacitance), noise, power, pdown, detector, top (the whole circuit with the controller in
+d_cosim, a 30 ns tone run), modes (the controller through its states), powerup, startup and esd. They
+feed signals through real source impedances with real edges and load each block with its next stage.
+The long transient benches (detector, modes, powerup) drive RFIN through the board network's exact
+Thevenin equivalent at 2.45 GHz (board/match.cir), since ngspice's lossy-line convolution grows with the
+square of a run's length; the AC benches and top keep the lines.
+
+### Measurement code
+
+`meas/` turns the benches' ngspice data into figures. After each run signoff calls `python3 -m
+meas.post POST` from the project root; the post reads the files that the deck wrote into
+`$SIGNOFF_DIR` with `wrdata` and prints `name = number` lines. It exits with status 2, the reason on
+stderr, on any missing, empty, truncated, garbled or non-finite input.
+
+- sparam: S = B A^-1 from the port waves a, b = (V +- Z0 I) / (2 sqrt Z0) of two runs, one from each
+  port (R. Fujimoto, "Foundation of S-Parameter and Silicon High-Frequency Amplifier", section 2.2);
+  S21 and S11 at 2.45 GHz, the worst S11 of the band, and the least Edwards-Sinsky mu.
+- noise: F = 1 + inoise^2 / (4 k T0 50 ohm) with noiseless ports, plus the board lines' noise
+  (L_a - 1) T_board / T0 from the network's simulated available loss, since LTRA is silent in .noise
+  (same book, section 3.2).
+- top: least-squares tone fit over whole periods; gain port to port.
+- detector: time-weighted window means; the step and the zero's shift with the tone.
+- startup: settling within 2% after PD release or VDD at 98%, with the clamp's peak and charge.
+- modes: each window's TEST reading held to its state; an undriven pad must decay with the probe's
+  own time constant.
+
+`make test` runs known-answer tests on real ngspice runs of the decks in `tests/cases/` (a 100 ohm load
+gives S11 = 1/3, a matched 3 dB pad gives S21 = -3 dB and NF = 3.01 dB at 290 K, swapped ports and a
+sign slip fail, worst-of-band in both orders), the network script's tests (the specification's Z1, x1
+and K01; a matched quarter-wave board line loses 0.11 dB in ngspice), and the controller's Icarus run.
+
+Planted faults (`[[fault]]` in signoff/nipmatchlna.toml, patches in tests/faults/): R_F wired to the
+cascode node (fails S21), the power-on reset left out of RSTI (fails the power-up row), and swapped
+ports and a flipped current sign in the measurement code (fail its tests).
+
+## Documents
+
+- docs/review.md: each finding of the design review (R1 to R13) and of the second review (C1), with
+  the test or run that shows it fixed.
+- doc/design_review.rst: the second review's cases.
+- docs/failures.md: each design failure met, with its symptom, cause and fix.
+- signoff/pending: every row, cell and fault not met or not built yet.
