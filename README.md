@@ -41,9 +41,11 @@ four locked corners. Nothing is drawn yet.
 
 ## Results
 
-Every figure below comes from one whole run, `signoff run signoff/nipmatchlna.toml`, on the
-schematic (transistors on the kit's models, estimated wire loads; no extracted layout), at the
-four locked corners; the worst corner is named.
+Every figure below comes from one whole run of `.ci/run` on a clean clone with an empty HOME
+(`signoff run signoff/nipmatchlna.toml`, 2026-12-24), on the schematic: transistors on the kit's
+models with estimated pad and wire loads, no extracted layout, at the four locked corners; the worst
+corner is named. The ESD figures come from `signoff sim signoff/nipmatchlna.toml esd --corner C` at
+each corner, schematic.
 
 | Row | Limit | Worst (corner) | Range | Status |
 |---|---|---|---|---|
@@ -56,15 +58,18 @@ four locked corners; the worst corner is named.
 | detector step under mismatch, 8 samples | >= 5 mV | 8.81 mV (fast_hot) | 8.81 to 12.82 | met, schematic |
 | whole circuit, tone gain, tt (function_tt) | >= 10 dB | 11.88 dB | | met, schematic |
 | whole circuit, tone gain, every corner | >= 10 dB | 11.04 dB (slow_hot) | 11.04 to 11.88 | met, schematic |
-| test modes: wrong readings | 0 | see the run | | see signoff/pending |
+| test modes: wrong readings | 0 | 0 | 0 at all four corners | met, schematic |
 | stability, least mu 0.1-20 GHz, 16 points | >= 1 | 1.026 (fast_hot, -20 C, 1.32 V) | 1.026 to 1.047 | met, schematic |
 | start-up settling | <= 1000 ns | 73.7 ns (slow_cold) | 48.8 to 73.7 | met, schematic |
 | power-up reset (own row) | 0 | 0 | | met, schematic |
-| model S21 agreement; logic bench and reset test; flow | | | | not built: signoff/pending |
+| controller's reset test in Icarus: unknown outputs | 0 | 0 | | met (RTL) |
+| model S21 agreement; logic bench around the model; flow | | | | not built: signoff/pending |
 | IP1dB (stretch, model) | >= -20 dBm | | | not measured: no model yet |
-| ESD gate peak under 1 A (stretch) | <= 4 V | 7.1 V (tt, printed by the esd bench) | 6.6 to 8.2 | missed; not judged by the run, whose deck is unpowered |
+| ESD gate peak under 1 A (stretch) | <= 4 V | 8.16 V (slow_hot) | 6.59 to 8.16 | missed; the run does not judge it (its deck is unpowered, so it never uses {vdd}) |
 
-The CI run's wall time is printed at the end of `.ci/run`.
+CI wall time: 552 s for the whole `.ci/run` (tests and sign-off) on 8 cores, on 2026-12-24; the run
+prints it on its last line. The detector's zero moves by 2.0% of the step with the tone on (tt; at
+most 10%).
 
 ## Running it
 
@@ -88,8 +93,9 @@ board network), `make rtl` (compile the controller for the decks), `make sim BEN
 
 Benches are plain ngspice decks in `benches/`: sparam (S21, S11, mu, with M1's and M2's headroom and
 gate capacitance), noise, power, pdown, detector, top (the whole circuit with the controller in
-d_cosim, a 30 ns tone run), modes (the controller through its states), powerup, startup and esd. They
-feed signals through real source impedances with real edges and load each block with its next stage.
+d_cosim, a 30 ns tone run), modes (the controller through its states), powerup, startup and esd;
+logic runs the controller's reset test in Icarus. They feed signals through real source impedances
+with real edges and load each block with its next stage.
 The long transient benches (detector, modes, powerup) drive RFIN through the board network's exact
 Thevenin equivalent at 2.45 GHz (board/match.cir), since ngspice's lossy-line convolution grows with the
 square of a run's length; the AC benches and top keep the lines.
@@ -119,8 +125,9 @@ sign slip fail, worst-of-band in both orders), the network script's tests (the s
 and K01; a matched quarter-wave board line loses 0.11 dB in ngspice), and the controller's Icarus run.
 
 Planted faults (`[[fault]]` in signoff/nipmatchlna.toml, patches in tests/faults/): R_F wired to the
-cascode node (fails S21), the power-on reset left out of RSTI (fails the power-up row), and swapped
-ports and a flipped current sign in the measurement code (fail its tests).
+cascode node (fails S21), the power-on reset left out of RSTI (fails the power-up row), det_zero left
+out of the controller's reset (fails the reset test), and swapped ports and a flipped current sign in
+the measurement code (fail its tests).
 
 ## Documents
 

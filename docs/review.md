@@ -12,7 +12,7 @@ review's record and in the last row here.
 | R2 | Detector gate floats in DET_RF; a switch to VREFD passes the tone in DET_ZERO; the probe left at VMON | ip/detector.cir: gate on VREFD through rhigh (~30 kohm), ZERO shunt through 2 pF to an NMOS on VSS (~70 ohm). Runs: detector bench reads DET_ZERO with the tone off and on, prints zero_shift_pct (tt 2.0%, limit 10%); modes bench reads DET_ZERO after BIAS after the probe settles | shown at tt; the other corners in the sign-off run |
 | R3 | state[1:0] cannot drive two transmission gates | rtl/test_ctrl.sv: registered one-hot selects, all 0 in NORMAL and after reset. Runs: modes bench, each state's TEST reading in its window (mode_errors = 0 at tt); `tests/test_rtl.py` (Icarus) | shown at tt |
 | R4 | VCAS from a divider pushes M1 or M2 into triode | ip/bias.cir: VCAS from a replica of M2 on a self-cascode device at M1's Vdsat; ip/lna.cir R_B lifts the drain DC. Run: sparam bench prints m1_vds_margin_v and m2_vds_margin_v (fast_hot 69 and 100 mV; >= 50 mV) | shown at the four corners on the schematic; the stability grid's 16 points print them too |
-| R5 | A reset released on SCLK eats the next frame's first edges | rtl/test_ctrl.sv: asynchronous assert and release. Runs: `tests/rtl/tb_test_ctrl.sv` (a reset, then one frame, obeyed); modes bench window first_frame_after_reset | shown |
+| R5 | A reset released on SCLK eats the next frame's first edges | rtl/test_ctrl.sv: asynchronous assert and release. Runs: `tests/rtl/tb_test_ctrl.sv` (a reset, then one frame, obeyed); modes bench window first_frame_after_reset; logic bench (reset test in Icarus: no unknown output after RSTN or PD reset, from unknown flops) | shown |
 | R6 | Power-down current left out the reference and the controller | benches/pdown.cir: supply_ua = I(VDD) + I(VDDD) + the host reference (fed from its own source), each block's share printed by a second die on per-block supplies (their sum equals the total); the log is free of "Transient op". The controller as kit-cell transistors from its gate netlist is not built yet (it needs the flow) | partly: the controller's share is pending |
 | R7 | Controller flops wake in a test state; PD kept the state | PD resets the controller (RTL); PD's on-die pull-up in ip/por.cir; the mux is off under PD (ip/testmux.cir). Runs: modes bench (power-ups with RSTN high and no frame, PD during BIAS: windows powerup_from_*, pd_during_bias) | shown at tt; see C1 for the power-on reset itself |
 | R8 | An RC clamp fires on a 1 us ramp; an ideal supply hides the sag; settle counted from the ramp's start | benches/startup.cir: 1 us and 10 us ramps behind 0.5 ohm and board decoupling, settle counted from VDD at 98% and from PD release, the clamp's peak current and charge printed (tt: 0.84 mA, 0.065 nC on the 1 us ramp) | shown |
