@@ -1,6 +1,7 @@
 * detector: RF power detector on the RFOUT node, a square-law source follower in weak inversion.
 *
-* IN    the RFOUT node (about 95 mV peak at 2.45 GHz for -25 dBm at RFIN, tt)
+* IN    the RFOUT node (about 70 mV peak at 2.45 GHz for -25 dBm at RFIN, tt, with the LNA's
+*       11.9 dB; the architecture's budget assumed 95 mV)
 * OUT   VDET, the follower's source, filtered; to the test mux
 * EN    det_en from the controller (VDDD level): low = off, no current
 * ZERO  det_zero from the controller: high = the tone is shunted away from the gate
@@ -18,24 +19,24 @@
 * The shunt is therefore an NMOS with its source on VSS (full VDD overdrive), in series with Cz to the
 * gate: 2 pF (32 ohm at 2.45 GHz) plus the switch's ~60 ohm, about 70 ohm of RF shunt against
 * Cdet's 650 ohm. Off, the switch's drain capacitance in series with Cz adds ~12 fF to the gate net.
-* Development bench at tt (95 mV peak at IN): gate 73 mV peak live, 10 mV peak in ZERO; Cdet's
+* With a stand-in drive of 95 mV peak at IN (tt, schematic): gate 73 mV peak live, 10 mV peak in ZERO; Cdet's
 * divider 0.78 (gate net ~28 fF: follower 11 fF, open shunt 12 fF, wiring 4 fF).
 .subckt detector IN OUT EN ZERO VBD VREFD VDD VSS
 * --- coupling and gate bias ---
 * Cdet 100 fF (8.2u x 8.2u at 1.5 fF/um^2): the budget's maximum load on RFOUT; bottom plate on IN
 XCdet g IN cap_cmim w=8.2u l=8.2u
-Cwin IN VSS 3f
 * estimated wire load: Cdet bottom plate and its feed from the RFOUT node
-Cwg g VSS 3f
+Cwin IN VSS 3f
 * estimated wire load: gate net (Cdet top plate, follower gate, Cz top plate)
+Cwg g VSS 3f
 * R_G: rhigh 0.5u x 10u, about 30 kohm: DC path from VREFD (R2, >= 20 kohm); 46x Cdet's reactance at
 * 2.45 GHz (no loss of tone), and (Cdet + Cz) x R_G = 60 ns lets the switch's charge leave in a window
 XRg g VREFD VSS rhigh w=0.5u l=10u
 * --- zero shunt ---
 * Cz 2 pF (36.5u x 36.5u): 32 ohm at 2.45 GHz; top plate on the gate, bottom plate on the switch
 XCz g z cap_cmim w=36.5u l=36.5u
-Cwz z VSS 8f
 * estimated wire load: Cz bottom plate to substrate (~1300 um^2) and the switch's drain wire
+Cwz z VSS 8f
 * Mz: 10u/0.13u in 2 fingers, Vgs = VDD: about 60 ohm, so ~70 ohm of shunt in all (gate tone in ZERO
 * ~10% of live, zero shift ~ U_T x^2/4 < 1 mV); 10u rather than 20u halves its ~10 fF off-state load
 XMz z ZERO VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
@@ -68,6 +69,6 @@ XMoff vbg enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * Cf 1 pF (26u x 26u): holds the source against the tone (65 ohm at 2.45 GHz against the follower's
 * 1/gm ~ 3 kohm), leaving sub-mV ripple; with the probe's 10 pF behind the mux it settles in ~50 ns
 XCf OUT VSS cap_cmim w=26u l=26u
-Cwf OUT VSS 10f
 * estimated wire load: Cf bottom plate and the VDET route to the test mux
+Cwf OUT VSS 10f
 .ends detector
