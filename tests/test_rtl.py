@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def test_controller_steps_through_its_states(tmp_path):
     out = tmp_path / "tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(out), str(ROOT / "rtl/test_ctrl.sv"),
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "benches/rtl"), "-o", str(out), str(ROOT / "rtl/test_ctrl.sv"),
                             str(ROOT / "tests/rtl/tb_test_ctrl.sv")], capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
     run = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, timeout=60)

@@ -24,18 +24,7 @@ module tb_reset;
     unknown += n;
   endtask
 
-  task automatic frame(input logic [15:0] word, input integer n);
-    integer i;
-    csn = 0;
-    #50;
-    for (i = 0; i < n; i++) begin
-      sdi = word[15 - i];
-      #50 sclk = 1;
-      #50 sclk = 0;
-    end
-    #50 csn = 1;
-    #100;
-  endtask
+  `include "host_frame.svh"
 
   initial begin
     #10 rstn = 0;

@@ -10,19 +10,7 @@ module tb_test_ctrl;
 
   test_ctrl #(.KEY(KEY)) dut (.*);
 
-  // one frame of n bits, MSB first, SCLK at 10 MHz; bits past 16 repeat the last one
-  task automatic frame(input logic [15:0] word, input integer n);
-    integer i;
-    csn = 0;
-    #50;
-    for (i = 0; i < n; i++) begin
-      sdi = word[(i < 16) ? 15 - i : 0];
-      #50 sclk = 1;
-      #50 sclk = 0;
-    end
-    #50 csn = 1;
-    #100;
-  endtask
+  `include "host_frame.svh"
 
   task automatic expect_outputs(input logic [3:0] want, input string what);
     if ({sel_mon, sel_det, det_en, det_zero} !== want) begin
