@@ -67,7 +67,7 @@ each corner, schematic.
 | IP1dB (stretch, model) | >= -20 dBm | | | not measured: no model yet |
 | ESD gate peak under 1 A (stretch) | <= 4 V | 8.16 V (slow_hot) | 6.59 to 8.16 | missed; the run does not judge it (its deck is unpowered, so it never uses {vdd}) |
 
-CI wall time: 540 s for the whole `.ci/run` (tests and sign-off) on 8 cores, on 2026-12-24; the run
+CI wall time: 585 s for the whole `.ci/run` (tests and sign-off) on 8 cores, on 2026-12-24; the run
 prints it on its last line. The detector's zero moves by 2.0% of the step with the tone on (tt; at
 most 10%).
 
