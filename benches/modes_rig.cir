@@ -3,7 +3,8 @@
 * for runs of this length), 50 ohm at RFOUT, the controller (RTL in d_cosim, benches/controller.cir) on
 * VDDD, and the host: supply rails behind 0.5 ohm with 100 nF of board decoupling, and RSTN, PD, CSN,
 * SCLK and SDI behind 50 ohm. The host's waveforms (host_supply, host_rstn, ..., tone_on) come from the
-* stimulus that the deck includes before this file.
+* stimulus that the deck includes before this file, with modes_stop, the run's length. The run writes
+* modes.txt (time, v(test), vmon, vdet) for the post (meas.post modes).
 .include benches/instruments.cir
 .include benches/controller.cir
 .include board/match.cir
@@ -26,3 +27,13 @@ Xdut rfin p2 test vdd 0 vddd iref pd rstn rsti selm seld deten detz nipmatchlna
 Bsrc emf 0 V = {35.57m*match_th_gain}*sin(2*pi*2.45e9*time)*v(tone_on)
 Xnet emf rfin board_thevenin
 Rp2 p2 0 50
+.save v(test) v(xdut.vmon) v(xdut.vdet) v(vdd) v(vddd)
+.tran 0.1n {modes_stop} 0 20n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let vmon = v(xdut.vmon)
+let vdet = v(xdut.vdet)
+wrdata modes.txt v(test) vmon vdet
+.endc

@@ -7,14 +7,4 @@
 * fault at every corner.
 .include benches/powerup_stimulus.inc
 .include benches/modes_rig.cir
-.save v(test) v(xdut.vmon) v(xdut.vdet) v(vdd) v(vddd)
-.tran 0.1n {modes_stop} 0 20n
-.control
-run
-set wr_singlescale
-set wr_vecnames
-let vmon = v(xdut.vmon)
-let vdet = v(xdut.vdet)
-wrdata modes.txt v(test) vmon vdet
-.endc
 .end

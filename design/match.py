@@ -307,8 +307,9 @@ def line_rlc(z):
     return 2 * ALPHA * z, z / V_PHASE, 1 / (z * V_PHASE)
 
 
-def values_text(net, table, worst):
-    z_th, gain = thevenin(net, F_TONE)
+def values_text(net, table, worst, z_th, gain, loss_db):
+    """The generated values; z_th, gain and loss_db: the network at the benches' tone (thevenin,
+    available_loss_db)."""
     if z_th.imag <= 0:
         raise DesignError(f"the network's impedance at the pad at {F_TONE:g} Hz is {z_th:.1f} ohm, not inductive")
     r1, l1, c1 = line_rlc(net["z1"])
@@ -327,7 +328,7 @@ def values_text(net, table, worst):
               f".param match_len_stub = {net['l_stub']:.6g}",
               f".param match_r_line = {r1:.6g} match_l_line = {l1:.6g} match_c_line = {c1:.6g}",
               f".param match_r_stub = {rs:.6g} match_l_stub = {ls:.6g} match_c_stub = {cs:.6g}",
-              f"* available loss of the network from a 50 ohm source at 2.45 GHz: {available_loss_db(net, F_TONE):.4f} dB",
+              f"* available loss of the network from a 50 ohm source at 2.45 GHz: {loss_db:.4f} dB",
               "* the network's exact Thevenin equivalent at the pad at 2.45 GHz with port 1's 50 ohm generator,",
               "* for the long transient benches (a single tone) that cannot carry the lines' convolution:",
               "* R and L in series, and the open-circuit voltage as a share of the generator's EMF",
@@ -364,13 +365,14 @@ def main(argv=None):
         y = at0[corner]
         print(f"{corner:<10} {y.real * 1e3:8.4f} {y.imag / (2 * math.pi * F0) * 1e15:8.1f}  {worst[corner]:8.2f}")
     print(f"worst in-band S11 over the corners: {max(worst.values()):.2f} dB")
+    z_th, gain = thevenin(net, F_TONE)
+    loss_db = available_loss_db(net, F_TONE)
     try:
-        text = values_text(net, table, worst)
+        text = values_text(net, table, worst, z_th, gain, loss_db)
     except DesignError as error:
         print(f"match.py: {error}; nothing written", file=sys.stderr)
         return 2
-    z_th, gain = thevenin(net, F_TONE)
-    print(f"at {F_TONE / 1e9:g} GHz: available loss {available_loss_db(net, F_TONE):.3f} dB; seen from the pad "
+    print(f"at {F_TONE / 1e9:g} GHz: available loss {loss_db:.3f} dB; seen from the pad "
           f"{z_th.real:.1f} + j{z_th.imag:.1f} ohm, open-circuit voltage {abs(gain):.4f} of the generator's EMF")
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
