@@ -10,12 +10,13 @@ XRt VDD rc VSS rhigh w=0.5u l=92u
 XCt rc VSS cap_cmim w=36.5u l=36.5u
 * estimated wire load of the RC node and the inverter input
 Crc rc VSS 5f
-* trigger inverter: the PMOS (40 um) charges the clamp's 2.5 pF gate in a few ns
-XMip gate rc VDD VDD sg13_hv_pmos w=40u l=0.45u ng=8
+* trigger inverter: the PMOS (80 um) charges the clamp's ~5 pF gate in a few ns
+XMip gate rc VDD VDD sg13_hv_pmos w=80u l=0.45u ng=16
 XMin gate rc VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
-* clamp device: 800 um of sg13_hv NMOS, 80 fingers of 10 um; off-state leakage sets the
-* power-down share (150 nA budget at fast_hot)
-XMc VDD gate VSS VSS sg13_hv_nmos w=800u l=0.45u ng=80
+* clamp device: 1600 um of sg13_hv NMOS, 160 fingers of 10 um, sized for a 1 A pulse into a pad: it
+* holds the unpowered VDD at ~4.1 V (800 um let it reach 6.3 V at slow_hot, beyond what the thin-oxide
+* devices on VDD should see); off-state leakage sets the power-down share (150 nA budget at fast_hot)
+XMc VDD gate VSS VSS sg13_hv_nmos w=1600u l=0.45u ng=160
 * estimated wire load of the gate line
-Cgate gate VSS 20f
+Cgate gate VSS 40f
 .ends clamp

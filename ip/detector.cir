@@ -25,8 +25,8 @@
 * --- coupling and gate bias ---
 * Cdet 100 fF (8.2u x 8.2u at 1.5 fF/um^2): the budget's maximum load on RFOUT; bottom plate on IN
 XCdet g IN cap_cmim w=8.2u l=8.2u
-* estimated wire load: Cdet bottom plate and its feed from the RFOUT node
-Cwin IN VSS 3f
+* estimated wire load: Cdet bottom plate (its feed from the RFOUT node is the die top's route estimate)
+Cwin IN VSS 2f
 * estimated wire load: gate net (Cdet top plate, follower gate, Cz top plate)
 Cwg g VSS 3f
 * R_G: rhigh 0.5u x 10u, about 30 kohm: DC path from VREFD (R2, >= 20 kohm); 46x Cdet's reactance at
@@ -69,6 +69,7 @@ XMoff vbg enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * Cf 1 pF (26u x 26u): holds the source against the tone (65 ohm at 2.45 GHz against the follower's
 * 1/gm ~ 3 kohm), leaving sub-mV ripple; with the probe's 10 pF behind the mux it settles in ~50 ns
 XCf OUT VSS cap_cmim w=26u l=26u
-* estimated wire load: Cf bottom plate and the VDET route to the test mux
+* estimated wire load: Cf bottom plate, 676 um^2 x 7.1 aF/um^2 + 104 um x 53 aF/um (the VDET route to
+* the test mux is the die top's route estimate)
 Cwf OUT VSS 10f
 .ends detector

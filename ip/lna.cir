@@ -36,6 +36,14 @@ XCbp   VBP VDD cap_cmim w=36.5u l=36.5u
 * power-down: pulls M1's gate to VSS; 4 um adds ~3 fF at the gate. The load's off leakage
 * (~200 nA at fast_hot) runs through R_F and this switch
 XMpd   g1 PD VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+* secondary ESD clamp at M1's gate: two diode-connected NMOS in series to VSS, 40 um each (8 x 5 um).
+* Under a 1 A pad pulse the pad jumps ~11 V in the first ns and Cblk feeds the gate C dV/dt ~ 25 mA;
+* 40 um devices hold that at ~1.5 V each (three of 10 um let the gate reach 6.4 V at slow_hot, two of
+* 20 um 4.1 V). In normal mode the gate sits at V_GS1 ~ 0.5 V, ~0.25 V a device: subthreshold, under
+* 1 uA, whose shot noise is 1% of R_F's. The stack adds ~20 fF at the gate (the first device's
+* drain junction and C_gs in series with the second).
+XMe1   g1 g1 e1 VSS sg13_lv_nmos w=40u l=0.13u ng=8
+XMe2   e1 e1 VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
 * estimated wire loads: M1 gate routing; cascode drain routing to R_F, Cout and the detector tap
 Cg1w   g1 VSS 5f
 Cd2w   d2 VSS 10f
