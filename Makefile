@@ -1,16 +1,31 @@
 # nipmatchlna: the flow, in order.
+#   make install     install what the project uses (one step; make test and make signoff call it)
 #   make network     simulate Y_L at the RFIN pad at every corner, design the board network
 #   make rtl         compile the test controller for the whole-circuit decks (Icarus, d_cosim)
+#   make gds         draw the laid-out blocks from their KLayout scripts into build/gds
+#   make rules       the project's own LU.b and wide-metal checks on every drawn block
 #   make sim BENCH=sparam CORNER=tt    one bench at one corner while designing
-#   make test        the project's own tests (measurement code, network script, controller)
-#   make signoff     the sign-off run, whole (only a last line SIGNOFF PASS is signed off)
+#   make look        the look-only device prints on the schematic (outside the sign-off)
+#   make crossings   each block's shortest bench at the crossings of the ranges (outside CI)
+#   make test        the project's own tests (measurement code, network script, controller, rules)
+#   make signoff     the sign-off run, whole, on every configuration in signoff/ (only a last line
+#                    SIGNOFF PASS is signed off)
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/nipmatchlna.toml
 BENCH ?= sparam
 CORNER ?= tt
 COSIM := build/rtl/ctrl_cosim.vvp
+# blocks drawn by a script in layout/; testmux and por stay schematic
+DRAWN :=
+GDS := $(DRAWN:%=build/gds/%.gds)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt slow_cold slow_hot fast_hot
 
-.PHONY: network rtl sim test signoff stimulus generated clean
+.PHONY: install network rtl gds rules sim look crossings test signoff stimulus generated clean
+
+install:
+	bash tools/install.sh
 
 network:
 	$(PYTHON) design/match.py
@@ -21,6 +36,15 @@ $(COSIM): rtl/test_ctrl.sv benches/rtl/ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) $< $@
+
+rules: gds
+	$(PYTHON_EXE) layout/rules.py $(GDS)
+
 stimulus:
 	$(PYTHON) benches/modes_gen.py
 
@@ -29,14 +53,21 @@ generated:
 	$(PYTHON) design/match.py --out build/generated/match_values.inc
 	$(PYTHON) benches/modes_gen.py --out-dir build/generated
 
-sim: rtl
+sim: rtl gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: rtl
+look:
+	for b in devices_op devices_noise startup_devices; do for c in $(CORNERS); do \
+	  signoff sim configs/look.toml $$b --corner $$c --schematic || exit 1; done; done
+
+crossings: rtl gds
+	bash configs/crossings.sh
+
+test: install rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl generated
-	signoff run $(CONFIG)
+signoff: install rtl generated gds
+	status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 clean:
 	rm -rf build

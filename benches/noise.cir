@@ -3,7 +3,8 @@
 * taken at T0 = 290 K by the post (meas.post noise), the die's devices make noise at the corner's
 * temperature. The board lines (LTRA) are silent in .noise, so the post adds their noise as
 * (L_a - 1) T_board from the network's available loss, simulated here between two more noiseless
-* 50 ohm ports (R1), and prints the network's share.
+* 50 ohm ports (R1), and prints the network's share. The deck reads nets and sources only; the shares
+* of single devices (and that the kit's resistors make noise) are in benches/look/devices_noise.cir.
 .include benches/instruments.cir
 .include board/match.cir
 .include ip/nipmatchlna.cir
@@ -25,16 +26,6 @@ set wr_vecnames
 noise v(p2) vp1 lin 3 2.44e9 2.46e9 1
 setplot previous
 wrdata noise.txt inoise_spectrum
-* shares of the output noise density at 2.45 GHz (nV/sqrt(Hz)): R_F (rppd) shows that the kit's
-* resistors make noise in .noise; M1 and the PMOS load beside it
-let rf_share = onoise_n.xdie.xdut.xlna.xrf.nr1[1]*1e9
-let m1_share = onoise_n.xdie.xdut.xlna.xm1.nsg13_lv_nmos[1]*1e9
-let load_share = onoise_n.xdie.xdut.xlna.xmp.nsg13_lv_pmos[1]*1e9
-let total_out = onoise_spectrum[1]*1e9
-echo "onoise_rf_nv = $&rf_share"
-echo "onoise_m1_nv = $&m1_share"
-echo "onoise_load_nv = $&load_share"
-echo "onoise_total_nv = $&total_out"
 alter @vp1[acmag]=0
 alter @vp5[acmag]=1
 ac lin 1 2.45e9 2.45e9

@@ -3,7 +3,9 @@
 * 2.45 GHz and the worst S11 from 2.400 to 2.4835 GHz. Die B stands alone between ports 3 and 4: its
 * Edwards-Sinsky mu from 0.1 to 20 GHz (stability, R9). Each analysis runs twice, once from each
 * side, and writes port voltages and the currents into the network for the post (meas.post sparam).
-* Also printed: M1's and M2's Vds - Vdsat (R4), M1's cgg and cgd (R11), Y_L at die B's pad.
+* Also printed: Y_L at die B's pad (R11), and |S11|, |S22|, |S12 S21| where mu is least. The deck
+* reads nets and sources only, so that it runs on extracted blocks too; the device prints (M1's and M2's
+* Vds - Vdsat, R4; M1's cgg, cgd and gate with Miller, R11) are in benches/look/devices_op.cir.
 .include benches/instruments.cir
 .include board/match.cir
 .include ip/nipmatchlna.cir
@@ -21,19 +23,6 @@ Rp4 s4 p4 50
 .control
 set wr_singlescale
 set wr_vecnames
-op
-* R4: headroom of M1 and M2 (PSP's vsat output is Vds - Vdsat); R11: M1's gate capacitance, PSP's
-* cgg and cgd with the overlaps, which PSP gives apart (cgsol, cgdol)
-let m1_vds_margin_v = @n.xa.xdut.xlna.xm1.nsg13_lv_nmos[vds] - @n.xa.xdut.xlna.xm1.nsg13_lv_nmos[vdss]
-let m2_vds_margin_v = @n.xa.xdut.xlna.xm2.nsg13_lv_nmos[vds] - @n.xa.xdut.xlna.xm2.nsg13_lv_nmos[vdss]
-let m1_cgg_ff = 1e15*(@n.xa.xdut.xlna.xm1.nsg13_lv_nmos[cgg] + @n.xa.xdut.xlna.xm1.nsg13_lv_nmos[cgsol] + @n.xa.xdut.xlna.xm1.nsg13_lv_nmos[cgdol])
-let m1_cgd_ff = 1e15*(@n.xa.xdut.xlna.xm1.nsg13_lv_nmos[cgd] + @n.xa.xdut.xlna.xm1.nsg13_lv_nmos[cgdol])
-let lna_ma = 1e3*@n.xa.xdut.xlna.xm1.nsg13_lv_nmos[ids]
-echo "m1_vds_margin_v = $&m1_vds_margin_v"
-echo "m2_vds_margin_v = $&m2_vds_margin_v"
-echo "m1_cgg_ff = $&m1_cgg_ff"
-echo "m1_cgd_ff = $&m1_cgd_ff"
-echo "lna_ma = $&lna_ma"
 ac lin 168 2.4e9 2.4835e9
 let v1 = v(p1)
 let i1 = -i(vp1)
@@ -45,11 +34,6 @@ let gl = real(yl)*1e3
 let cl = imag(yl)/(2*pi*frequency)*1e15
 meas ac g_l_ms find gl at=2.45e9
 meas ac c_l_ff find cl at=2.45e9
-* M1's gate with Miller: cgg + cgd |A| with A = v(d1)/v(g1), M1's drain over its gate
-let miller = abs(v(xa.xdut.xlna.d1)/v(xa.xdut.xlna.g1))
-meas ac m1_gain_to_drain find miller at=2.45e9
-let m1_gate_miller_ff = op1.m1_cgg_ff + op1.m1_cgd_ff*m1_gain_to_drain
-echo "m1_gate_miller_ff = $&m1_gate_miller_ff"
 ac dec 40 0.1e9 20e9
 let v1 = v(p3)
 let i1 = -i(vp3)

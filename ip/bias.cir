@@ -4,7 +4,7 @@
 *       M1's V_dsat, so M1's V_DS follows V_dsat over the corners (wide-swing cascode bias, R4).
 * VBD: gate of the detector's sink unit, sg13_lv NMOS w=1u l=2u at 2.5 uA.
 * VREFD: ~10 uA into ~65 kohm of rppd, ~0.69 V, 2.2 pF to VSS, no DC load.
-* VMON: one load finger's copy (45 uA, 1/98 of the LNA current) into ~11 kohm: ~0.51 V.
+* VMON: one load finger's copy (45 uA, 1/118 of the LNA current) into ~11 kohm: ~0.51 V.
 * Normal mode ~155 uA at tt (budget 0.3 mA); power-down ~30 nA at fast_hot (budget 100 nA).
 * PD high opens the IREF path and pulls IREF to VDD (R6), rails VBP to VDD, VCAS and VBD to VSS.
 .subckt bias IREF PD VDD VSS VBP VCAS VBD VREFD VMON
@@ -23,7 +23,7 @@ XMn0   nref nref VSS VSS sg13_lv_nmos w=16u l=2u ng=4
 * off switch above it stacks the two and cuts that to a few nA
 XMn1   n1d nref VSS VSS sg13_lv_nmos w=36u l=2u ng=9
 XMs1   VBP pdb n1d VSS sg13_lv_nmos w=4u l=0.13u ng=1
-* VBP diode: one finger of the LNA load's geometry, so the load is a 98:1 copy; pulled to VDD under PD
+* VBP diode: one finger of the LNA load's geometry, so the load is a 118:1 copy; pulled to VDD under PD
 XMp0   VBP VBP VDD VDD sg13_lv_pmos w=2.5u l=0.2u ng=1
 XMpbp  VBP pdb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * VCAS replica: one load finger (45 uA) into one 2 um finger of M2 (the LNA's M2 runs 21.6 uA/um,
@@ -48,7 +48,7 @@ XMbdpd VBD PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMp3   VREFD vbp2 VDD VDD sg13_lv_pmos w=4u l=1u ng=4
 XRref  VREFD VSS VSS rppd w=0.5u l=124.5u
 XCref  VREFD VSS cap_cmim w=38.5u l=38.5u
-* VMON: one finger of the LNA load's geometry (1/98 of its current) into ~11 kohm of rppd (42 squares)
+* VMON: one finger of the LNA load's geometry (1/118 of its current) into ~11 kohm of rppd (42 squares)
 XMp4   VMON VBP VDD VDD sg13_lv_pmos w=2.5u l=0.2u ng=1
 XRmon  VMON VSS VSS rppd w=1u l=42u
 .ends bias

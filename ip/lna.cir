@@ -2,24 +2,27 @@
 * IN is the RFIN pad node, OUT the RFOUT pad node. M1 is self-biased through R_F (and R_B), the
 * PMOS load (gate on VBP) sets the current, M2's gate sits on VCAS from the bias block's replica (R4).
 * PD high pulls M1's gate, and through R_F the drain, to VSS; the bias block rails VBP and VCAS.
-* Design point at tt, 1.2 V: 4.4 mA, gm 43 mS, gate with Miller ~313 fF, R_in at IN ~505 ohm.
+* Design point at tt, 1.2 V: 5.3 mA, gate with Miller ~380 fF, Y_L at the pad 2.1 mS || 440 fF.
 .subckt lna IN OUT VDD VSS VBP VCAS PD
 * input DC block: 2.2 pF (38.3 um square) is 30 ohm at 2.45 GHz, small beside the input; bottom
 * plate (MINUS) on the pad side, where it counts in the pad's share
 XCblk  g1 IN cap_cmim w=38.3u l=38.3u
 * estimated wire load: Cblk bottom plate (Metal5) to substrate, 1467 um^2 x 7.1 aF/um^2 + 153 um x 53 aF/um
 Cblkbp IN VSS 19f
-* M1: 180 um (36 x 5 um fingers) at minimum length: gm ~43 mS at 4.4 mA (gm/Id ~9.7) with the gate
-* at 231 fF (cgg with overlaps) + 80 fF of C_gd x ~1.0 Miller = ~313 fF, inside the 330 fF share;
-* 200 um gives 45 mS but ~345 fF. L = 0.13 um also gives the highest V_GS (this kit's threshold falls
-* with length), which is the cascode's headroom
-XM1    d1 g1 VSS VSS sg13_lv_nmos w=180u l=0.13u ng=36
-* M2: cascode, 200 um (40 x 5 um): V_dsat ~0.19 V, the drain adds ~110 fF at the output
-XM2    d2 VCAS d1 VSS sg13_lv_nmos w=200u l=0.13u ng=40
-* PMOS current-source load: 98 fingers of 2.5 um x 0.2 um, each a copy of the bias block's VBP diode
-* finger (45 uA): 4.4 mA; L = 0.2 um keeps the drain at ~140 fF with ~400 ohm output resistance;
+* M1: 215 um (43 x 5 um fingers) at minimum length, 24.7 uA/um. 180 um at 4.4 mA kept the gate with
+* Miller at ~313 fF (the 330 fF share) but left S21 only 1.0 dB over its limit at slow_hot on the
+* schematic and 0.6 dB at ff, 1.08 V, 85 C; M1, M2 and the load scaled together by 1.2 at the same
+* current density (so the same headroom and the same VCAS replica) gain 0.8 dB at every corner and
+* lower the NF, for ~380 fF at the gate, which the network absorbs (worst in-band S11 -16.7 dB).
+* More current at 180 um gained 0.27 dB and ate M1's headroom. L = 0.13 um also gives the highest
+* V_GS (this kit's threshold falls with length), which is the cascode's headroom
+XM1    d1 g1 VSS VSS sg13_lv_nmos w=215u l=0.13u ng=43
+* M2: cascode, 240 um (48 x 5 um), 22 uA/um like the bias block's replica: V_dsat ~0.19 V
+XM2    d2 VCAS d1 VSS sg13_lv_nmos w=240u l=0.13u ng=48
+* PMOS current-source load: 118 fingers of 2.5 um x 0.2 um, each a copy of the bias block's VBP diode
+* finger (45 uA): 5.3 mA; L = 0.2 um keeps the drain capacitance low;
 * V_dsat ~0.27 V against 0.34 V of V_SD at 1.08 V (L = 0.3 um, 400 um was tried: no gain, more current)
-XMP    d2 VBP VDD VDD sg13_lv_pmos w=245u l=0.2u ng=98
+XMP    d2 VBP VDD VDD sg13_lv_pmos w=295u l=0.2u ng=118
 * R_F: ~1.1 kohm (rppd 2 um x 8.2 um) sets R_in at IN ~505 ohm with OUT on a 50 ohm port
 XRF    d2 g1 VSS rppd w=2u l=8.2u
 * R_B: gate to VSS, ~8.8 kohm = 8 x R_F: lifts the drain DC to 1.125 x V_GS1 so M1 and M2 both keep

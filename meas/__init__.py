@@ -5,7 +5,7 @@ window  time-weighted window means, integrals and picking the worst of a set
 sparam  port waves and the two-port scattering matrix, Edwards-Sinsky stability
 noise   IEEE noise factor from .noise, with the board lines' noise added
 tone    amplitude of one tone by a least-squares fit on non-uniform time points
-timing  start-up events, settling time, clamp peak and charge
+timing  start-up events, settling time, inrush peak
 post    the command line that signoff calls after each bench
 """
 

@@ -101,12 +101,19 @@ def post_sparam(args):
     fw, sw = two_port_files(folder, "sp_wide", WIDE)
     k, mu_min = worst(sparam.mu(sw), "min")
     print(f"meas: least mu {mu_min:.4f} at {fw[k] / 1e9:.4f} GHz", file=sys.stderr)
+    # where mu is least: |S11| and |S22| near 1 with a small |S12 S21| is the lossless limit of
+    # AC-coupled ports (mu tends to 1 from above); a large |S12 S21| there points to a loop
+    pw = {name: x[k] for name, x in sparam.two_port(sw).items()}
     emit("s21_db", sparam.db20(at["s21"]))
     emit("s11_db", sparam.db20(at["s11"]))
     emit("s11_max_db", s11_max)
     emit("s22_db", sparam.db20(at["s22"]))
     emit("s12_db", sparam.db20(at["s12"]))
     emit("mu_min", mu_min)
+    emit("mu_min_ghz", fw[k] / 1e9)
+    emit("mu_min_s11_abs", abs(pw["s11"]))
+    emit("mu_min_s22_abs", abs(pw["s22"]))
+    emit("mu_min_s12s21_abs", abs(pw["s12"] * pw["s21"]))
 
 
 def post_noise(args):
@@ -191,18 +198,17 @@ def post_startup(args):
     settle = []
     for name, kind, t_event in startup_cases(args.rest):
         fname = f"startup_{name}.txt"
-        w = read_in(folder, fname, scale="time", need=("v(vdd)", "i_lna", "i_clamp"))
+        w = read_in(folder, fname, scale="time", need=("v(vdd)", "i_die"))
         t = w.scale
         if kind == "vdd98":
             t_event = timing.vdd98_event(t, w["v(vdd)"], f"v(vdd) in {fname}")
             print(f"meas: {name}: v(vdd) reaches 98% at {t_event * 1e9:.3f} ns", file=sys.stderr)
         elif not t[0] <= t_event < t[-1]:
             raise MeasError(f"{fname}: the release time {t_event:g} s is outside the run")
-        ts = timing.settle_time(t, w["i_lna"], t_event, f"i_lna in {fname}")
+        ts = timing.settle_time(t, w["i_die"], t_event, f"i_die in {fname}")
         settle.append(ts)
         emit(f"settle_{name}_ns", 1e9 * ts)
-        emit(f"clamp_peak_{name}_ma", 1e3 * timing.peak(w["i_clamp"]))
-        emit(f"clamp_charge_{name}_nc", 1e9 * timing.charge(t, w["i_clamp"]))
+        emit(f"supply_peak_{name}_ma", 1e3 * timing.peak(w["i_die"]))
     emit("settle_ns", 1e9 * worst(settle, "max")[1])
 
 
@@ -229,7 +235,7 @@ def parser():
     det.add_argument("--zero-off", nargs=2, type=number, required=True, metavar=("T1", "T2"))
     det.add_argument("--zero", nargs=2, type=number, required=True, metavar=("T3", "T4"))
     det.add_argument("--rf", nargs=2, type=number, required=True, metavar=("T5", "T6"))
-    st = sub.add_parser("startup", help="settling of the LNA current after PD release or VDD at 98%")
+    st = sub.add_parser("startup", help="settling of the die's supply current after PD release or VDD at 98%")
     st.add_argument("rest", nargs="*", metavar="--case NAME --event {pd T | vdd98}")
     md = sub.add_parser("modes", help="TEST pad readings held to each state, as mode errors")
     md.add_argument("--windows", required=True, help="lines 'name kind from_s to_s'")

@@ -1,10 +1,10 @@
-"""Start-up timing: the event a settling is counted from, the settling time, and the clamp's pulse."""
+"""Start-up timing: the event a settling is counted from, the settling time, and the inrush peak."""
 import sys
 
 import numpy as np
 
 from meas import MeasError
-from meas.window import integral, window_mean
+from meas.window import window_mean
 
 FINAL_FRACTION = 0.02  # the final value is the time-weighted mean over the last 2% of the run
 SETTLE_BAND = 0.02     # settled: within 2% of the final value
@@ -83,7 +83,3 @@ def peak(y):
     """Largest magnitude of y."""
     return float(np.max(np.abs(y)))
 
-
-def charge(t, i):
-    """Integral of i dt over the whole run."""
-    return integral(t, i, what="charge")

@@ -15,15 +15,17 @@ Z0 = 50.0
 F_RF = 2.45e9
 
 
-def y_asym(f, shunt="C"):
-    """Y-matrix of the network in asym.cir (shunt 0.5 pF at port 1, or 20 nH in the variant)."""
+def y_asym(f, shunt="C", out="R"):
+    """Y-matrix of the network in asym.cir (shunt 0.5 pF at port 1, or 20 nH in the variant; port 2's
+    75 ohm alone, or in series with 2 pF or with 5 nH in the variants)."""
     w = 2 * np.pi * np.asarray(f, float)
     y1 = 1j * w * 0.5e-12 if shunt == "C" else 1 / (1j * w * 20e-9)
+    z2 = {"R": 75 + 0j * w, "RC": 75 + 1 / (1j * w * 2e-12), "RL": 75 + 1j * w * 5e-9}[out]
     y = np.zeros((len(w), 2, 2), complex)
     y[:, 0, 0] = 1 / 100 + y1 + 1 / 200
     y[:, 0, 1] = -1 / 200
     y[:, 1, 0] = 20e-3 - 1 / 200
-    y[:, 1, 1] = 1 / 75 + 1 / 200
+    y[:, 1, 1] = 1 / z2 + 1 / 200
     return y
 
 
@@ -86,6 +88,24 @@ def test_asymmetric_stability(asym):
     assert fig["mu_min"] == pytest.approx(np.min(mu_of(s_from_y(y_asym(WIDE)))), rel=1e-4)
 
 
+@pytest.mark.parametrize("out, edit, worst_at", [
+    ("RC", "C2 r2 0 2p", 0), ("RL", "L2 r2 0 5n", -1)])
+def test_s_parameters_where_mu_is_least(tmp_path, out, edit, worst_at):
+    # port 2's resistor behind a capacitor loses its conductance at the sweep's bottom, behind an
+    # inductor at its top: the least mu, and the S-parameters printed with it, move with it
+    ngspice(tmp_path, "asym.cir", [("R2 2 0 75", "R2 2 r2 75\n" + edit)])
+    s = s_from_y(y_asym(WIDE, out=out))
+    m = mu_of(s)
+    k = int(np.argmin(m))
+    assert k == (len(WIDE) - 1 if worst_at == -1 else 0)
+    fig = post(tmp_path, "sparam").figures
+    assert fig["mu_min"] == pytest.approx(m[k], rel=1e-4)
+    assert fig["mu_min_ghz"] == pytest.approx(WIDE[k] / 1e9, rel=1e-6)
+    assert fig["mu_min_s11_abs"] == pytest.approx(abs(s[k, 0, 0]), rel=1e-4)
+    assert fig["mu_min_s22_abs"] == pytest.approx(abs(s[k, 1, 1]), rel=1e-4)
+    assert fig["mu_min_s12s21_abs"] == pytest.approx(abs(s[k, 0, 1] * s[k, 1, 0]), rel=1e-4)
+
+
 @pytest.mark.parametrize("shunt, worst_at", [("C", -1), ("L", 0)])
 def test_worst_s11_of_band(tmp_path, shunt, worst_at):
     # the shunt capacitor puts the worst S11 at the band's top, the inductor at its bottom
@@ -122,4 +142,5 @@ def test_real_command_prints_figure_lines(asym):
     res = post(asym, "sparam", subprocess_run=True)
     assert res.returncode == 0, res.stderr
     assert [line.split(" = ")[0] for line in res.stdout.splitlines()] == [
-        "s21_db", "s11_db", "s11_max_db", "s22_db", "s12_db", "mu_min"]
+        "s21_db", "s11_db", "s11_max_db", "s22_db", "s12_db", "mu_min", "mu_min_ghz", "mu_min_s11_abs",
+        "mu_min_s22_abs", "mu_min_s12s21_abs"]

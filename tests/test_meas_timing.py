@@ -100,10 +100,8 @@ def test_startup_cases_and_the_worst(startup, order):
     assert fig["settle_exp_ns"] == pytest.approx(50 * np.log(50), abs=0.2)
     assert fig["settle_step_ns"] == pytest.approx(1598 - 1080, abs=0.2)
     assert fig["settle_ns"] == fig["settle_step_ns"]
-    assert fig["clamp_peak_exp_ma"] == pytest.approx(5.0, rel=1e-6)
-    assert fig["clamp_charge_exp_nc"] == pytest.approx(0.025, rel=1e-4)
-    assert fig["clamp_peak_step_ma"] == pytest.approx(2.0, rel=1e-6)
-    assert fig["clamp_charge_step_nc"] == pytest.approx(0.040, rel=1e-3)
+    assert fig["supply_peak_exp_ma"] == pytest.approx(5.0, rel=1e-6)
+    assert fig["supply_peak_step_ma"] == pytest.approx(2.0, rel=1e-6)
 
 
 def test_startup_never_settling_case_fails(startup):

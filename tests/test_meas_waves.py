@@ -30,9 +30,9 @@ def test_noise_and_transient_vectors_are_one_column(tmp_path):
     ngspice(tmp_path, "startup_exp.cir")
     n = read_wrdata(tmp_path / "noise.txt", scale="frequency", need=("inoise_spectrum",))
     assert not np.iscomplexobj(n["inoise_spectrum"])
-    t = read_wrdata(tmp_path / "startup_exp.txt", scale="time", need=("v(vdd)", "i_lna", "i_clamp"))
+    t = read_wrdata(tmp_path / "startup_exp.txt", scale="time", need=("v(vdd)", "i_die"))
     assert t["V(VDD)"][0] == pytest.approx(1.2)
-    assert not np.iscomplexobj(t["i_lna"])
+    assert not np.iscomplexobj(t["i_die"])
 
 
 @pytest.mark.parametrize("text, reason", [

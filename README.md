@@ -131,8 +131,8 @@ the measurement code (fail its tests).
 
 ## Documents
 
-- docs/review.md: each finding of the design review (R1 to R13) and of the second review (C1), with
+- doc/review.md: each finding of the design review (R1 to R13) and of the second review (C1), with
   the test or run that shows it fixed.
 - doc/design_review.rst: the second review's cases.
-- docs/failures.md: each design failure met, with its symptom, cause and fix.
+- doc/failures.md: each design failure met, with its symptom, cause and fix.
 - signoff/pending: every row, cell and fault not met or not built yet.

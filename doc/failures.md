@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while building the first cut: symptom, cause, fix. Figures are from schematic
+Each failure met while building the design: symptom, cause, fix. Figures are from schematic
 simulations (ngspice, the kit's models) at the corner named.
 
 ## LNA and bias
@@ -100,3 +100,35 @@ simulations (ngspice, the kit's models) at the corner named.
     resetting them came 1 ps apart; d_cosim kept the output's old level. Fix: the bench wrapper's
     outputs pass through a 100 ps inertial delay (the output cells' clock-to-output), so only where the
     flops settle leaves the controller.
+
+## Corners, ESD and the benches for extracted blocks
+
+27. **LNA gate over 4 V under a 1 A pad pulse (F1).** Symptom: the gate reached 6.6 V (tt) to 8.2 V
+    (slow_hot) in the esd bench, the pad +22 V and -20 V. Cause: the ESD devices' drain junctions and
+    channels in the kit's models hold about 8 V at 0.1 A and 16 V at 1 A, so the pad jumps about 11 V
+    in the pulse's first nanosecond and Cblk (2.2 pF) drives the gate with about 25 mA. Attempt 1: a
+    secondary clamp of three diode-connected 10 um sg13_lv NMOS from the gate to VSS: 5.1 V (tt) and
+    6.4 V (slow_hot); at 10 mA a 10 um device already drops 1.75 V. Attempt 2 (kept): two such
+    devices of 40 um: 2.4 to 3.1 V over the four corners (schematic), for about 20 fF more at the gate
+    (S21 -0.1 dB, NF +0.2 dB at fast_hot before the network was re-sized). Two of 20 um gave 4.1 V.
+28. **VDD at 6.3 V under the pulse.** Symptom: the unpowered VDD rose to 5.7 to 6.3 V, past what the
+    thin-oxide devices on VDD should see. Cause: the 800 um rail clamp at 1 A. Fix: 1600 um (and its
+    trigger PMOS doubled), VDD 3.5 to 4.1 V; the power-down current moved from 0.292 to 0.298 uA at
+    fast_hot.
+29. **More LNA current bought little S21 (F2).** Symptom: 120 load fingers (5.3 mA at tt) instead of
+    98 raised S21 at slow_hot by 0.27 dB only, and M1's Vds - Vdsat fell to 36 mV (R4 wants 50 mV).
+    Cause: with the gate DC pinned by the feedback, more current eats M1's headroom before it adds gm.
+    Not kept.
+30. **Device probes void extracted runs (F7).** Symptom (foreseen in the review): an extracted block's
+    devices are renumbered, so `@n...` and `onoise_n.x...` probes in sparam, noise and startup would
+    void those rows once lna and clamp are drawn. Fix: the row decks read nets and sources only (the
+    start-up settles on the die's supply current through a bench ammeter at its VDD pin); the device
+    prints moved to the look-only decks in benches/look, run by `make look` on the schematic.
+31. **Stability margin thin (F3).** Symptom: mu_min about 1.03. Cause, from the S-parameters printed
+    at the minimum: it sits at 0.1 GHz, the sweep's bottom, with |S11| 0.97, |S22| 0.94 and |S12 S21|
+    0.007 at tt: the lossless limit of the AC-coupled ports (Cblk is 720 ohm and Cout 265 ohm there),
+    where mu tends to 1 from above; no loop. Kept as it is; the row holds on every run.
+32. **The power-on reset misses a short VDDD dip.** Symptom: with VDDD dipping to 0.4 V for 10 us
+    (RSTN high, PD low), the controller came back in the test state its flops woke in (TEST at 289 mV,
+    crossings run at tt). Cause: the RC node drains only to VDDD plus a PMOS threshold (about 0.85 V),
+    above the inverter's threshold when VDDD returns. Not fixed: listed in signoff/pending.
