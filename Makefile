@@ -3,6 +3,7 @@
 #   make network     simulate Y_L at the RFIN pad at every corner, design the board network
 #   make rtl         compile the test controller for the whole-circuit decks (Icarus, d_cosim)
 #   make gds         draw the laid-out blocks from their KLayout scripts into build/gds
+#   make extract     extract the drawn blocks (build/extracted), which the network script reads
 #   make rules       the project's own LU.b and wide-metal checks on every drawn block
 #   make sim BENCH=sparam CORNER=tt    one bench at one corner while designing
 #   make look        the look-only device prints on the schematic (outside the sign-off)
@@ -22,12 +23,12 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold slow_hot fast_hot
 
-.PHONY: install network rtl gds rules sim look crossings test signoff stimulus generated clean
+.PHONY: install network rtl gds extract rules sim look crossings test signoff stimulus generated clean
 
 install:
 	bash tools/install.sh
 
-network:
+network: extract
 	$(PYTHON) design/match.py
 
 rtl: $(COSIM)
@@ -42,6 +43,9 @@ build/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) $< $@
 
+extract: gds
+	for b in $(DRAWN); do signoff extract signoff/$$b.toml $$b || exit 1; done
+
 rules: gds
 	$(PYTHON_EXE) layout/rules.py $(GDS)
 
@@ -49,7 +53,7 @@ stimulus:
 	$(PYTHON) benches/modes_gen.py
 
 # fresh copies of the generated files, which the sign-off compares with the committed ones
-generated:
+generated: extract
 	$(PYTHON) design/match.py --out build/generated/match_values.inc
 	$(PYTHON) benches/modes_gen.py --out-dir build/generated
 

@@ -16,8 +16,10 @@ side, the source side absorbed into port 1's reference plane, the load side into
 The lengths of the stub and of the Z1 line are then solved exactly by ABCD matrices of the lossy
 lines at f0, where the dl approximation drifts at large B_L.
 
-Y_L = G_L + j B_L is the admittance looking into the RFIN pad (pad, ESD, Cblk, gate and Miller),
-simulated by ngspice at every corner of the locked corner list. The board does not move with the
+Y_L = G_L + j B_L is the admittance looking into the RFIN pad (pad, ESD, Cblk, gate and Miller, and
+the die top's route estimates), simulated by ngspice at every corner of the locked corner list, on the
+netlists that the sign-off simulates: a block with a `layout` key in signoff/nipmatchlna.toml by its
+extraction, build/extracted/BLOCK.spice (`make extract`), every other block by its schematic. The board does not move with the
 die's corners, so the network is sized once, for the centre of the corners' spread of G_L and of the
 pad capacitance C_L = B_L / w0, and the worst in-band S11 is printed with each corner's Y_L.
 
@@ -271,11 +273,28 @@ def corner_header(corner):
     return "\n".join(lines)
 
 
+def cell_netlists(config=ROOT / "signoff/nipmatchlna.toml", ip=ROOT / "ip", extracted=ROOT / "build/extracted"):
+    """The blocks' netlists as the sign-off simulates them: the extraction of each block that the
+    configuration lists with a `layout` key, the schematic of every other block in ip/."""
+    drawn = {cell["name"] for cell in tomllib.loads(Path(config).read_text()).get("cell", []) if cell.get("layout")}
+    texts = []
+    for path in sorted(Path(ip).glob("*.cir")):
+        if path.stem in drawn:
+            path = Path(extracted) / f"{path.stem}.spice"
+            if not path.is_file():
+                raise DesignError(f"{path.stem} is drawn, but its extraction {path} is missing (make extract)")
+        texts.append(path.read_text())
+    unknown = drawn - {p.stem for p in Path(ip).glob("*.cir")}
+    if unknown:
+        raise DesignError(f"drawn blocks with no schematic in {ip}: {', '.join(sorted(unknown))}")
+    return "\n".join(texts)
+
+
 def simulate_admittance(deck=ROOT / "design/yl.cir", limits=ROOT / "signoff/nipmatchlna.limits.toml"):
     """Run design/yl.cir at every locked corner; return {corner: [(f, Y_L)]}."""
     corners = tomllib.loads(Path(limits).read_text())["corner"]
     osdi = sorted((Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    cells = "\n".join(p.read_text() for p in sorted((ROOT / "ip").glob("*.cir")))
+    cells = cell_netlists()
     table = {}
     with tempfile.TemporaryDirectory() as tmp:
         Path(tmp, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {p}\n" for p in osdi))

@@ -130,3 +130,32 @@ def test_bad_admittance_stops_and_writes_nothing(tmp_path, case, says):
     assert says in done.stderr
     assert "nothing written" in done.stderr
     assert not out.exists()
+
+
+def _blocks(tmp_path, drawn, extracted):
+    """A configuration listing `drawn` with layout keys, two schematics, and the extractions given."""
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "alpha.cir").write_text("* alpha schematic\n")
+    (tmp_path / "ip" / "beta.cir").write_text("* beta schematic\n")
+    (tmp_path / "x").mkdir()
+    for name in extracted:
+        (tmp_path / "x" / f"{name}.spice").write_text(f"* {name} extracted\n")
+    cells = "".join(f'[[cell]]\nname = "{name}"\nlayout = "build/gds/{name}.gds"\n' for name in drawn)
+    (tmp_path / "c.toml").write_text('[library]\ncells = ["alpha", "beta"]\n' + cells)
+    return match.cell_netlists(tmp_path / "c.toml", tmp_path / "ip", tmp_path / "x")
+
+
+def test_drawn_blocks_take_their_extraction(tmp_path):
+    text = _blocks(tmp_path, ["beta"], ["alpha", "beta"])
+    assert "* alpha schematic" in text and "* beta extracted" in text
+    assert "alpha extracted" not in text and "beta schematic" not in text
+
+
+def test_a_drawn_block_without_its_extraction_stops(tmp_path):
+    with pytest.raises(match.DesignError, match="beta is drawn, but its extraction"):
+        _blocks(tmp_path, ["beta"], ["alpha"])
+
+
+def test_a_drawn_block_with_no_schematic_stops(tmp_path):
+    with pytest.raises(match.DesignError, match="no schematic"):
+        _blocks(tmp_path, ["gamma"], ["gamma"])
