@@ -7,8 +7,6 @@
 * input DC block: 2.2 pF (38.3 um square) is 30 ohm at 2.45 GHz, small beside the input; bottom
 * plate (MINUS) on the pad side, where it counts in the pad's share
 XCblk  g1 IN cap_cmim w=38.3u l=38.3u
-* estimated wire load: Cblk bottom plate (Metal5) to substrate, 1467 um^2 x 7.1 aF/um^2 + 153 um x 53 aF/um
-Cblkbp IN VSS 19f
 * M1: 180 um (36 x 5 um fingers) at minimum length: gm ~43 mS at 4.4 mA (gm/Id ~9.7) with the gate
 * at 231 fF (cgg with overlaps) + 80 fF of C_gd x ~1.0 Miller = ~313 fF, inside the 330 fF share;
 * 200 um gives 45 mS but ~345 fF. L = 0.13 um also gives the highest V_GS (this kit's threshold falls
@@ -28,8 +26,6 @@ XRF    d2 g1 VSS rppd w=2u l=8.2u
 XRB    g1 VSS VSS rppd w=1u l=33.6u
 * output coupling: 6 pF (63.2 um square) is 11 ohm at 2.45 GHz in series with the 50 ohm port
 XCout  d2 OUT cap_cmim w=63.2u l=63.2u
-* estimated wire load: Cout bottom plate to substrate, 3994 um^2 x 7.1 aF/um^2 + 253 um x 53 aF/um
-Cootbp OUT VSS 42f
 * AC grounds for the cascode gate (1 pF) and the load gate (2 pF), beside the devices they quiet
 XCcas  VCAS VSS cap_cmim w=25.8u l=25.8u
 XCbp   VBP VDD cap_cmim w=36.5u l=36.5u
@@ -44,7 +40,4 @@ XMpd   g1 PD VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 * drain junction and C_gs in series with the second).
 XMe1   g1 g1 e1 VSS sg13_lv_nmos w=40u l=0.13u ng=8
 XMe2   e1 e1 VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
-* estimated wire loads: M1 gate routing; cascode drain routing to R_F, Cout and the detector tap
-Cg1w   g1 VSS 5f
-Cd2w   d2 VSS 10f
 .ends lna
