@@ -18,7 +18,7 @@ BENCH ?= sparam
 CORNER ?= tt
 COSIM := build/rtl/ctrl_cosim.vvp
 # blocks drawn by a script in layout/; testmux and por stay schematic
-DRAWN :=
+DRAWN := lna
 GDS := $(DRAWN:%=build/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold slow_hot fast_hot
