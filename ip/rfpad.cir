@@ -10,7 +10,6 @@
 XMn PAD VSS VSS VSS sg13_hv_nmos w=80u l=0.6u ng=16
 * gate-off PMOS: gate, source and n-well on VDD; drain junction from PAD to the well
 XMp PAD VDD VDD VDD sg13_hv_pmos w=80u l=0.6u ng=16
-* estimated wire load until the pad is drawn: 60 x 60 um bond pad on TopMetal2 over the substrate,
-* about 40 fF (the feed to the ESD devices and the core is the die top's route estimate)
-Cpad PAD VSS 40f
+* the 60 x 60 um TopMetal2 pad and its strap to the drains are drawn (layout/rfpad.py): their
+* capacitance comes from the extraction (the feed to the core is the die top's route estimate)
 .ends rfpad
