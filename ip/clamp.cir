@@ -8,8 +8,6 @@
 XRt VDD rc VSS rhigh w=0.5u l=92u
 * timing capacitor: cap_cmim 36.5 x 36.5 um, 2 pF
 XCt rc VSS cap_cmim w=36.5u l=36.5u
-* estimated wire load of the RC node and the inverter input
-Crc rc VSS 5f
 * trigger inverter: the PMOS (80 um) charges the clamp's ~5 pF gate in a few ns
 XMip gate rc VDD VDD sg13_hv_pmos w=80u l=0.45u ng=16
 XMin gate rc VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
@@ -17,6 +15,5 @@ XMin gate rc VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
 * holds the unpowered VDD at ~4.1 V (800 um let it reach 6.3 V at slow_hot, beyond what the thin-oxide
 * devices on VDD should see); off-state leakage sets the power-down share (150 nA budget at fast_hot)
 XMc VDD gate VSS VSS sg13_hv_nmos w=1600u l=0.45u ng=160
-* estimated wire load of the gate line
-Cgate gate VSS 40f
+* the wiring of rc and gate is drawn (layout/clamp.py): its capacitance comes from the extraction
 .ends clamp
