@@ -14,7 +14,6 @@ ac lin 1 2.45g 2.45g
 let y = (1 - v(pad)) / 50 / v(pad)
 let c_ff = imag(y) / (2 * pi * 2.45e9) * 1e15
 let g_us = real(y) * 1e6
-print c_ff g_us
 echo "pad_cap_ff = $&c_ff"
 echo "pad_g_us = $&g_us"
 .endc
