@@ -18,7 +18,7 @@ BENCH ?= sparam
 CORNER ?= tt
 COSIM := build/rtl/ctrl_cosim.vvp
 # blocks drawn by a script in layout/; testmux and por stay schematic
-DRAWN := lna
+DRAWN := lna rfpad clamp
 GDS := $(DRAWN:%=build/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold slow_hot fast_hot
@@ -47,7 +47,7 @@ extract: gds
 	for b in $(DRAWN); do signoff extract signoff/$$b.toml $$b || exit 1; done
 
 rules: gds
-	$(PYTHON_EXE) layout/rules.py $(GDS)
+	status=0; for g in $(GDS); do $(PYTHON_EXE) layout/rules.py $$g || status=1; done; exit $$status
 
 stimulus:
 	$(PYTHON) benches/modes_gen.py
