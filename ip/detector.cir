@@ -25,18 +25,12 @@
 * --- coupling and gate bias ---
 * Cdet 100 fF (8.2u x 8.2u at 1.5 fF/um^2): the budget's maximum load on RFOUT; bottom plate on IN
 XCdet g IN cap_cmim w=8.2u l=8.2u
-* estimated wire load: Cdet bottom plate (its feed from the RFOUT node is the die top's route estimate)
-Cwin IN VSS 2f
-* estimated wire load: gate net (Cdet top plate, follower gate, Cz top plate)
-Cwg g VSS 3f
 * R_G: rhigh 0.5u x 10u, about 30 kohm: DC path from VREFD (R2, >= 20 kohm); 46x Cdet's reactance at
 * 2.45 GHz (no loss of tone), and (Cdet + Cz) x R_G = 60 ns lets the switch's charge leave in a window
 XRg g VREFD VSS rhigh w=0.5u l=10u
 * --- zero shunt ---
 * Cz 2 pF (36.5u x 36.5u): 32 ohm at 2.45 GHz; top plate on the gate, bottom plate on the switch
 XCz g z cap_cmim w=36.5u l=36.5u
-* estimated wire load: Cz bottom plate to substrate (~1300 um^2) and the switch's drain wire
-Cwz z VSS 8f
 * Mz: 10u/0.13u in 2 fingers, Vgs = VDD: about 60 ohm, so ~70 ohm of shunt in all (gate tone in ZERO
 * ~10% of live, zero shift ~ U_T x^2/4 < 1 mV); 10u rather than 20u halves its ~10 fF off-state load
 XMz z ZERO VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
@@ -69,7 +63,4 @@ XMoff vbg enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * Cf 1 pF (26u x 26u): holds the source against the tone (65 ohm at 2.45 GHz against the follower's
 * 1/gm ~ 3 kohm), leaving sub-mV ripple; with the probe's 10 pF behind the mux it settles in ~50 ns
 XCf OUT VSS cap_cmim w=26u l=26u
-* estimated wire load: Cf bottom plate, 676 um^2 x 7.1 aF/um^2 + 104 um x 53 aF/um (the VDET route to
-* the test mux is the die top's route estimate)
-Cwf OUT VSS 10f
 .ends detector
