@@ -3,7 +3,8 @@
 #   make network     simulate Y_L at the RFIN pad at every corner, design the board network
 #   make rtl         compile the test controller for the whole-circuit decks (Icarus, d_cosim)
 #   make gds         draw the laid-out blocks from their KLayout scripts into build/gds
-#   make extract     extract the drawn blocks (build/extracted), which the network script reads
+#   make extract     extract the drawn blocks (build/extracted) and merge their parallel fingers
+#                    (build/reduced: the netlists that the benches and the network script simulate)
 #   make rules       the project's own LU.b and wide-metal checks on every drawn block
 #   make sim BENCH=sparam CORNER=tt    one bench at one corner while designing
 #   make look        the look-only device prints on the schematic (outside the sign-off)
@@ -18,7 +19,7 @@ BENCH ?= sparam
 CORNER ?= tt
 COSIM := build/rtl/ctrl_cosim.vvp
 # blocks drawn by a script in layout/; testmux and por stay schematic
-DRAWN := lna rfpad clamp
+DRAWN := lna rfpad clamp bias detector
 GDS := $(DRAWN:%=build/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold slow_hot fast_hot
@@ -44,7 +45,8 @@ build/gds/%.gds: layout/%.py
 	$(PYTHON_EXE) $< $@
 
 extract: gds
-	for b in $(DRAWN); do signoff extract signoff/$$b.toml $$b || exit 1; done
+	for b in $(DRAWN); do signoff extract signoff/$$b.toml $$b || exit 1; \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$b.spice build/reduced/$$b.spice || exit 1; done
 
 rules: gds
 	status=0; for g in $(GDS); do $(PYTHON_EXE) layout/rules.py $$g || status=1; done; exit $$status

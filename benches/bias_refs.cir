@@ -1,12 +1,12 @@
 * bias_refs: the bias block alone, fed by the host reference and loaded by its next stages
 * The block leaves power-down (PD falls at 0.2 us with a 1 ns edge, from the host through 1 kohm) and
 * its lines settle; read at 2.8-3.0 us:
-*   load_ma   the current of a copy of the LNA's PMOS load (98 fingers of 2.5 um x 0.2 um, gate on VBP)
+*   load_ma   the current of a copy of the LNA's PMOS load (118 fingers of 2.5 um x 0.2 um, gate on VBP)
 *             with its drain held at the LNA output's DC level: the LNA's supply current
 *   vmon_v    VMON as the tester reads it in BIAS: through a copy of the test mux's closed pass gate,
 *             the TEST pad's route and the tester's probe (1 Mohm || 10 pF)
 *   vcas_v, vbd_v, vrefd_v, ibias_ua (the block's own supply current, reference excluded)
-* Loads: VBP the load's gates and the LNA's 2 pF AC ground to VDD; VCAS the cascode's 200 um gate and
+* Loads: VBP the load's gates and the LNA's 2 pF AC ground to VDD; VCAS the cascode's 240 um gate and
 * its 1 pF; VBD the detector's four sink units through its closed pass gate.
 .include benches/instruments.cir
 * host supply behind 0.5 ohm with 100 nF of board decoupling
@@ -21,13 +21,13 @@ Vpd pd0 0 PWL(0 {vdd} 200n {vdd} 201n 0)
 Rpd pd0 PD 1k
 Xdut IREF PD vddb 0 VBP VCAS VBD VREFD VMON bias
 * --- next stages ---
-* LNA load: 98 fingers as in ip/lna.cir, drain at the LNA output's DC (~0.60 V at tt); its 2 pF
+* LNA load: 118 fingers as in ip/lna.cir, drain at the LNA output's DC (~0.60 V at tt); its 2 pF
 * AC ground (Cbp) from VBP to VDD
-XMP d2 VBP VDD VDD sg13_lv_pmos w=245u l=0.2u ng=98
+XMP d2 VBP VDD VDD sg13_lv_pmos w=295u l=0.2u ng=118
 Vd2 d2 0 0.6
 XCbp VBP VDD cap_cmim w=36.5u l=36.5u
 * LNA cascode M2, gate on VCAS, drain and source at their DC (~0.60 V and ~0.30 V); its 1 pF (Ccas)
-XM2 d2c VCAS d1c 0 sg13_lv_nmos w=200u l=0.13u ng=40
+XM2 d2c VCAS d1c 0 sg13_lv_nmos w=240u l=0.13u ng=48
 Vd2c d2c 0 0.6
 Vd1c d1c 0 0.3
 XCcas VCAS 0 cap_cmim w=25.8u l=25.8u

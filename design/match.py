@@ -19,7 +19,8 @@ lines at f0, where the dl approximation drifts at large B_L.
 Y_L = G_L + j B_L is the admittance looking into the RFIN pad (pad, ESD, Cblk, gate and Miller, and
 the die top's route estimates), simulated by ngspice at every corner of the locked corner list, on the
 netlists that the sign-off simulates: a block with a `layout` key in signoff/nipmatchlna.toml by its
-extraction, build/extracted/BLOCK.spice (`make extract`), every other block by its schematic. The board does not move with the
+extraction (its `extracted` netlist where it names one, else Magic's, build/extracted/BLOCK.spice;
+`make extract`), every other block by its schematic. The board does not move with the
 die's corners, so the network is sized once, for the centre of the corners' spread of G_L and of the
 pad capacitance C_L = B_L / w0, and the worst in-band S11 is printed with each corner's Y_L.
 
@@ -275,16 +276,19 @@ def corner_header(corner):
 
 def cell_netlists(config=ROOT / "signoff/nipmatchlna.toml", ip=ROOT / "ip", extracted=ROOT / "build/extracted"):
     """The blocks' netlists as the sign-off simulates them: the extraction of each block that the
-    configuration lists with a `layout` key, the schematic of every other block in ip/."""
-    drawn = {cell["name"] for cell in tomllib.loads(Path(config).read_text()).get("cell", []) if cell.get("layout")}
+    configuration lists with a `layout` key (the netlist its `extracted` key names, a path from the
+    project's root, else Magic's in `extracted`), the schematic of every other block in ip/."""
+    cells = tomllib.loads(Path(config).read_text()).get("cell", [])
+    drawn = {cell["name"]: cell.get("extracted") for cell in cells if cell.get("layout")}
     texts = []
     for path in sorted(Path(ip).glob("*.cir")):
         if path.stem in drawn:
-            path = Path(extracted) / f"{path.stem}.spice"
+            given = drawn[path.stem]
+            path = ROOT / given if given else Path(extracted) / f"{path.stem}.spice"
             if not path.is_file():
                 raise DesignError(f"{path.stem} is drawn, but its extraction {path} is missing (make extract)")
         texts.append(path.read_text())
-    unknown = drawn - {p.stem for p in Path(ip).glob("*.cir")}
+    unknown = set(drawn) - {p.stem for p in Path(ip).glob("*.cir")}
     if unknown:
         raise DesignError(f"drawn blocks with no schematic in {ip}: {', '.join(sorted(unknown))}")
     return "\n".join(texts)
