@@ -44,6 +44,9 @@ build/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) $< $@
 
+# the channel wiring that the bias and detector scripts share
+build/gds/bias.gds build/gds/detector.gds: layout/channels.py
+
 extract: gds
 	for b in $(DRAWN); do signoff extract signoff/$$b.toml $$b || exit 1; \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$b.spice build/reduced/$$b.spice || exit 1; done

@@ -16,7 +16,7 @@ run_bench() {
   local bench=$1 corner status=0
   : > "$out/$bench.log"
   for corner in $corners; do
-    signoff sim configs/crossings.toml "$bench" --corner "$corner" >> "$out/$bench.log" 2>&1 || status=1
+    signoff sim configs/crossings.toml "$bench" --corner "$corner" --samples 0 >> "$out/$bench.log" 2>&1 || status=1
   done
   return $status
 }

@@ -19,8 +19,11 @@
 * The shunt is therefore an NMOS with its source on VSS (full VDD overdrive), in series with Cz to the
 * gate: 2 pF (32 ohm at 2.45 GHz) plus the switch's ~60 ohm, about 70 ohm of RF shunt against
 * Cdet's 650 ohm. Off, the switch's drain capacitance in series with Cz adds ~12 fF to the gate net.
-* With a stand-in drive of 95 mV peak at IN (tt, schematic): gate 73 mV peak live, 10 mV peak in ZERO; Cdet's
-* divider 0.78 (gate net ~28 fF: follower 11 fF, open shunt 12 fF, wiring 4 fF).
+* Sized on the schematic for a divider of 0.78 (gate net ~28 fF: follower 11 fF, open shunt 12 fF,
+* wiring 4 fF). As drawn (layout/detector.py, extracted) the gate net carries ~51 fF, most of it Cz's
+* bottom plate to the substrate (~19 fF), which follows the gate while Mz is open: the divider is
+* ~0.66 and the step ~25% lower than on the schematic (detector_step bench: 9.0 mV at tt against
+* 14.4 mV for a 70 mV tone at IN).
 .subckt detector IN OUT EN ZERO VBD VREFD VDD VSS
 * --- coupling and gate bias ---
 * Cdet 100 fF (8.2u x 8.2u at 1.5 fF/um^2): the budget's maximum load on RFOUT; bottom plate on IN

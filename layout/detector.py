@@ -8,11 +8,12 @@
 # (S/D down, gates up); channel Q (PMOS gates). Every device terminal drops a straight Metal1 stub onto
 # its net's Metal2 track; nets in more than one channel are joined by one straight Metal3 line each,
 # in the margin between Cz and the rows (JOIN below).
-import os, sys
-P = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path[:0] = [P, P + "/pycell4klayout-api/source/python"]
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from channels import (CH, L, PITCH, begin, channel, db, drop, join_and_track, ly, mos, place,  # noqa: E402,F401
+                      rect, sq, track_x)
 
 # ---- sizes (the schematic's, one place each) ----
 MF = ("10u", "0.13u", 2)     # follower: 2 fingers of 5 um
@@ -22,77 +23,10 @@ SINKS = "DKKKKD"             # the four units side by side, a dummy at each end
 RG = ("0.5u", "10u")         # rhigh, ~30 kohm, VREFD to g
 RZ = ("0.5u", "3.5u")        # rhigh, ~10 kohm, z to VSS
 CDET, CZ, CF = "8.2u", "36.5u", "26u"   # MIM squares: 100 fF, 2 pF, 1 pF
-PITCH = 0.6                  # Metal2 track pitch
 TW = 0.3                     # Metal2 track width
 
-ly = db.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("detector")
-L = {n: ly.layer(*ld) for n, ld in dict(
-    ACT=(1, 0), POLY=(5, 0), CONT=(6, 0), M1=(8, 0), V1=(19, 0), M2=(10, 0), V2=(29, 0), M3=(30, 0),
-    V3=(49, 0), M4=(50, 0), V4=(66, 0), M5=(67, 0), TV1=(125, 0), TM1=(126, 0), NW=(31, 0),
-    PSD=(14, 0), M2T=(10, 25), M5T=(67, 25)).items()}
+top = begin("detector", M5T=(67, 25))
 
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(L[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def sq(layer, x, y, half):
-    rect(layer, x - half, y - half, x + half, y + half)
-
-
-# ---- channels: each net's Metal2 track, bottom to top ----
-CH = {}
-track_x = {}   # (channel, net) -> x of every drop on the track
-
-
-def channel(name, y0, nets):
-    CH[name] = {n: y0 + i * PITCH for i, n in enumerate(nets)}
-    return y0 + len(nets) * PITCH
-
-
-def drop(ch, net, x, y):
-    """A Metal1 stub from (x, y) straight to the net's track, with its Via1."""
-    yt = CH[ch][net]
-    rect("M1", x - 0.08, y, x + 0.08, yt)
-    sq("M1", x, yt, 0.145)
-    sq("V1", x, yt, 0.095)
-    track_x.setdefault((ch, net), []).append(x)
-
-
-def place(name, params, x, y, flip=False, rot=0):
-    c = ly.create_cell(name, "SG13_dev", params)
-    t = db.DCplxTrans(1, rot, flip, x, y)
-    top.insert(db.DCellInstArray(c.cell_index(), t))
-    return c
-
-
-def mos(kind, w, l, ng, x, y, sd, g, ch_sd, ch_g, flip=False):
-    """One MOS PCell at (x, y); sd: the nets of its Metal1 strips left to right, g: its gate net.
-    Unflipped the strips drop up to ch_sd and the gate to ch_g below; flipped the reverse."""
-    s = -1 if flip else 1
-    place(kind, {"w": w, "l": l, "ng": str(ng)}, x, y, flip)
-    wf = float(w[:-1]) / ng
-    lf = float(l[:-1])
-    pitch = {0.13: 0.51, 0.2: 0.58, 1.0: 1.38, 2.0: 2.38}[lf]
-    for i, n in enumerate(sd):
-        drop(ch_sd, n, x + 0.15 + i * pitch, y + s * wf)
-    # gate: poly pad below (above if flipped) the active, joining the fingers, one contact
-    g0, g1 = x + 0.34, x + 0.34 + (ng - 1) * pitch + lf
-    yb = y - s * 0.25
-    rect("POLY", g0, yb, g1, y - s * 0.18)
-    for i in range(ng):
-        rect("POLY", x + 0.34 + i * pitch, y - s * 0.18, x + 0.34 + i * pitch + lf, yb)
-    xc = (g0 + g1) / 2
-    rect("POLY", min(g0, xc - 0.15), yb, max(g1, xc + 0.15), yb - s * 0.3)
-    sq("CONT", xc, yb - s * 0.15, 0.08)
-    rect("M1", xc - 0.13, yb - s * 0.02, xc + 0.13, yb - s * 0.28)
-    drop(ch_g, g, xc, yb - s * 0.15)
-    return x + ng * pitch + 0.3   # the active's right edge
-
-
-# channel heights, bottom to top
 
 def um(s):
     return float(s[:-1])
@@ -202,17 +136,7 @@ rect("M5", xd + um(CDET), yd + 3.0, xd + um(CDET) + 3.0, yd + 5.2)
 
 # ---- Metal3 joins left of the rows, one line a net, and the Metal2 tracks ----
 JOIN = ["g", "VSS", "OUT", "z", "VDD", "EN", "enb", "vbg", "VBD"]
-for i, net in enumerate(JOIN):
-    xj = X0 - 0.8 - i * 0.7
-    ys = [CH[c][net] for c in CH if (c, net) in track_x]
-    rect("M3", xj - 0.15, min(ys) - 0.15, xj + 0.15, max(ys) + 0.15)
-    for c in CH:
-        if (c, net) in track_x:
-            sq("V2", xj, CH[c][net], 0.095)
-            track_x[(c, net)].append(xj)
-for (c, net), xs in track_x.items():
-    y = CH[c][net]
-    rect("M2", min(xs) - 0.2, y - TW / 2, max(max(xs) + 0.2, min(xs) + 0.4), y + TW / 2)  # >= 0.144 um^2
+join_and_track(JOIN, X0 - 0.8, TW)
 
 # ---- labels: the ports, and the gate net g, on their Metal2 tracks; IN on its Metal5 tab ----
 for net, c in [("OUT", "N"), ("EN", "G"), ("ZERO", "G"), ("VBD", "N"), ("VREFD", "A"), ("VDD", "P"),

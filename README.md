@@ -9,8 +9,11 @@ detector, and a DC test path that a SystemVerilog test controller unlocks with a
 reset holds the controller in normal mode while its supply ramps. A production tester applies a CW
 tone and reads only DC pins.
 
-This is the first cut: every block is transistors on the kit's models, simulated as schematics at the
-four locked corners. Nothing is drawn yet.
+The core is drawn: the LNA, the bias block, the pad ESD devices with their bond pad, the rail clamp and
+the detector are laid out by one short KLayout script each (layout/), pass the kit's DRC and LVS in a
+sign-off configuration of their own, and every bench simulates their extraction with the board lines.
+The test mux and the power-on reset stay schematics, with estimated wire loads, and so do the routes
+between blocks (the die top's estimates, sized from a floorplan sketch in ip/nipmatchlna.cir).
 
 ## Block diagram
 
@@ -28,14 +31,14 @@ four locked corners. Nothing is drawn yet.
 
 | Block | File | What it is |
 |---|---|---|
-| rfpad | ip/rfpad.cir | pad with gate-off sg13_hv NMOS and PMOS drain diodes (about 109 fF in all) |
-| clamp | ip/clamp.cir | RC-triggered (0.5 us) sg13_hv NMOS rail clamp |
-| lna | ip/lna.cir | cascode common source, 180 um M1, R_F 1.1 kohm, 4.4 mA |
-| bias | ip/bias.cir | mirrors of the host's 20 uA; wide-swing VCAS; detector references; VMON |
-| detector | ip/detector.cir | 100 fF into a weak-inversion source follower, gate on VREFD through rhigh |
+| rfpad | ip/rfpad.cir, layout/rfpad.py | 60 um bond pad on TopMetal2 over gate-off sg13_hv NMOS and PMOS drain diodes (93 fF extracted, tt) |
+| clamp | ip/clamp.cir, layout/clamp.py | RC-triggered (0.5 us) 1600 um sg13_hv NMOS rail clamp, sized for 1 A |
+| lna | ip/lna.cir, layout/lna.py | cascode common source, 215 um M1, R_F 1.1 kohm, 5.3 mA; a secondary ESD clamp at M1's gate |
+| bias | ip/bias.cir, layout/bias.py | mirrors of the host's 20 uA; wide-swing VCAS; detector references; VMON |
+| detector | ip/detector.cir, layout/detector.py | 100 fF into a weak-inversion source follower, gate on VREFD through rhigh |
 | testmux | ip/testmux.cir | two transmission gates, off under PD |
 | por | ip/por.cir | RC power-on reset combined with RSTN and PD; PD's pull-up |
-| die top | ip/nipmatchlna.cir | the blocks wired; included by the benches |
+| die top | ip/nipmatchlna.cir | the blocks wired, with the routes' estimated loads; included by the benches |
 | network | design/match.py, board/match.cir | the filter-type match, its values generated in board/match_values.inc |
 | controller | rtl/test_ctrl.sv | serial frame, key, NORMAL -> BIAS -> DET_ZERO -> DET_RF |
 
@@ -85,20 +88,44 @@ The tests (what `.ci/run` calls):
 
     make test
 
-Other steps of the flow: `make network` (simulate the pad admittance at every corner and design the
-board network), `make rtl` (compile the controller for the decks), `make sim BENCH=sparam CORNER=tt`
-(one bench at one corner while designing), `make stimulus` (type out the modes and powerup stimuli).
+Both install what they use first (`make install`, tools/install.sh: Icarus and make from Debian,
+pytest, numpy and klayout from PyPI where missing; it stops, naming it, on a tool that no package of
+the project provides). Other steps of the flow: `make gds` (draw the blocks into build/gds), `make
+extract` (Magic's extraction of each drawn block, and its parallel fingers merged for simulation),
+`make rules` (the project's own LU.b and wide-metal checks), `make network` (simulate the pad
+admittance at every corner on the extracted die and design the board network), `make rtl` (compile
+the controller for the decks), `make sim BENCH=sparam CORNER=tt` (one bench at one corner while
+designing), `make look` (device prints on the schematic: headroom, gate capacitance, noise shares,
+the clamp's current), `make crossings` (each block's shortest bench at the crossings of the
+specification's ranges, outside CI; doc/crossings.md), `make stimulus` (type out the modes and
+powerup stimuli).
 
 ## How it is checked
 
-Benches are plain ngspice decks in `benches/`: sparam (S21, S11, mu, with M1's and M2's headroom and
-gate capacitance), noise, power, pdown, detector, top (the whole circuit with the controller in
+Benches are plain ngspice decks in `benches/`: sparam (S21, S11, mu, and the S-parameters where mu is
+least), noise, power, pdown, detector, top (the whole circuit with the controller in
 d_cosim, a 30 ns tone run), modes (the controller through its states), powerup, startup and esd;
 logic runs the controller's reset test in Icarus. They feed signals through real source impedances
 with real edges and load each block with its next stage.
 The long transient benches (detector, modes, powerup) drive RFIN through the board network's exact
 Thevenin equivalent at 2.45 GHz (board/match.cir), since ngspice's lossy-line convolution grows with the
-square of a run's length; the AC benches and top keep the lines.
+square of a run's length; the AC benches and top keep the lines. Row decks read nets and sources only
+(an extracted block's devices are renumbered); the device prints are in the look-only decks of
+benches/look, run on the schematic by `make look` (configs/look.toml, outside signoff/).
+
+### Drawn blocks
+
+Each drawn block has a script in layout/ that builds build/gds/BLOCK.gds from the kit's PCells
+(`make gds`; no GDS is committed) and a configuration of kind analog, signoff/BLOCK.toml, with the
+corners tt, slow_hot and fast_hot and one row on the block alone: lna_gain (the LNA's gain into the
+RFOUT pad and 50 ohm), bias_vmon (VMON in the tester's window), pad_cap (pad and ESD at most 150 fF),
+clamp_leak (off-state current at most 150 nA) and detector_step (the detector alone, at least 6 mV
+for a 70 mV tone). signoff runs the kit's DRC, LVS against the schematic and Magic's extraction there.
+In the models configuration every bench simulates Magic's extraction with each device's parallel
+fingers written as one finger times the kit's m (layout/merge_fingers.py: a 30 ns tone run of the
+die took 71 s finger by finger and 12 s merged, with the same figures; a test holds a 43-finger
+merge to its fingers within 0.1% in gate capacitance and current). layout/rules.py measures LU.b
+and the wide-metal spacing on every drawn GDS (`make rules`, in CI).
 
 ### Measurement code
 
@@ -115,24 +142,30 @@ stderr, on any missing, empty, truncated, garbled or non-finite input.
   (same book, section 3.2).
 - top: least-squares tone fit over whole periods; gain port to port.
 - detector: time-weighted window means; the step and the zero's shift with the tone.
-- startup: settling within 2% after PD release or VDD at 98%, with the clamp's peak and charge.
+- startup: settling of the die's supply current within 2% after PD release or VDD at 98%, with its
+  inrush peak.
 - modes: each window's TEST reading held to its state; an undriven pad must decay with the probe's
   own time constant.
 
 `make test` runs known-answer tests on real ngspice runs of the decks in `tests/cases/` (a 100 ohm load
 gives S11 = 1/3, a matched 3 dB pad gives S21 = -3 dB and NF = 3.01 dB at 290 K, swapped ports and a
 sign slip fail, worst-of-band in both orders), the network script's tests (the specification's Z1, x1
-and K01; a matched quarter-wave board line loses 0.11 dB in ngspice), and the controller's Icarus run.
+and K01; a matched quarter-wave board line loses 0.11 dB in ngspice; a drawn block without its
+extraction stops it), the rule script's tests (small layouts just inside and just past each rule),
+the finger merge's tests, and the controller's Icarus run.
 
-Planted faults (`[[fault]]` in signoff/nipmatchlna.toml, patches in tests/faults/): R_F wired to the
-cascode node (fails S21), the power-on reset left out of RSTI (fails the power-up row), det_zero left
-out of the controller's reset (fails the reset test), and swapped ports and a flipped current sign in
-the measurement code (fail its tests).
+Planted faults (`[[fault]]`, patches in tests/faults/): in the LNA's layout script, R_F's upper end
+dropped on the cascode node d1 (signoff/lna.toml: fails LVS); the power-on reset left out of RSTI
+(fails the power-up row); det_zero left out of the controller's reset (fails the reset test); and
+swapped ports and a flipped current sign in the measurement code (fail its tests). The R_F slip was
+first planted in the LNA's schematic (failing S21); once the LNA was drawn the benches simulate its
+extraction, so the slip now lives where a designer would make it, in the layout script.
 
 ## Documents
 
-- doc/review.md: each finding of the design review (R1 to R13) and of the second review (C1), with
-  the test or run that shows it fixed.
+- doc/review.md: each finding of the design review (R1 to R13), of the second review (C1) and of the
+  review of the first cut (F1 to F11), with the test or run that shows it fixed.
+- doc/crossings.md: the crossings run, block by block.
 - doc/design_review.rst: the second review's cases.
 - doc/failures.md: each design failure met, with its symptom, cause and fix.
 - signoff/pending: every row, cell and fault not met or not built yet.

@@ -132,3 +132,46 @@ simulations (ngspice, the kit's models) at the corner named.
     (RSTN high, PD low), the controller came back in the test state its flops woke in (TEST at 289 mV,
     crossings run at tt). Cause: the RC node drains only to VDDD plus a PMOS threshold (about 0.85 V),
     above the inverter's threshold when VDDD returns. Not fixed: listed in signoff/pending.
+
+## Drawing the core
+
+33. **Via arrays too dense.** Symptom: V2.b1, V3.b1 and V4.b1 errors (241) on the LNA's via arrays;
+    V2.b1 on the clamp's. Cause: arrays larger than 3 x 3 want more space between vias (0.29 um).
+    Fix: vias at 0.5 um pitch in the LNA, 0.29 um spacing in the clamp.
+34. **One-line re-size that was not.** Symptom: after the LNA's fingers went from 36/40/98 to
+    43/48/118, LVS found Cbp's top plate off VBP and DRC a TopMetal1 notch. Cause: Cbp was placed from
+    the row's left end while VBP's riser sits past the load row's right end. Fix: Cbp placed from the
+    riser, whatever the row's length.
+35. **Clamp drains left open.** Symptom: LVS found 58 NMOS against 2, and 66 nets. Cause: a
+    floating-point floor gave -1 vias for some drain strips. Fix: a small tolerance in the count.
+36. **TopMetal2 without slits.** Symptom: Slt.c.TM2 on the clamp's 40 um VDD plate. Cause: at most
+    30 um of TopMetal2 without slits. Fix: two columns (11.5 and 13.5 um) 5.5 um apart, joined at the top.
+37. **TopMetal1 notch and TopVia2 spacing in the clamp.** Cause: a Metal1-to-TopMetal1 stack's
+    TopMetal1 (2.94 um) ended 0.03 um short of the spine; two PMOS VDD stacks could not meet both the
+    TopMetal1 overlap and TopVia2's spacing. Fix: the stack overlaps the spine; one stack.
+38. **pSD spacing in the bias block.** Symptom: pSD.b failed 10 times in the PMOS row. Cause: each
+    PCell draws its own p+ implant, 0.14 um apart (0.31 um minimum). Fix: one implant over the row.
+39. **Metal2 minimum area in the detector.** Symptom: M2.d twice. Cause: a one-stub net got a
+    0.12 um^2 track piece. Fix: every track at least 0.4 um long.
+40. **The detector's gate net heavier than sized.** Symptom: its step for a 70 mV tone fell from
+    14.4 mV (schematic) to 9.0 mV (extracted) at tt. Cause: ~51 fF on the gate net against ~28 fF:
+    Cz's bottom plate (~19 fF to the substrate) follows the gate while the shunt is open. Not
+    changed: the whole chain keeps 7.4 mV at slow_hot under mismatch (limit 5 mV); a smaller Cz would
+    weaken the zero's shunt.
+41. **The own rule script missed a space between two wide lines.** Cause: a shielded separation
+    check let coincident edges of the wide parts shield each other. Fix: an unshielded check. The
+    kit's own deck (M1.e) flagged a wide/narrow pair 0.20 um apart but not two 0.31 um lines.
+42. **Extracted transients six times slower.** Symptom: a 30 ns tone run of the whole die took 71 s
+    with every block extracted, 12 s on the schematic; the 650 ns detector runs would take ~25 min
+    each. Cause: Magic writes a device a finger, ~500 PSP instances in all. Fix:
+    layout/merge_fingers.py writes each group of parallel fingers as one finger times the kit's m;
+    the sign-off simulates that netlist (`extracted`), after matching it against the schematic and
+    Magic's capacitance. First cut of it merged into one device of ng fingers: the gate of M1 fell
+    from 249 to 165 fF, since the kit's model divides its fringe term by ng; one finger times m
+    gives the fingers' own figures (a test holds it to 0.1%).
+43. **The 1600 um clamp conducts longer on a 1 us supply ramp.** Symptom: at slow_hot the die's
+    supply current peaks at 24 mA on the 1 us ramp and settles 345 ns after VDD reaches 98% (74 ns
+    with the 800 um clamp; the start-up row's limit is 1000 ns). Cause: the clamp's RC node lags the
+    ramp by about RC x slope, so the inverter holds the larger clamp on until the node catches up
+    (the resistors' slow corner lengthens RC). Kept: the row holds at every corner, the 10 us ramp
+    does not fire it, and the 1 A pulse needs the width (item 28).
