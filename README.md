@@ -44,35 +44,53 @@ between blocks (the die top's estimates, sized from a floorplan sketch in ip/nip
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone with an empty HOME
-(`signoff run signoff/nipmatchlna.toml`, 2026-12-24), on the schematic: transistors on the kit's
-models with estimated pad and wire loads, no extracted layout, at the four locked corners; the worst
-corner is named. The ESD figures come from `signoff sim signoff/nipmatchlna.toml esd --corner C` at
-each corner, schematic.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of main with an empty HOME
+(2026-12-24, 04:09 UTC, 824 s wall time on 8 cores; the run prints it on its last line):
+`signoff run signoff/nipmatchlna.toml`, ending SIGNOFF OPEN, at the four locked corners. The lna, bias,
+rfpad, clamp and detector are their extracted layouts (Magic's extraction, capacitance only, with each
+device's parallel fingers merged for simulation); the testmux, the power-on reset and the routes
+between blocks are schematics with estimated wire loads, which is why the command's table says "met
+on the schematic" for the whole-circuit rows. The board lines are in every RF bench. The worst corner
+is named.
 
 | Row | Limit | Worst (corner) | Range | Status |
 |---|---|---|---|---|
-| S21 at 2.45 GHz, with the board lines | >= 10 dB | 11.12 dB (slow_hot) | 11.12 to 11.95 | met, schematic |
-| worst S11, 2.400-2.4835 GHz | <= -8 dB | -17.23 dB (slow_cold) | -19.11 to -17.23 | met, schematic |
-| noise figure at 2.45 GHz, lines' noise added | <= 5 dB | 3.44 dB (fast_hot) | 2.53 to 3.44 | met, schematic |
-| normal-mode supply power (tt) | <= 10 mW | 5.55 mW | | met, schematic |
-| power-down current (fast_hot) | <= 2 uA | 0.292 uA | | met, schematic |
-| detector step, -25 dBm | >= 5 mV | 9.32 mV (fast_hot) | 9.32 to 12.60 | met, schematic |
-| detector step under mismatch, 8 samples | >= 5 mV | 8.81 mV (fast_hot) | 8.81 to 12.82 | met, schematic |
-| whole circuit, tone gain, tt (function_tt) | >= 10 dB | 11.88 dB | | met, schematic |
-| whole circuit, tone gain, every corner | >= 10 dB | 11.04 dB (slow_hot) | 11.04 to 11.88 | met, schematic |
-| test modes: wrong readings | 0 | 0 | 0 at all four corners | met, schematic |
-| stability, least mu 0.1-20 GHz, 16 points | >= 1 | 1.026 (fast_hot, -20 C, 1.32 V) | 1.026 to 1.047 | met, schematic |
-| start-up settling | <= 1000 ns | 73.7 ns (slow_cold) | 48.8 to 73.7 | met, schematic |
-| power-up reset (own row) | 0 | 0 | | met, schematic |
+| S21 at 2.45 GHz, with the board lines | >= 10 dB | 11.58 dB (slow_hot) | 11.58 to 12.43 | met, drawn core extracted |
+| worst S11, 2.400-2.4835 GHz | <= -8 dB | -16.54 dB (slow_cold) | -18.84 to -16.54 | met, drawn core extracted |
+| noise figure at 2.45 GHz, lines' noise added | <= 5 dB | 3.31 dB (fast_hot) | 2.34 to 3.31 | met, drawn core extracted |
+| normal-mode supply power (tt) | <= 10 mW | 6.63 mW | | met, drawn core extracted |
+| power-down current (fast_hot) | <= 2 uA | 0.339 uA | | met, drawn core extracted |
+| detector step, -25 dBm | >= 5 mV | 7.10 mV (fast_hot) | 7.10 to 10.49 | met, drawn core extracted |
+| detector step under mismatch, 8 samples | >= 5 mV | 6.86 mV (fast_hot) | 6.86 to 10.63 | met, drawn core extracted |
+| detector step, fast_hot at 1.08 V (own row, from the crossings) | >= 5 mV | 5.84 mV | | met, drawn core extracted |
+| whole circuit, tone gain, tt (function_tt) | >= 10 dB | 12.36 dB | | met, drawn core extracted |
+| whole circuit, tone gain, every corner | >= 10 dB | 11.49 dB (slow_hot) | 11.49 to 12.36 | met, drawn core extracted |
+| test modes: wrong readings | 0 | 0 | 0 at all four corners | met, drawn core extracted |
+| stability, least mu 0.1-20 GHz, 16 points | >= 1 | 1.023 (fast_hot, -20 C, 1.32 V) | 1.023 to 1.041 | met, drawn core extracted; at 0.1 GHz, the AC-coupled ports' lossless limit |
+| start-up settling | <= 1000 ns | 345 ns (slow_hot, 1 us ramp) | 46 to 345 | met, drawn core extracted |
+| power-up reset (own row) | 0 | 0 | | met, drawn core extracted |
 | controller's reset test in Icarus: unknown outputs | 0 | 0 | | met (RTL) |
+| ESD gate peak under 1 A (stretch) | <= 4 V | 2.72 V (slow_hot) | 2.21 to 2.72 | met, drawn core extracted |
 | model S21 agreement; logic bench around the model; flow | | | | not built: signoff/pending |
 | IP1dB (stretch, model) | >= -20 dBm | | | not measured: no model yet |
-| ESD gate peak under 1 A (stretch) | <= 4 V | 8.16 V (slow_hot) | 6.59 to 8.16 | missed; the run does not judge it (its deck is unpowered, so it never uses {vdd}) |
 
-CI wall time: 585 s for the whole `.ci/run` (tests and sign-off) on 8 cores, on 2026-12-24; the run
-prints it on its last line. The detector's zero moves by 2.0% of the step with the tone on (tt; at
-most 10%).
+The drawn blocks, each signed off by its own configuration in the same run (`signoff run
+signoff/BLOCK.toml`: the kit's DRC with zero errors, LVS matched, Magic's extraction, its row at tt,
+slow_hot and fast_hot, all SIGNOFF PASS):
+
+| Block | Area | Wiring (extracted) | Own row (limit): worst |
+|---|---|---|---|
+| lna | 18200 um^2 | 320 fF | lna_gain (>= 0.5 dB): 1.79 dB |
+| rfpad | 4992 um^2 | 45 fF | pad_cap (<= 150 fF): 95.0 fF |
+| clamp | 13431 um^2 | 460 fF | clamp_leak (<= 150 nA): 12.1 nA |
+| bias | 8538 um^2 | 250 fF | bias_vmon (0.41 to 0.61 V): 0.516 V |
+| detector | 4508 um^2 | 124 fF | detector_step (>= 6 mV): 7.64 mV |
+
+layout/rules.py found no violation of LU.b or the wide-metal spacing on any of them in that run
+(worst tie distance 13.4 um, against 20 um). The crossings of the specification's ranges are in
+doc/crossings.md: every row met; VDDD dipping to 0.4 V for 10 us leaves the controller in a test state
+(signoff/pending, por_short_dip). The detector's zero moves with the tone on by 2.6%
+(fast_hot) to 5.2% (slow_hot) of the step (at most 10%).
 
 ## Running it
 
