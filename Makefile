@@ -46,6 +46,8 @@ build/gds/%.gds: layout/%.py
 
 # the channel wiring that the bias and detector scripts share
 build/gds/bias.gds build/gds/detector.gds: layout/channels.py
+# the drawing set-up that the pad ESD and rail clamp scripts share
+build/gds/rfpad.gds build/gds/clamp.gds: layout/pads.py
 
 extract: gds
 	for b in $(DRAWN); do signoff extract signoff/$$b.toml $$b || exit 1; \

@@ -12,10 +12,8 @@ first clamp row's lower left Activ corner.
 import os
 import sys
 
-KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from pads import begin, box, db, label, ly, place  # noqa: E402,F401
 
 # ---- sizes (ip/clamp.cir): a re-size is one line here ----
 ROWS = 4            # clamp rows in parallel: 4 x 400 um = XMc's 1600 um
@@ -38,31 +36,8 @@ RES_X = 6.0         # um, its left end (VDD), clear of the VDD via stack
 CAP_X = 42.0        # um, the MIM's corner, right of the gate line
 RC_X = 98.5         # um, left edge of the rc line on Metal1 (1 um wide)
 
-L = {  # GDS layers of the kit's map (sg13g2.lyp)
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "TopMetal2": (134, 0), "NWell": (31, 0),
-    "Metal1.text": (8, 25), "Metal3.text": (30, 25), "TopMetal1.text": (126, 25),
-    "TopMetal2.text": (134, 25),
-}
 
-ly = db.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("clamp")
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(ly.layer(*L[layer])).insert(db.DBox(x1, y1, x2, y2))
-
-
-def label(layer, text, x, y):
-    top.shapes(ly.layer(*L[layer + ".text"])).insert(db.DText(text, x, y))
-
-
-def place(name, params, x, y, rot=0):
-    cell = ly.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rot, False, x, y)))
-    return cell
+top = begin("clamp")
 
 
 def array(layer, x1, y1, x2, y2, size, space):

@@ -9,10 +9,8 @@ via stacks a device. Units are um; the origin is the NMOS's lower left Activ cor
 import os
 import sys
 
-KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from pads import begin, box, db, label, ly, place  # noqa: E402,F401
 
 # ---- sizes (ip/rfpad.cir): a re-size is one line here ----
 W_DIODE = 80.0      # um of drain a diode: 16 fingers of 5 um
@@ -25,29 +23,7 @@ STACKS = (3.5, 12.5)  # um from a device's origin: two Metal2-to-TopMetal2 via s
 STRAP_Y = 5.3       # um, bottom of the TopMetal2 strap (over the drain bar's via stacks)
 PAD_Y = 20.0        # um, bottom edge of the pad: the strap is 14.7 um long
 
-L = {  # GDS layers of the kit's map (sg13g2.lyp)
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-    "Metal2": (10, 0), "NWell": (31, 0), "TopMetal2": (134, 0),
-    "Metal1.text": (8, 25), "TopMetal2.text": (134, 25),
-}
-
-ly = db.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("rfpad")
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(ly.layer(*L[layer])).insert(db.DBox(x1, y1, x2, y2))
-
-
-def label(layer, text, x, y):
-    top.shapes(ly.layer(*L[layer + ".text"])).insert(db.DText(text, x, y))
-
-
-def place(name, params, x, y):
-    cell = ly.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    return cell
+top = begin("rfpad")
 
 
 def vias(layer, x1, y1, x2, y2, size, space):
