@@ -45,7 +45,7 @@ between blocks (the die top's estimates, sized from a floorplan sketch in ip/nip
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` on a clean clone of main with an empty HOME
-(2026-12-24, 04:09 UTC, 824 s wall time on 8 cores; the run prints it on its last line):
+(2026-12-24, 04:30 UTC, 828 s wall time on 8 cores; the run prints it on its last line):
 `signoff run signoff/nipmatchlna.toml`, ending SIGNOFF OPEN, at the four locked corners. The lna, bias,
 rfpad, clamp and detector are their extracted layouts (Magic's extraction, capacitance only, with each
 device's parallel fingers merged for simulation); the testmux, the power-on reset and the routes
