@@ -27,7 +27,7 @@ CORNERS := tt slow_cold slow_hot fast_hot
 .PHONY: install network rtl gds extract rules sim look crossings test signoff stimulus generated clean
 
 install:
-	bash tools/install.sh
+	PYTHON_EXE=$(PYTHON_EXE) bash tools/install.sh
 
 network: extract
 	$(PYTHON) design/match.py
