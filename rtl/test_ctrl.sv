@@ -1,10 +1,26 @@
 // nipmatchlna test controller.
 //
 // Serial frame (architecture, section Modes): CSN low, 16 bits on SDI, MSB first, taken on SCLK's
-// rising edge (SCLK <= 10 MHz). Bits 15:4 are the fixed key, bits 3:0 the command (1 = step). At the
-// end of a frame (CSN rising) a whole frame of exactly 16 bits with the key and command 1 advances
-// the state NORMAL -> BIAS -> DET_ZERO -> DET_RF -> NORMAL; any other frame (wrong key, wrong
-// command, fewer or more than 16 bits) sets NORMAL.
+// rising edge (SCLK <= 10 MHz). Bits 15:4 are the fixed key, bits 3:0 the command (1 = step). When
+// CSN rises, a frame of exactly 16 bits with the key and command 1 advances the state
+// NORMAL -> BIAS -> DET_ZERO -> DET_RF -> NORMAL; any other frame (wrong key, wrong command, fewer or
+// more than 16 bits, no SCLK edge at all) sets NORMAL.
+//
+// No clear or set switches on CSN's edges (design review F4): every path into the state register is
+// a register-to-register path that static timing sees.
+//   - CSN's falling edge toggles `opened`. The receiver, on SCLK, keeps in `seen` the value of
+//     `opened` at its last edge; an edge that finds them unequal is the first of a new frame and
+//     restarts the count and the shift register (path opened -> receiver: CSN's lead before the
+//     first SCLK edge).
+//   - The verdict on the frame is registered on each SCLK edge, so after the 16th edge it says
+//     "16 bits, key and command right"; a 17th edge clears it.
+//   - CSN's rising edge takes the verdict into the state register only if the receiver has seen this
+//     frame (seen == opened); a frame with no SCLK edge leaves them unequal and counts as wrong
+//     (paths verdict, seen -> state: CSN's lag after the last SCLK edge; opened -> state: the
+//     frame's length, CSN low).
+//   Frame timing that the host keeps (datasheet): CSN falls at least 20 ns before the first SCLK
+//   rising edge and rises at least 20 ns after the last; a frame whose CSN rises with its last edge
+//   breaks the lag.
 //
 // Reset: RSTN low or PD high resets everything at once, asynchronously in assert and release, so the
 // first frame after a reset is obeyed (R5, R7). On the die, RSTN arrives through the power-on reset,
@@ -39,27 +55,40 @@ module test_ctrl #(
   logic rst_n;
   assign rst_n = rstn & ~pd;
 
-  // Frame receiver, clocked by SCLK and cleared while CSN is high between frames. The bit count
-  // saturates at 17 so that any frame longer than 16 bits stays "not 16".
-  logic [15:0] shift;
-  logic [4:0] count;
-  logic frame_clear_n;
-  assign frame_clear_n = rst_n & ~csn;
+  // frame marker: toggles as CSN falls, so each frame has its own value
+  logic opened;
+  always_ff @(negedge csn or negedge rst_n) begin
+    if (!rst_n) opened <= 1'b0;
+    else opened <= ~opened;
+  end
 
-  always_ff @(posedge sclk or negedge frame_clear_n) begin
-    if (!frame_clear_n) begin
-      shift <= 16'd0;
-      count <= 5'd0;
+  // Frame receiver on SCLK. The bit count saturates at 17 so that any frame longer than 16 bits
+  // stays "not 16".
+  logic seen, verdict;
+  logic [15:0] shift, shift_next;
+  logic [4:0] count, count_next;
+  logic first;
+  assign first = (seen != opened);
+  assign shift_next = first ? {15'd0, sdi} : {shift[14:0], sdi};
+  assign count_next = first ? 5'd1 : ((count == 5'd17) ? 5'd17 : count + 5'd1);
+
+  always_ff @(posedge sclk or negedge rst_n) begin
+    if (!rst_n) begin
+      seen    <= 1'b0;
+      shift   <= 16'd0;
+      count   <= 5'd0;
+      verdict <= 1'b0;
     end else begin
-      shift <= {shift[14:0], sdi};
-      if (count != 5'd17) count <= count + 5'd1;
+      seen    <= opened;
+      shift   <= shift_next;
+      count   <= count_next;
+      verdict <= (count_next == 5'd16) && (shift_next == {KEY, CMD_STEP});
     end
   end
 
-  // The frame is judged when CSN rises: the receiver still holds its bits then, since its clear
-  // follows the same edge.
+  // the frame that ends now was obeyed only if the receiver took its bits
   logic step_ok;
-  assign step_ok = (count == 5'd16) && (shift == {KEY, CMD_STEP});
+  assign step_ok = verdict && (seen == opened);
 
   logic [1:0] state, state_next;
   always_comb begin

@@ -7,7 +7,8 @@
 // Power-up: silicon flops wake with random content once VDDD is high enough to hold state; only a
 // reset defines them. RTL has no such moment (it starts unknown, and a cosimulated input's first
 // edge at time zero would reset it for free). So at each rising edge of `alive` this wrapper loads
-// the controller's flops with the next entry of WAKE, a test state chosen by the bench, and only then
+// the controller's flops with the next entry of WAKE, a test state chosen by the bench (the frame
+// receiver as if a right frame had just ended), and only then
 // lets the die's reset (RSTI, from the power-on reset) and PD reach the controller. While VDDD is
 // dead the controller sees neither. A controller held in reset by a level at that moment resets;
 // one whose reset is high keeps the test state it woke in.
@@ -55,6 +56,11 @@ module ctrl_cosim #(
     dut.sel_det = (woke >= 2'd2);
     dut.det_en = (woke >= 2'd2);
     dut.det_zero = (woke == 2'd2);
+    // the frame receiver wakes as if a right frame had just ended: its verdict high and this frame seen
+    dut.opened = 1'b1;
+    dut.seen = 1'b1;
+    dut.verdict = 1'b1;
+    dut.count = 5'd16;
     $display("ctrl_cosim: power-up %0d at %t, flops woke in state %0d", wakes, $realtime, woke);
     wakes = wakes + 1;
     #0.001 gate = 1'b1;
