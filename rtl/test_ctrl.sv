@@ -11,7 +11,9 @@
 //   - CSN's falling edge toggles `opened`. The receiver, on SCLK, keeps in `seen` the value of
 //     `opened` at its last edge; an edge that finds them unequal is the first of a new frame and
 //     restarts the count and the shift register (path opened -> receiver: CSN's lead before the
-//     first SCLK edge).
+//     first SCLK edge). `opened` toggles only when the receiver has seen the last frame: after an
+//     empty frame they stay unequal, so two toggles cannot cancel and hide the next frame from the
+//     receiver (path seen -> opened: from the last SCLK edge to the next frame).
 //   - The verdict on the frame is registered on each SCLK edge, so after the 16th edge it says
 //     "16 bits, key and command right"; a 17th edge clears it.
 //   - CSN's rising edge takes the verdict into the state register only if the receiver has seen this
@@ -55,16 +57,16 @@ module test_ctrl #(
   logic rst_n;
   assign rst_n = rstn & ~pd;
 
-  // frame marker: toggles as CSN falls, so each frame has its own value
-  logic opened;
+  // frame marker: toggles as CSN falls, unless the receiver has not yet seen the last frame
+  logic opened, seen;
   always_ff @(negedge csn or negedge rst_n) begin
     if (!rst_n) opened <= 1'b0;
-    else opened <= ~opened;
+    else if (opened == seen) opened <= ~opened;
   end
 
   // Frame receiver on SCLK. The bit count saturates at 17 so that any frame longer than 16 bits
   // stays "not 16".
-  logic seen, verdict;
+  logic verdict;
   logic [15:0] shift, shift_next;
   logic [4:0] count, count_next;
   logic first;

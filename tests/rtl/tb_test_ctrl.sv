@@ -1,5 +1,5 @@
 // Short self-checking Icarus run of the test controller: steps through the states, then a wrong
-// key, a wrong command, a short, a long and an empty frame, a frame whose 16th SCLK edge comes as
+// key, a wrong command, a short, a long and an empty frame (and the frame after it), a frame whose 16th SCLK edge comes as
 // CSN rises (the verdict is registered on that edge, too late for CSN: the frame counts as short),
 // a reset followed by one frame (obeyed, R5), and PD during a test state (R7). Prints "tb_test_ctrl: N failures" and, when N is 0, "PASS".
 `timescale 1ns / 1ps
@@ -21,20 +21,6 @@ module tb_test_ctrl;
   endtask
 
   localparam logic [15:0] STEP = {KEY, 4'd1};
-
-  // a whole frame whose CSN rises at the instant of its 16th SCLK rising edge (no lag)
-  task automatic late_frame(input logic [15:0] word);
-    integer i;
-    csn = 0;
-    #50;
-    for (i = 0; i < 16; i++) begin
-      sdi = word[15 - i];
-      #50 sclk = 1;
-      if (i == 15) csn = 1;
-      #50 sclk = 0;
-    end
-    #100;
-  endtask
 
   // The controller has no initial values and starts unknown. A reset acts on edges in RTL, so the
   // run starts with an edge of CSN (bus going idle) and a reset pulse.
@@ -58,7 +44,7 @@ module tb_test_ctrl;
     frame(STEP, 17); expect_outputs(4'b0000, "17-bit frame");
     frame(STEP, 16);
     frame(STEP, 0); expect_outputs(4'b0000, "empty frame");
-    frame(STEP, 16);
+    frame(STEP, 16); expect_outputs(4'b1000, "frame after an empty frame obeyed");
     late_frame(STEP); expect_outputs(4'b0000, "16th edge as CSN rises");
     frame(STEP, 16); expect_outputs(4'b1000, "next frame obeyed");
     frame(STEP, 16); expect_outputs(4'b0111, "DET_ZERO before reset");

@@ -1,0 +1,193 @@
+// The logic bench: the test controller (rtl/test_ctrl.sv) driving the real-number model of the die
+// (model/nipmatchlna_rnm.sv) in Icarus, self-checking. The model's parameters come from one file,
+// +params=FILE (tests/cases/logic_params.txt): the bench reads no other bench's results, and checks
+// only relations that the design promises, never a silicon figure (those stay with the transistor
+// rows):
+//   NORMAL    TEST isolated (test_on 0, 0 V on the probe), detector off, the LNA's gain
+//   BIAS      VMON on TEST, detector off
+//   DET_ZERO  the detector's zero on TEST, the same with the tone on and off; detector on
+//   DET_RF    the zero with the tone off; the zero plus a positive step with the tone on, larger
+//             for a stronger tone; detector on
+//   PD        TEST isolated and the detector off whatever the state was, the LNA off, the supply
+//             current down, frames ignored; NORMAL after PD falls
+// The host's frames: the right key through the three states and back; a wrong key, a wrong
+// command, a short, a long and an empty frame, each from a test state, each leaving NORMAL; a frame
+// whose 16th SCLK edge comes as CSN rises (too late for the verdict: NORMAL); RSTN low and PD high
+// in each state, each followed by a frame that must be obeyed. The bench keeps its own account of
+// the state that each frame must leave, from the architecture's frame rules.
+// Prints bench_checks (checks made) and bench_failures (checks failed), each failure with its case.
+`timescale 1ns / 1ps
+module tb_logic;
+  localparam logic [11:0] KEY = 12'hA5C;
+  localparam logic [15:0] STEP = {KEY, 4'd1};
+  localparam int NORMAL = 0, BIAS = 1, DET_ZERO = 2, DET_RF = 3;
+
+  logic sclk = 0, sdi = 0, csn = 1, rstn = 1, pd = 0;
+  logic sel_mon, sel_det, det_en, det_zero;
+  real rfin_dbm = -200.0;
+  real rfout_dbm, test_v, idd_ua, det_ua, s21_db, nf_db, ip1db_dbm;
+  logic test_on;
+
+  test_ctrl #(.KEY(KEY)) ctrl (.*);
+  nipmatchlna_rnm die (.*);
+
+  integer checks = 0, failures = 0;
+  int want = NORMAL;          // the state that the frames so far must have left
+  real vmon_v;                // VMON, from the parameter file
+
+  // one parameter of the file that the model reads
+  function automatic real param(input string name);
+    string path, line, key;
+    integer fd, n;
+    real value;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "tb_logic: no +params=FILE");
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "tb_logic: cannot open %s", path);
+    while ($fgets(line, fd)) begin
+      n = $sscanf(line, "%s = %f", key, value);
+      if (n == 2 && key == name) begin
+        $fclose(fd);
+        return value;
+      end
+    end
+    $fclose(fd);
+    $fatal(1, "tb_logic: %s holds no %s", path, name);
+  endfunction
+
+  task automatic expect_true(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL %s (at %0t, state wanted %0d, held %0d)", what, $time, want, ctrl.state);
+    end
+  endtask
+
+  function automatic bit near(input real a, input real b);
+    return (a - b < 1e-9 + 1e-6 * (a < 0 ? -a : a)) && (b - a < 1e-9 + 1e-6 * (a < 0 ? -a : a));
+  endfunction
+
+  // the tone at port 1, and time for the model's outputs to follow
+  task automatic tone(input real dbm);
+    rfin_dbm = dbm;
+    #10;
+  endtask
+
+  // every relation of the wanted state, with PD low
+  task automatic check_state(input string why);
+    real zero, on1, on2, idle_gain;
+    tone(-200.0);
+    zero = test_v;
+    case (want)
+      NORMAL: begin
+        expect_true(!test_on && test_v == 0.0, {why, ": TEST isolated in NORMAL"});
+        expect_true(det_ua == 0.0, {why, ": detector off in NORMAL"});
+      end
+      BIAS: begin
+        expect_true(test_on && near(test_v, vmon_v), {why, ": VMON on TEST in BIAS"});
+        expect_true(det_ua == 0.0, {why, ": detector off in BIAS"});
+      end
+      DET_ZERO: begin
+        tone(-25.0);
+        expect_true(test_on && near(test_v, zero), {why, ": the zero on TEST in DET_ZERO, tone on or off"});
+        expect_true(det_ua > 0.0, {why, ": detector on in DET_ZERO"});
+      end
+      DET_RF: begin
+        tone(-25.0);
+        on1 = test_v;
+        tone(-19.0);
+        on2 = test_v;
+        expect_true(test_on && on1 > zero && on2 > on1,
+                    {why, ": the zero plus a step on TEST in DET_RF, larger for a stronger tone"});
+        expect_true(det_ua > 0.0, {why, ": detector on in DET_RF"});
+      end
+    endcase
+    // the RF path works in every state: small-signal gain as the model states it
+    tone(-40.0);
+    idle_gain = rfout_dbm - rfin_dbm;
+    expect_true(near(idle_gain, s21_db) && s21_db > 0.0, {why, ": the LNA's small-signal gain"});
+    tone(-200.0);
+  endtask
+
+  // under PD: everything off whatever the state, frames ignored
+  task automatic check_pd(input string why);
+    real idd_on;
+    pd = 0;
+    #10 idd_on = idd_ua;
+    pd = 1;
+    tone(-25.0);
+    expect_true(!test_on && test_v == 0.0, {why, ": TEST isolated under PD"});
+    expect_true(det_ua == 0.0, {why, ": detector off under PD"});
+    expect_true(idd_ua < idd_on && rfout_dbm < rfin_dbm, {why, ": the LNA and its supply current off under PD"});
+    frame(STEP, 16);
+    expect_true(!test_on && det_ua == 0.0, {why, ": a frame under PD ignored"});
+    pd = 0;
+    want = NORMAL;
+    #30 check_state({why, ", PD released"});
+  endtask
+
+  `include "host_frame.svh"
+
+  // a right frame, and the state it must leave
+  task automatic step_frame(input string why);
+    frame(STEP, 16);
+    want = (want + 1) % 4;
+    check_state(why);
+  endtask
+
+  // from NORMAL, right frames up to state s
+  task automatic go_to(input int s, input string why);
+    while (want != s) step_frame(why);
+  endtask
+
+  initial begin
+    vmon_v = param("vmon_v");
+    // the flops start unknown, as on silicon; the die's reset defines them
+    #10 rstn = 0;
+    #100 rstn = 1;
+    #30 check_state("after reset");
+
+    // the right key through the three states and back
+    step_frame("1st right frame, BIAS");
+    step_frame("2nd right frame, DET_ZERO");
+    step_frame("3rd right frame, DET_RF");
+    step_frame("4th right frame, NORMAL");
+
+    // each wrong frame from a test state leaves NORMAL
+    go_to(BIAS, "to BIAS");
+    frame({KEY ^ 12'h800, 4'd1}, 16); want = NORMAL; check_state("wrong key from BIAS");
+    go_to(DET_ZERO, "to DET_ZERO");
+    frame({KEY, 4'd2}, 16); want = NORMAL; check_state("wrong command from DET_ZERO");
+    go_to(DET_RF, "to DET_RF");
+    frame(STEP, 15); want = NORMAL; check_state("15-bit frame from DET_RF");
+    go_to(BIAS, "to BIAS");
+    frame(STEP, 17); want = NORMAL; check_state("17-bit frame from BIAS");
+    go_to(DET_ZERO, "to DET_ZERO");
+    frame(STEP, 0); want = NORMAL; check_state("empty frame from DET_ZERO");
+    go_to(DET_RF, "to DET_RF");
+    late_frame(STEP); want = NORMAL; check_state("frame whose 16th edge comes as CSN rises, from DET_RF");
+    step_frame("the next frame obeyed");
+
+    // RSTN low in each state, then the first frame after it obeyed
+    for (int s = 0; s < 4; s++) begin
+      go_to(s, "to the state before RSTN");
+      rstn = 0;
+      #20 want = NORMAL;
+      check_state($sformatf("RSTN low in state %0d", s));
+      rstn = 1;
+      #30 step_frame($sformatf("first frame after RSTN in state %0d", s));
+      go_to(NORMAL, "back to NORMAL");
+    end
+
+    // PD in each state, then the first frame after it obeyed
+    for (int s = 0; s < 4; s++) begin
+      go_to(s, "to the state before PD");
+      check_pd($sformatf("PD in state %0d", s));
+      step_frame($sformatf("first frame after PD in state %0d", s));
+      go_to(NORMAL, "back to NORMAL");
+    end
+
+    $display("bench_checks = %0d", checks);
+    $display("bench_failures = %0d", failures);
+    $finish;
+  end
+endmodule

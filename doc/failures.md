@@ -175,3 +175,11 @@ simulations (ngspice, the kit's models) at the corner named.
     ramp by about RC x slope, so the inverter holds the larger clamp on until the node catches up
     (the resistors' slow corner lengthens RC). Kept: the row holds at every corner, the 10 us ramp
     does not fire it, and the 1 A pulse needs the width (item 28).
+44. **A frame after an empty frame was not obeyed.** Symptom: the logic bench (benches/rtl/tb_logic.sv,
+    first cut of the F4 redesign) saw the right frame that followed an empty frame leave the state
+    where it was, and the states after it lag one step. Cause: CSN's falling edge toggled the frame
+    marker every time; an empty frame toggled it with no SCLK edge to follow, so the next frame's
+    toggle brought it back to the receiver's copy and its first SCLK edge looked like a later edge
+    of the old frame. Fix: the marker toggles only when the receiver has seen the last frame, so
+    after an empty frame the two stay unequal until the next frame's first SCLK edge. The short RTL
+    test now checks the frame after an empty frame too.
