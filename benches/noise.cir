@@ -5,6 +5,9 @@
 * (L_a - 1) T_board from the network's available loss, simulated here between two more noiseless
 * 50 ohm ports (R1), and prints the network's share. The deck reads nets and sources only; the shares
 * of single devices (and that the kit's resistors make noise) are in benches/look/devices_noise.cir.
+* Both sweeps run from 2.2 to 2.7 GHz in 10 MHz steps, on the same points (2.45 GHz among them): the
+* post prints the figures at 2.45 GHz, and the datasheet's plot (tools/plots.py) computes the noise
+* figure at every point the same way.
 .include benches/instruments.cir
 .include board/match.cir
 .include ip/nipmatchlna.cir
@@ -23,12 +26,12 @@ Rp6 s6 p6 50 noisy=0
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(p2) vp1 lin 3 2.44e9 2.46e9 1
+noise v(p2) vp1 lin 51 2.2e9 2.7e9 1
 setplot previous
 wrdata noise.txt inoise_spectrum
 alter @vp1[acmag]=0
 alter @vp5[acmag]=1
-ac lin 1 2.45e9 2.45e9
+ac lin 51 2.2e9 2.7e9
 let v1 = v(p5)
 let i1 = -i(vp5)
 let v2 = v(p6)
@@ -36,7 +39,7 @@ let i2 = -i(vp6)
 wrdata net_p1.txt v1 i1 v2 i2
 alter @vp5[acmag]=0
 alter @vp6[acmag]=1
-ac lin 1 2.45e9 2.45e9
+ac lin 51 2.2e9 2.7e9
 let v1 = v(p5)
 let i1 = -i(vp5)
 let v2 = v(p6)

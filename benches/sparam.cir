@@ -3,6 +3,8 @@
 * 2.45 GHz and the worst S11 from 2.400 to 2.4835 GHz. Die B stands alone between ports 3 and 4: its
 * Edwards-Sinsky mu from 0.1 to 20 GHz (stability, R9). Each analysis runs twice, once from each
 * side, and writes port voltages and the currents into the network for the post (meas.post sparam).
+* Die A is also swept from 1.5 to 3.5 GHz (sp_plot_p1.txt, sp_plot_p2.txt), for the datasheet's plot
+* of S21 and S11 around the band (tools/plots.py); the post does not read these files.
 * Also printed: Y_L at die B's pad (R11), and |S11|, |S22|, |S12 S21| where mu is least. The deck
 * reads nets and sources only, so that it runs on extracted blocks too; the device prints (M1's and M2's
 * Vds - Vdsat, R4; M1's cgg, cgd and gate with Miller, R11) are in benches/look/devices_op.cir.
@@ -34,6 +36,12 @@ let gl = real(yl)*1e3
 let cl = imag(yl)/(2*pi*frequency)*1e15
 meas ac g_l_ms find gl at=2.45e9
 meas ac c_l_ff find cl at=2.45e9
+ac lin 101 1.5e9 3.5e9
+let v1 = v(p1)
+let i1 = -i(vp1)
+let v2 = v(p2)
+let i2 = -i(vp2)
+wrdata sp_plot_p1.txt v1 i1 v2 i2
 ac dec 40 0.1e9 20e9
 let v1 = v(p3)
 let i1 = -i(vp3)
@@ -50,6 +58,12 @@ let i1 = -i(vp1)
 let v2 = v(p2)
 let i2 = -i(vp2)
 wrdata sp_band_p2.txt v1 i1 v2 i2
+ac lin 101 1.5e9 3.5e9
+let v1 = v(p1)
+let i1 = -i(vp1)
+let v2 = v(p2)
+let i2 = -i(vp2)
+wrdata sp_plot_p2.txt v1 i1 v2 i2
 ac dec 40 0.1e9 20e9
 let v1 = v(p3)
 let i1 = -i(vp3)
