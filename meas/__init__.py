@@ -7,6 +7,7 @@ noise   IEEE noise factor from .noise, with the board lines' noise added
 tone    amplitude of one tone by a least-squares fit on non-uniform time points
 timing  start-up events, settling time, inrush peak
 post    the command line that signoff calls after each bench
+curves  the same figures over a sweep or a record, for the datasheet's plots (tools/plots.py)
 """
 
 
