@@ -10,6 +10,9 @@
 #   make look        the look-only device prints on the schematic (outside the sign-off)
 #   make crossings   each block's shortest bench at the crossings of the ranges (outside CI)
 #   make test        the project's own tests (measurement code, network script, controller, rules)
+#   make plots RUN=build/signoff/nipmatchlna    the datasheet's plots from a finished sign-off run's
+#                    folder, and the layout pictures (doc/img/*.png, with plots.txt and layout.txt)
+#   make pictures    the layout pictures alone (doc/img/layout_BLOCK.png)
 #   make signoff     the sign-off run, whole, on every configuration in signoff/ (only a last line
 #                    SIGNOFF PASS is signed off)
 PYTHON ?= python3
@@ -23,8 +26,11 @@ DRAWN := lna rfpad clamp bias detector
 GDS := $(DRAWN:%=build/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold slow_hot fast_hot
+# the sign-off run whose folder the datasheet's plots are made from, and where the PNGs go
+RUN ?= build/signoff/nipmatchlna
+IMG := doc/img
 
-.PHONY: install network rtl gds extract rules sim look crossings test signoff stimulus generated clean
+.PHONY: install network rtl gds extract rules sim look crossings test signoff stimulus generated plots pictures clean
 
 install:
 	PYTHON_EXE=$(PYTHON_EXE) bash tools/install.sh
@@ -76,6 +82,12 @@ crossings: rtl gds
 
 test: install rtl
 	$(PYTHON) -m pytest -q tests
+
+plots: install pictures
+	$(PYTHON) tools/plots.py $(RUN) --out $(IMG)
+
+pictures: gds
+	$(PYTHON_EXE) layout/pictures.py $(IMG) $(GDS)
 
 signoff: install rtl generated gds
 	status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status

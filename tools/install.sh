@@ -22,9 +22,9 @@ done
 "${PYTHON_EXE:?install: PYTHON_EXE, the Python with the klayout module, is not set}" -c "import klayout.db" \
   || { echo "install: $PYTHON_EXE has no klayout module" >&2; exit 1; }
 
-# Python packages that the measurement code, the rule script and the tests import
-if ! python3 -c "import numpy, pytest, klayout.db" 2>/dev/null; then
-  echo "install: pytest, numpy and klayout from PyPI"
-  python3 -m pip install --quiet --disable-pip-version-check pytest numpy klayout
+# Python packages that the measurement code, the rule script, the plots and the tests import
+if ! python3 -c "import numpy, pytest, klayout.db, matplotlib" 2>/dev/null; then
+  echo "install: pytest, numpy, klayout and matplotlib from PyPI"
+  python3 -m pip install --quiet --disable-pip-version-check pytest numpy klayout matplotlib
 fi
 echo "install: done"
