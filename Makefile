@@ -2,6 +2,8 @@
 #   make install     install what the project uses (one step; make test and make signoff call it)
 #   make network     simulate Y_L at the RFIN pad at every corner, design the board network
 #   make rtl         compile the test controller for the whole-circuit decks (Icarus, d_cosim)
+#   make gates       the test controller's gate netlist in the kit's standard cells (Yosys), for
+#                    the power-down bench (build/gates/test_ctrl.spice)
 #   make gds         draw the laid-out blocks from their KLayout scripts into build/gds
 #   make extract     extract the drawn blocks (build/extracted) and merge their parallel fingers
 #                    (build/reduced: the netlists that the benches and the network script simulate)
@@ -18,13 +20,14 @@ CONFIG := signoff/nipmatchlna.toml
 BENCH ?= sparam
 CORNER ?= tt
 COSIM := build/rtl/ctrl_cosim.vvp
+GATES := build/gates/test_ctrl.spice
 # blocks drawn by a script in layout/; testmux and por stay schematic
 DRAWN := lna rfpad clamp bias detector
 GDS := $(DRAWN:%=build/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold slow_hot fast_hot
 
-.PHONY: install network rtl gds extract rules sim look crossings test signoff stimulus generated clean
+.PHONY: install network rtl gates gds extract rules sim look crossings test signoff stimulus generated clean
 
 install:
 	PYTHON_EXE=$(PYTHON_EXE) bash tools/install.sh
@@ -37,6 +40,12 @@ rtl: $(COSIM)
 $(COSIM): rtl/test_ctrl.sv benches/rtl/ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+gates: $(GATES)
+
+$(GATES): rtl/test_ctrl.sv flow/gates.tcl
+	mkdir -p $(dir $@)
+	GATES_OUT=$@ yosys -q -l $(dir $@)yosys.log -c flow/gates.tcl
 
 gds: $(GDS)
 
@@ -64,20 +73,20 @@ generated: extract
 	$(PYTHON) design/match.py --out build/generated/match_values.inc
 	$(PYTHON) benches/modes_gen.py --out-dir build/generated
 
-sim: rtl gds
+sim: rtl gates gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 look:
 	for b in devices_op devices_noise startup_devices; do for c in $(CORNERS); do \
 	  signoff sim configs/look.toml $$b --corner $$c --schematic || exit 1; done; done
 
-crossings: rtl gds
+crossings: rtl gates gds
 	bash configs/crossings.sh
 
 test: install rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: install rtl generated gds
+signoff: install rtl gates generated gds
 	status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 clean:

@@ -1,18 +1,26 @@
 * pdown: power-down current of nipmatchlna, VDD + VDDD + the host reference (the review, R6)
 * Die A: the die top on host supplies of 0.1 ohm and 100 nF each; the host reference on its own source
 * at {vdd}, so that its current is measured; PD driven high by the host through 1 kohm at VDDD level
-* (PD's on-die pull-up in por pulls the same way); RSTN high through 1 kohm; the controller's outputs
-* held low by its drivers (~1 kohm); both RF pads on 50 ohm ports at 0 V; the probe on TEST.
-* supply_ua = the current delivered by the VDD, VDDD and reference sources, and by the host's PD and RSTN
-* drivers (their share is printed; it is pA), from a transient: the mean over 1 us after 2 us.
+* (PD's on-die pull-up in por pulls the same way); RSTN high through 1 kohm; both RF pads on 50 ohm
+* ports at 0 V; the probe on TEST.
+* The test controller on VDDD as the kit's standard cells in transistors: its gate netlist from
+* Yosys (`make gates`, build/gates/test_ctrl.spice), its reset input on RSTI from the power-on reset
+* and its PD input on PD, as on the die; the host holds its serial port idle through 1 kohm drivers
+* (CSN high, SCLK and SDI low); its outputs drive SELM, SELD, DETEN and DETZ of the die.
+* supply_ua = the current delivered by the VDD, VDDD and reference sources, and by the host's PD,
+* RSTN, CSN, SCLK and SDI drivers (their share is printed), from a transient: the mean over
+* 1 us after 2 us.
 * Die B: the same blocks wired as the die top wires them (a copy of its netlist, kept here), in the same
 * PD state, but each block fed through its own 0 V ammeter from the same rails; share_*_na is each
-* block's current from its rails, blocks_ua their sum (plus the reference), printed beside die A's
-* supply_ua; a difference means the copy no longer matches the die top.
+* block's current from its rails (share_ctrl_na the controller's), blocks_ua their sum (plus the
+* reference), printed beside die A's supply_ua; a difference means the copy no longer matches the die top.
 * ngspice notes a fallback of the operating point to a transient one ("Transient op") in the log;
 * such a run is rejected.
 .include benches/instruments.cir
 .include ip/nipmatchlna.cir
+* the kit's standard cells in SPICE (found on the kit's source path) and the controller's gate netlist
+.include sg13g2_stdcell.spice
+.include build/gates/test_ctrl.spice
 * ---- die A ----
 Vsup sup 0 {vdd}
 Rsup sup vdd 0.1
@@ -27,10 +35,13 @@ Vpd pdh 0 {vddd}
 Rpd pdh pd 1k
 Vrst rsth 0 {vddd}
 Rrst rsth rstn 1k
-Rselm selm 0 1k
-Rseld seld 0 1k
-Rdeten deten 0 1k
-Rdetz detz 0 1k
+Vcsn csnh 0 {vddd}
+Rcsn csnh csn 1k
+Vsclk sclkh 0 0
+Rsclk sclkh sclk 1k
+Vsdi sdih 0 0
+Rsdi sdih sdi 1k
+Xctrl sclk sdi csn rsti pd selm seld deten detz vddd 0 test_ctrl
 Rp1 rfin 0 50
 Rp2 rfout 0 50
 Xdut rfin rfout test vdd 0 vddd iref pd rstn rsti selm seld deten detz nipmatchlna
@@ -48,10 +59,12 @@ VpdB pdhb 0 {vddd}
 RpdB pdhb pdb 1k
 VrstB rsthb 0 {vddd}
 RrstB rsthb rstnb 1k
-RselmB selmb 0 1k
-RseldB seldb 0 1k
-RdetenB detenb 0 1k
-RdetzB detzb 0 1k
+VcsnB csnhb 0 {vddd}
+RcsnB csnhb csnb 1k
+VsclkB sclkhb 0 0
+RsclkB sclkhb sclkb 1k
+VsdiB sdihb 0 0
+RsdiB sdihb sdib 1k
 Rp1B rfinb 0 50
 Rp2B rfoutb 0 50
 Vapin  vddb a_pin  0
@@ -63,6 +76,7 @@ Vabias vddb a_bias 0
 Vadet  vddb a_det  0
 Vamux  vddb a_mux  0
 Vapor  vdddb a_por 0
+Vactrl vdddb a_ctrl 0
 XpinB   rfinb  a_pin  0 rfpad
 XpoutB  rfoutb a_pout 0 rfpad
 XptestB testb  a_ptst 0 rfpad
@@ -72,19 +86,21 @@ XbiasB  irefb pdb a_bias 0 vbpb vcasb vbdb vrefdb vmonb bias
 XdetB   rfoutb vdetb detenb detzb vbdb vrefdb a_det 0 detector
 XmuxB   vmonb vdetb testb selmb seldb pdb a_mux 0 testmux
 XporB   rstnb pdb rstib a_por 0 por
+XctrlB  sclkb sdib csnb rstib pdb selmb seldb detenb detzb a_ctrl 0 test_ctrl
 .save i(vsup) i(vsupd) i(vref) i(vpd) i(vrst) i(vsupb) i(vsupdb) i(vrefb) i(vpdb) i(vrstb)
-+ i(vapin) i(vapout) i(vaptst) i(vaclmp) i(valna) i(vabias) i(vadet) i(vamux) i(vapor)
-+ v(pd) v(iref) v(vdd)
++ i(vcsn) i(vsclk) i(vsdi) i(vcsnb) i(vsclkb) i(vsdib)
++ i(vapin) i(vapout) i(vaptst) i(vaclmp) i(valna) i(vabias) i(vadet) i(vamux) i(vapor) i(vactrl)
++ v(pd) v(iref) v(vdd) v(selm) v(seld) v(deten) v(detz)
 .control
 tran 2n 3u 0 10n
 * a source's branch current flows into its + node: the current it delivers is -I
-let itot = -(i(vsup) + i(vsupd) + i(vref) + i(vpd) + i(vrst))
+let ihost = i(vpd) + i(vrst) + i(vcsn) + i(vsclk) + i(vsdi)
+let itot = -(i(vsup) + i(vsupd) + i(vref) + ihost)
 meas tran a_tot avg itot from=2u to=3u
 meas tran a_vdd avg i(vsup) from=2u to=3u
 meas tran a_vddd avg i(vsupd) from=2u to=3u
 meas tran a_ref avg i(vref) from=2u to=3u
-meas tran a_pins avg i(vpd) from=2u to=3u
-meas tran a_rst avg i(vrst) from=2u to=3u
+meas tran a_pins avg ihost from=2u to=3u
 meas tran a_early avg itot from=1u to=2u
 meas tran s_pin avg i(vapin) from=2u to=3u
 meas tran s_pout avg i(vapout) from=2u to=3u
@@ -95,18 +111,22 @@ meas tran s_bias avg i(vabias) from=2u to=3u
 meas tran s_det avg i(vadet) from=2u to=3u
 meas tran s_mux avg i(vamux) from=2u to=3u
 meas tran s_por avg i(vapor) from=2u to=3u
+meas tran s_ctrl avg i(vactrl) from=2u to=3u
 meas tran s_ref avg i(vrefb) from=2u to=3u
-meas tran s_pins avg i(vpdb) from=2u to=3u
-meas tran s_rst avg i(vrstb) from=2u to=3u
+let ihostb = i(vpdb) + i(vrstb) + i(vcsnb) + i(vsclkb) + i(vsdib)
+meas tran s_pins avg ihostb from=2u to=3u
 meas tran b_vdd avg i(vsupb) from=2u to=3u
 meas tran b_vddd avg i(vsupdb) from=2u to=3u
 meas tran v_pd avg v(pd) from=2u to=3u
 meas tran v_iref avg v(iref) from=2u to=3u
+* the controller's outputs, held at 0 by its reset under PD: the highest of the four
+let vsel = max(max(v(selm), v(seld)), max(v(deten), v(detz)))
+meas tran v_sel max vsel from=2u to=3u
 let supply_ua = a_tot*1e6
 let vdd_ua = -a_vdd*1e6
 let vddd_ua = -a_vddd*1e6
 let ref_ua = -a_ref*1e6
-let drivers_na = -(a_pins + a_rst)*1e9
+let drivers_na = -a_pins*1e9
 let drift_pct = 100*abs(a_tot - a_early)/abs(a_tot)
 * each block's current from its rails: an ammeter runs from the rail (+) to the block (-), so its
 * branch current is the current into the block
@@ -117,10 +137,11 @@ let share_bias_na = s_bias*1e9
 let share_det_na = s_det*1e9
 let share_mux_na = s_mux*1e9
 let share_por_na = s_por*1e9
+let share_ctrl_na = s_ctrl*1e9
 let share_ref_na = -s_ref*1e9
-let share_drivers_na = -(s_pins + s_rst)*1e9
-let blocks_ua = (share_pads_na + share_clamp_na + share_lna_na + share_bias_na + share_det_na + share_mux_na + share_por_na + share_ref_na + share_drivers_na)/1000
-let dieb_ua = -(b_vdd + b_vddd + s_ref + s_pins + s_rst)*1e6
+let share_drivers_na = -s_pins*1e9
+let blocks_ua = (share_pads_na + share_clamp_na + share_lna_na + share_bias_na + share_det_na + share_mux_na + share_por_na + share_ctrl_na + share_ref_na + share_drivers_na)/1000
+let dieb_ua = -(b_vdd + b_vddd + s_ref + s_pins)*1e6
 echo "supply_ua = $&supply_ua"
 echo "vdd_ua = $&vdd_ua"
 echo "vddd_ua = $&vddd_ua"
@@ -129,6 +150,7 @@ echo "drivers_na = $&drivers_na"
 echo "drift_pct = $&drift_pct"
 echo "pd_v = $&v_pd"
 echo "iref_v = $&v_iref"
+echo "ctrl_out_v = $&v_sel"
 echo "share_pads_na = $&share_pads_na"
 echo "share_clamp_na = $&share_clamp_na"
 echo "share_lna_na = $&share_lna_na"
@@ -136,6 +158,7 @@ echo "share_bias_na = $&share_bias_na"
 echo "share_det_na = $&share_det_na"
 echo "share_mux_na = $&share_mux_na"
 echo "share_por_na = $&share_por_na"
+echo "share_ctrl_na = $&share_ctrl_na"
 echo "share_ref_na = $&share_ref_na"
 echo "share_drivers_na = $&share_drivers_na"
 echo "blocks_ua = $&blocks_ua"

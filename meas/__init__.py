@@ -6,6 +6,7 @@ sparam  port waves and the two-port scattering matrix, Edwards-Sinsky stability
 noise   IEEE noise factor from .noise, with the board lines' noise added
 tone    amplitude of one tone by a least-squares fit on non-uniform time points
 timing  start-up events, settling time, inrush peak
+flow    route violations and each corner's slacks from the OpenROAD flow's reports
 post    the command line that signoff calls after each bench
 """
 

@@ -6,6 +6,7 @@
     python3 -m meas.post detector --zero-off T1 T2 --zero T3 T4 --rf T5 T6
     python3 -m meas.post startup --case NAME --event pd T [--case NAME --event vdd98 ...]
     python3 -m meas.post modes --windows FILE
+    python3 -m meas.post flow --route-log FILE --timing FILE
 
 The deck's data are in $SIGNOFF_DIR; the corner's temperature in $SIGNOFF_TEMP (C). Figures go to
 stdout as `name = number`, one a line; notes to stderr. Any input that is missing, empty, truncated,
@@ -20,7 +21,7 @@ import sys
 import numpy as np
 
 from meas import MeasError
-from meas import modes, noise, sparam, timing, tone
+from meas import flow, modes, noise, sparam, timing, tone
 from meas.waves import read_in
 from meas.window import window_mean, worst
 
@@ -222,6 +223,29 @@ def post_modes(args):
     emit("mode_errors", sum(not ok for *_, ok, _ in results))
 
 
+def read_text(path, what):
+    try:
+        with open(path, encoding="utf-8", errors="strict") as f:
+            text = f.read()
+    except (OSError, UnicodeDecodeError) as e:
+        raise MeasError(f"{what} {path}: {e}") from None
+    if not text.strip():
+        raise MeasError(f"{what} {path} is empty")
+    return text
+
+
+def post_flow(args):
+    emit("route_violations", flow.route_violations(read_text(args.route_log, "route log"), args.route_log))
+    slacks = flow.corner_slacks(read_text(args.timing, "corner report"), where=args.timing)
+    for kind in flow.KINDS:
+        for corner in flow.CORNERS:
+            value, group = slacks[(corner, kind)]
+            print(f"meas: {kind} at {corner}: {value:.4f} ns (path group {group})", file=sys.stderr)
+            emit(f"{kind}_slack_{corner}_ns", value)
+        value, corner = flow.worst_of_corners(slacks, kind)
+        emit(f"{kind}_slack_ns", value)
+
+
 def parser():
     p = argparse.ArgumentParser(prog="python3 -m meas.post", description=__doc__.split("\n\n")[0])
     sub = p.add_subparsers(dest="post", required=True)
@@ -239,11 +263,14 @@ def parser():
     st.add_argument("rest", nargs="*", metavar="--case NAME --event {pd T | vdd98}")
     md = sub.add_parser("modes", help="TEST pad readings held to each state, as mode errors")
     md.add_argument("--windows", required=True, help="lines 'name kind from_s to_s'")
+    fl = sub.add_parser("flow", help="route violations and each corner's slacks from the flow's reports")
+    fl.add_argument("--route-log", required=True, help="the detailed router's log (5_2_route.log)")
+    fl.add_argument("--timing", required=True, help="the final step's timing at each corner (6_corners.rpt)")
     return p
 
 
 POSTS = {"sparam": post_sparam, "noise": post_noise, "top": post_top, "detector": post_detector,
-         "startup": post_startup, "modes": post_modes}
+         "startup": post_startup, "modes": post_modes, "flow": post_flow}
 
 
 def main(argv=None):

@@ -1,0 +1,2 @@
+# Fillers into the rows' gaps before detailed routing, so that the router sees them.
+filler_placement $::env(FILL_CELLS)

@@ -175,3 +175,20 @@ simulations (ngspice, the kit's models) at the corner named.
     ramp by about RC x slope, so the inverter holds the larger clamp on until the node catches up
     (the resistors' slow corner lengthens RC). Kept: the row holds at every corner, the 10 us ramp
     does not fire it, and the 1 A pulse needs the width (item 28).
+
+## The controller's gate netlist
+
+44. **The gate netlist as first written would not simulate.** Symptom: the power-down deck stopped
+    with "singular matrix: check node xctrl.shift.15" and a failed operating point, at fast_hot.
+    Cause: synthesis drops the unused top bit of the shift register but keeps the wire, assigned x;
+    Yosys' write_spice writes that as a 0 V source to a node that nothing else touches. Two more traps
+    on the way: with the `top` attribute set, write_spice writes the module as a deck's top level with
+    no .SUBCKT; and `add -global_input` adds no port to black-box cells, so the kit cells' VDD and VSS
+    stayed open. Fix (flow/gates.tcl): splitnets and opt_clean -purge remove the hanging bit; the top
+    attribute is cleared; VDD and VSS are added to the controller and wired to each cell by name.
+45. **The controller leaks four times its budget under power-down.** Symptom: its share is 823 nA
+    at fast_hot against the architecture's 200 nA, and supply_ua rose from 0.339 to 1.161 uA. Cause:
+    30 registers of sg13g2_dfrbpq_1 at about 20 nA each (one cell alone, reset, fast transistors,
+    1.32 V, 85 C: 19.8 nA; an inverter 1.4 nA). Not changed: pd_current (at most 2 uA) holds with
+    0.84 uA to spare; a lower figure needs fewer registers or the controller's VDDD switched off under
+    PD.
