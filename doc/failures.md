@@ -187,8 +187,8 @@ simulations (ngspice, the kit's models) at the corner named.
     stayed open. Fix (flow/gates.tcl): splitnets and opt_clean -purge remove the hanging bit; the top
     attribute is cleared; VDD and VSS are added to the controller and wired to each cell by name.
 45. **The controller leaks four times its budget under power-down.** Symptom: its share is 823 nA
-    at fast_hot against the architecture's 200 nA, and supply_ua rose from 0.339 to 1.161 uA. Cause:
-    30 registers of sg13g2_dfrbpq_1 at about 20 nA each (one cell alone, reset, fast transistors,
-    1.32 V, 85 C: 19.8 nA; an inverter 1.4 nA). Not changed: pd_current (at most 2 uA) holds with
-    0.84 uA to spare; a lower figure needs fewer registers or the controller's VDDD switched off under
-    PD.
+    at fast_hot against the architecture's 200 nA, and supply_ua rose from 0.339 uA (the last
+    clean-clone CI run) to 1.161 uA (`signoff sim`, pdown at fast_hot). Cause: 30 registers of
+    sg13g2_dfrbpq_1 at about 20 nA each (one cell alone in ngspice, reset, fast transistors, 1.32 V,
+    85 C: 19.8 nA; an inverter 1.4 nA). Not changed: pd_current (at most 2 uA) holds with 0.84 uA to
+    spare; a lower figure needs fewer registers or the controller's VDDD switched off under PD.
