@@ -17,8 +17,10 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # a little hold margin, as the two corners' repairs pull apart
 export HOLD_SLACK_MARGIN = 0.05
 
-# about 30 flops and 60 gates: a small core inside the platform's power ring
-export CORE_UTILIZATION = 30
+# 11 flops and about 35 gates: a small core inside the platform's power ring. Its width is set by
+# the platform's TopMetal2 straps (40 um of straps at a 13.6 um offset), not by the cells: at 30%
+# the core was 53 um wide and the power grid stopped (PDN-0185); 10% gives about 95 um
+export CORE_UTILIZATION = 10
 export PLACE_DENSITY    = 0.60
 
 # Liberty's fanout limit of 8 binds the clock tree too: leaves of 8 at most, buffers along the root

@@ -5,8 +5,8 @@
 #   CORNER f4_setup  the same, only on the paths into the registers clocked on CSN's rising edge
 #   CORNER f4_hold   (the state register and the output flops, data and reset pins: the design
 #                    review's F4)
-# and then those paths in full, from each of the frame marker (opened), the receiver's seen and
-# verdict flops and the state register itself, min and max.
+# and then those paths in full, from each of the frame marker (opened), the receiver's seen, count
+# and match flops and the state register itself, min and max.
 set rpt [file join $::env(REPORTS_DIR) 6_corners.rpt]
 set f [open $rpt w]
 puts $f "Timing of test_ctrl at each corner, with the SDC's 5% derates, on the final parasitics."
@@ -34,11 +34,17 @@ foreach corner $::env(CORNERS) {
   report_checks -scenes $corner -to $csn_rise -path_delay min -format slack_only -digits 4 >> $rpt
 }
 
+# the state register is the output register itself: the cells clocked on CSN's rising edge
+set csn_rise_cells [all_registers -cells -rise_clock CSN]
 foreach corner $::env(CORNERS) {
-  foreach start {opened seen verdict state} {
-    set cells [get_cells ${start}*]
+  foreach start {opened seen count match state} {
+    if { $start eq "state" } {
+      set cells $csn_rise_cells
+    } else {
+      set cells [get_cells ${start}*]
+    }
     if { [llength $cells] == 0 } {
-      error "corner_report: no cell named $start*"
+      error "corner_report: no cell for $start"
     }
     section $rpt "$corner paths from $start to the registers on CSN's rising edge, min and max"
     report_checks -scenes $corner -from $cells -to $csn_rise -path_delay min_max \

@@ -17,7 +17,7 @@ yosys abc -liberty $lib
 yosys opt_clean
 # constants from tie cells, as a layout would have them
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
-# no wire left hanging: an unused register's bit (shift[15]) stays as an assignment of x, which
+# no wire left hanging: a register bit that nothing reads stays as an assignment of x, which
 # would float in the simulation; nets split into bits, unused bits go
 yosys splitnets
 yosys opt_clean -purge

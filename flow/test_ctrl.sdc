@@ -8,7 +8,7 @@ create_clock -name SCLK -period 100 -waveform {0 50} [get_ports sclk]
 
 # CSN as the frame's clock, 16 SCLK periods long: it rises 20 ns after the 16th SCLK edge (1520 ns)
 # and falls 20 ns before the next frame's first edge (1580 ns). So the timer checks the three frame
-# paths at their least: opened (CSN falling) to the receiver in 20 ns; verdict and seen (SCLK) to the
+# paths at their least: opened (CSN falling) to the receiver in 20 ns; count, match and seen (SCLK) to the
 # state register (CSN rising) in 20 ns; opened to the state register in the 1540 ns that CSN is low.
 create_clock -name CSN -period 1600 -waveform {1520 1580} [get_ports csn]
 

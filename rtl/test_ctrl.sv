@@ -10,19 +10,22 @@
 // a register-to-register path that static timing sees.
 //   - CSN's falling edge toggles `opened`. The receiver, on SCLK, keeps in `seen` the value of
 //     `opened` at its last edge; an edge that finds them unequal is the first of a new frame and
-//     restarts the count and the shift register (path opened -> receiver: CSN's lead before the
+//     restarts the bit count and the key comparison (path opened -> receiver: CSN's lead before the
 //     first SCLK edge). `opened` toggles only when the receiver has seen the last frame: after an
 //     empty frame they stay unequal, so two toggles cannot cancel and hide the next frame from the
 //     receiver (path seen -> opened: from the last SCLK edge to the next frame).
-//   - The verdict on the frame is registered on each SCLK edge, so after the 16th edge it says
-//     "16 bits, key and command right"; a 17th edge clears it.
+//   - The receiver compares each bit with the frame's word as it arrives (`match`: every bit so far
+//     right), so the verdict is registered on the 16th SCLK edge as count 16 with match; a 17th edge
+//     makes the count 17.
 //   - CSN's rising edge takes the verdict into the state register only if the receiver has seen this
 //     frame (seen == opened); a frame with no SCLK edge leaves them unequal and counts as wrong
-//     (paths verdict, seen -> state: CSN's lag after the last SCLK edge; opened -> state: the
+//     (paths count, match, seen -> state: CSN's lag after the last SCLK edge; opened -> state: the
 //     frame's length, CSN low).
 //   Frame timing that the host keeps (datasheet): CSN falls at least 20 ns before the first SCLK
 //   rising edge and rises at least 20 ns after the last; a frame whose CSN rises with its last edge
 //   breaks the lag.
+// Under power-down every flop leaks (about 20 nA each at fast_hot): the bit-serial comparison and a
+// state held in the output register itself keep them to 12.
 //
 // Reset: RSTN low or PD high resets everything at once, asynchronously in assert and release, so the
 // first frame after a reset is obeyed (R5, R7). On the die, RSTN arrives through the power-on reset,
@@ -64,35 +67,38 @@ module test_ctrl #(
     else if (opened == seen) opened <= ~opened;
   end
 
-  // Frame receiver on SCLK. The bit count saturates at 17 so that any frame longer than 16 bits
-  // stays "not 16".
-  logic verdict;
-  logic [15:0] shift, shift_next;
-  logic [4:0] count, count_next;
-  logic first;
+  // Frame receiver on SCLK: the bit count, saturating at 17 so that any frame longer than 16 bits
+  // stays "not 16", and whether every bit so far equals the frame's word (MSB first).
+  localparam logic [15:0] WORD = {KEY, CMD_STEP};
+  logic [4:0] count;
+  logic match, first;
   assign first = (seen != opened);
-  assign shift_next = first ? {15'd0, sdi} : {shift[14:0], sdi};
-  assign count_next = first ? 5'd1 : ((count == 5'd17) ? 5'd17 : count + 5'd1);
 
   always_ff @(posedge sclk or negedge rst_n) begin
     if (!rst_n) begin
-      seen    <= 1'b0;
-      shift   <= 16'd0;
-      count   <= 5'd0;
-      verdict <= 1'b0;
+      seen  <= 1'b0;
+      count <= 5'd0;
+      match <= 1'b0;
     end else begin
-      seen    <= opened;
-      shift   <= shift_next;
-      count   <= count_next;
-      verdict <= (count_next == 5'd16) && (shift_next == {KEY, CMD_STEP});
+      seen <= opened;
+      if (first) begin
+        count <= 5'd1;
+        match <= (sdi == WORD[15]);
+      end else begin
+        count <= (count == 5'd17) ? 5'd17 : count + 5'd1;
+        match <= match && (count < 5'd16) && (sdi == WORD[4'd15 - count[3:0]]);
+      end
     end
   end
 
-  // the frame that ends now was obeyed only if the receiver took its bits
+  // the frame that ends now was obeyed only if the receiver took exactly its 16 bits, all right
   logic step_ok;
-  assign step_ok = verdict && (seen == opened);
+  assign step_ok = (count == 5'd16) && match && (seen == opened);
 
+  // The state is held in the output register itself, one-hot in its selects.
   logic [1:0] state, state_next;
+  assign state = sel_mon ? BIAS : (sel_det ? (det_zero ? DET_ZERO : DET_RF) : NORMAL);
+
   always_comb begin
     state_next = NORMAL;
     if (step_ok) begin
@@ -108,13 +114,11 @@ module test_ctrl #(
 
   always_ff @(posedge csn or negedge rst_n) begin
     if (!rst_n) begin
-      state    <= NORMAL;
       sel_mon  <= 1'b0;
       sel_det  <= 1'b0;
       det_en   <= 1'b0;
       det_zero <= 1'b0;
     end else begin
-      state    <= state_next;
       sel_mon  <= (state_next == BIAS);
       sel_det  <= (state_next == DET_ZERO) || (state_next == DET_RF);
       det_en   <= (state_next == DET_ZERO) || (state_next == DET_RF);

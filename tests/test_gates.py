@@ -50,7 +50,8 @@ def test_gate_netlist_calls_only_kit_cells(netlist):
         assert len(nodes) == len(cells[name]), line
         assert nodes[-2:] == ["VDD", "VSS"], line
         used[name] = used.get(name, 0) + 1
-    # the serial receiver alone holds more than 20 registers
-    assert used.get("sg13g2_dfrbpq_1", 0) > 20
+    # every register of the RTL: opened, seen, count (5), match, and the state held in the output
+    # register (sel_det and det_en equal, merged by synthesis into one)
+    assert used.get("sg13g2_dfrbpq_1", 0) == 11
     nodes = re.findall(r"\S+", "\n".join(lines[1:-1]))
     assert not any(n.startswith("_NC") for n in nodes), "a net left unconnected"

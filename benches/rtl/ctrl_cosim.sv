@@ -51,16 +51,15 @@ module ctrl_cosim #(
   always @(posedge alive) if (dead && alive === 1'b1) begin
     dead = 1'b0;
     woke = WAKE[2*(wakes%4)+:2];
-    dut.state = woke;
     dut.sel_mon = (woke == 2'd1);
     dut.sel_det = (woke >= 2'd2);
     dut.det_en = (woke >= 2'd2);
     dut.det_zero = (woke == 2'd2);
-    // the frame receiver wakes as if a right frame had just ended: its verdict high and this frame seen
+    // the frame receiver wakes as if a right frame had just ended: its verdict set and this frame seen
     dut.opened = 1'b1;
     dut.seen = 1'b1;
-    dut.verdict = 1'b1;
     dut.count = 5'd16;
+    dut.match = 1'b1;
     $display("ctrl_cosim: power-up %0d at %t, flops woke in state %0d", wakes, $realtime, woke);
     wakes = wakes + 1;
     #0.001 gate = 1'b1;

@@ -195,9 +195,17 @@ simulations (ngspice, the kit's models) at the corner named.
     no .SUBCKT; and `add -global_input` adds no port to black-box cells, so the kit cells' VDD and VSS
     stayed open. Fix (flow/gates.tcl): splitnets and opt_clean -purge remove the hanging bit; the top
     attribute is cleared; VDD and VSS are added to the controller and wired to each cell by name.
-46. **The controller leaks four times its budget under power-down.** Symptom: its share is 823 nA
+46. **The controller leaked four times its budget under power-down.** Symptom: its share was 823 nA
     at fast_hot against the architecture's 200 nA, and supply_ua rose from 0.339 uA (the last
     clean-clone CI run) to 1.161 uA (`signoff sim`, pdown at fast_hot). Cause: 30 registers of
     sg13g2_dfrbpq_1 at about 20 nA each (one cell alone in ngspice, reset, fast transistors, 1.32 V,
-    85 C: 19.8 nA; an inverter 1.4 nA). Not changed: pd_current (at most 2 uA) holds with 0.84 uA to
-    spare; a lower figure needs fewer registers or the controller's VDDD switched off under PD.
+    85 C: 19.8 nA; an inverter 1.4 nA). Fix: the key is compared bit by bit as the frame arrives
+    (one `match` flop in place of a 16-bit shift register), and the state is held in the output
+    register itself (two flops fewer): 11 registers, 46 cells; the controller's share 339 nA,
+    supply_ua 0.678 uA (pdown at fast_hot, doc/flow.md). Still 1.7 times the 200 nA budget; the
+    limit (2 uA) holds with 1.3 uA to spare.
+47. **The flow's power grid did not fit the smaller controller.** Symptom: with 11 registers the
+    flow stopped at the power grid: "PDN-0185 Insufficient width (52.92 um) to add straps on layer
+    TopMetal2". Cause: at 30% utilisation the core shrank below the platform's TopMetal2 straps
+    (40 um of straps at a 13.6 um offset). Fix: CORE_UTILIZATION 10 (flow/config.mk), a core of
+    about 95 um.

@@ -20,8 +20,8 @@ or in `$FLOW_HOME`. Then `python3 -m meas.post flow` (meas/flow.py) reads the fl
   step (POST_FINAL_REPORT_TCL), writes them one corner at a time into 6_corners.rpt, which the bench
   copies to the run folder as timing_corners.rpt;
 - `f4_setup_slack_ns`, `f4_hold_slack_ns`: the same on the paths into the registers clocked on CSN's
-  rising edge (the state register and the output flops, data and reset pins: the design review's
-  F4), followed in that report by those paths in full from each of opened, seen, verdict and the
+  rising edge (the state register, which is the output register: data and reset pins, the design review's
+  F4), followed in that report by those paths in full from each of opened, seen, count, match and the
   state register, min and max, at each corner; and each corner's own figure (`*_slow_ns`,
   `*_fast_ns`).
 
@@ -51,7 +51,7 @@ through read_slang.
 | inputs' drive | sg13g2_buf_2 | the die's digital pad receivers |
 
 With CSN a clock, the frame's three timings are the timer's own paths: opened (CSN falling) into the
-receiver within CSN's 20 ns lead; seen and verdict (SCLK) into the state register within CSN's 20 ns
+receiver within CSN's 20 ns lead; seen, count and match (SCLK) into the state register within CSN's 20 ns
 lag; opened into the state register within the 1540 ns that CSN is low. A reset released right at
 CSN's rising edge is the state register's removal check; one released 40 ns after it meets opened's
 recovery on CSN's falling edge 20 ns later, and SCLK's flops 20 ns after that. On the die the
@@ -63,32 +63,35 @@ holds for any high time).
 
 ## Figures
 
-Run: `signoff sim signoff/nipmatchlna.toml flow` on 2026-12-24, 05:21:36 to 05:23:46 UTC (2 min 10 s
-wall; the flow's own steps 88 s, detailed routing 71 s of it). Routed layout, timing on the
-extracted parasitics (OpenRCX), the kit's slow and fast Liberty.
+Run: `signoff sim signoff/nipmatchlna.toml flow` on 2026-12-24, 05:32:41 to 05:33:31 UTC (the flow's
+own steps, 50 s wall with two threads). Routed layout, timing on the extracted parasitics (OpenRCX),
+the kit's slow and fast Liberty.
 
 | figure | slow | fast | printed (worst) | row |
 |---|---|---|---|---|
 | route violations | | | 0 | at most 0: met |
-| setup slack, ns | 18.242 | 19.311 | 18.242 | at least 0: met |
-| hold slack, ns | 0.349 | 0.147 | 0.147 | at least 0: met |
+| setup slack, ns | 18.45 | 19.39 | 18.45 | at least 0: met |
+| hold slack, ns | 0.434 | 0.176 | 0.176 | at least 0: met |
 
-The worst setup path is SCLK's 16th edge through seen to the output flops at CSN's rise (the 20 ns
-lag); the worst holds are the flow's repaired same-edge paths (state register into itself, SDI into
-the shift register) and the reset's removal at the state register (0.464 ns slow, 0.154 ns fast).
-110 cells: 30 registers, 9 clock buffers and 3 clock inverters, 14 buffers of timing repair; 2234 um^2
-in a core of 6477 um^2.
+The worst setup path runs from SCLK's 16th edge through count to the state register at CSN's rise
+(the 20 ns lag); the worst holds are the state register into itself at CSN's rise, and the reset's
+removal there. 66 cells: 11 registers, 7 clock buffers and 2 clock inverters, 9 buffers of timing
+repair; 1092 um^2 in a core of 9027 um^2 (10% utilisation: the core's width is set by the power
+grid's straps, Design failures, item 47).
 
-F4, the paths into the state register and the output flops (worst over their endpoints, ns; from
-timing_corners.rpt of the same run):
+F4, the paths into the state register, which is the output register (worst over their endpoints,
+ns; from timing_corners.rpt of the same run):
 
 | from | setup, slow | setup, fast | hold, slow | hold, fast |
 |---|---|---|---|---|
-| opened (CSN falling) | 1538.27 | 1539.32 | 60.82 | 60.33 |
-| seen (SCLK) | 18.24 | 19.31 | 80.81 | 80.33 |
-| verdict (SCLK) | 18.95 | 19.58 | 80.47 | 80.19 |
-| state register (CSN rising) | 1599.14 | 1599.65 | 0.35 | 0.15 |
-| RSTN, PD (reset pins, recovery and removal) | 1559.11 | 1559.66 | 0.46 | 0.15 |
+| opened (CSN falling) | 1538.56 | 1539.43 | 60.77 | 60.31 |
+| seen (SCLK) | 18.50 | 19.41 | 80.79 | 80.32 |
+| count (SCLK) | 18.45 | 19.39 | 80.64 | 80.26 |
+| match (SCLK) | 18.91 | 19.57 | 80.49 | 80.20 |
+| the state register itself (CSN rising) | 1599.23 | 1599.69 | 0.43 | 0.18 |
+
+The reset pins' recovery and removal at the state register are in the same report's f4 sections
+(worst hold there 0.434 ns slow, 0.176 ns fast).
 
 Not run here: DRC and LVS of the flow's GDS (the flow's `make lvs` fails as installed), and a
 sign-off of the layout as a block of its own; the GDS is not committed.
@@ -98,20 +101,21 @@ sign-off of the layout as a block of its own; the GDS is not committed.
 `make gates` runs flow/gates.tcl in Yosys: read_slang, `synth -top test_ctrl`, dfflibmap and abc
 against the kit's typical Liberty, tie cells for constants, then `write_spice` with the cells' pins
 declared in the order of the kit's SPICE subcircuits and each cell's VDD and VSS wired to two ports
-of the controller. The result, build/gates/test_ctrl.spice (84 cells, 30 of them registers; not
+of the controller. The result, build/gates/test_ctrl.spice (46 cells, 11 of them registers; not
 committed), is the subcircuit `test_ctrl sclk sdi csn rstn pd sel_mon sel_det det_en det_zero VDD
 VSS`. `make signoff` builds it before the sign-off; tests/test_gates.py builds it and checks that it
 calls only cells of the kit's SPICE, with their pin count. This netlist is synthesis alone: the
-routed one has 110 cells, with its clock tree and repair buffers.
+routed one has 66 cells, with its clock tree and repair buffers.
 
 benches/pdown.cir holds it on VDDD in both copies of the die: its reset input on RSTI from the
 power-on reset, PD on PD, CSN held high and SCLK and SDI low by the host through 1 kohm, its outputs
 on SELM, SELD, DETEN and DETZ in place of the former 1 kohm drivers; on die B it has its own ammeter
 (share_ctrl_na, included in blocks_ua).
 
-Run: `signoff sim signoff/nipmatchlna.toml pdown --corner fast_hot` on 2026-12-24, 05:24:12 to
-05:24:40 UTC; the drawn blocks as their extractions, testmux, por and the controller's cells as
-schematics. supply_ua = 1.161 uA (row pd_current, at most 2 uA: met), of which the controller
-823 nA; blocks_ua = dieb_ua = 1.161 uA; the controller's outputs at 5 uV; no "Transient op" in the
-log (the operating point converged through gmin stepping). The controller's share is four times the
-architecture's 200 nA (Design failures, item 46).
+Run: `signoff sim signoff/nipmatchlna.toml pdown --corner fast_hot` on 2026-12-24, 05:30:48 to
+05:30:59 UTC; the drawn blocks as their extractions, testmux, por and the controller's cells as
+schematics. supply_ua = 0.678 uA (row pd_current, at most 2 uA: met), of which the controller
+339 nA; blocks_ua = dieb_ua = 0.678 uA; the controller's outputs at 5 uV; no "Transient op" in the
+log. The controller's share is 1.7 times the architecture's 200 nA (Design failures, item 46: the
+first cut's 30 registers leaked 823 nA; the bit-serial key comparison and the state held in the
+output register leave 11).
