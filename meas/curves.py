@@ -14,7 +14,7 @@ import numpy as np
 from meas import MeasError
 from meas import noise, sparam, timing
 from meas.post import startup_cases, two_port_files
-from meas.waves import read_in
+from meas.waves import number_rows, read_in, text_lines
 
 
 def s_params(folder, stem, span):
@@ -72,35 +72,13 @@ def read_detector_step(path):
     """The detector's step against input power from a file whose first line is
     `# amplitude_mv step_mv pin_dbm` (the names in any order), then one line of three numbers a point;
     further lines starting with # are comments. Returns a dict of arrays by name, sorted by pin_dbm."""
-    if not os.path.isfile(path):
-        raise MeasError(f"{path}: missing (the model bench did not write it)")
-    with open(path, encoding="ascii", errors="replace") as fh:
-        text = fh.read()
-    if not text.strip():
-        raise MeasError(f"{path}: empty")
-    if not text.endswith("\n"):
-        raise MeasError(f"{path}: truncated (the last line has no end)")
-    lines = text.splitlines()
+    lines = text_lines(path, "the model bench")
     header = lines[0].split()
     if not header or header[0] != "#" or sorted(header[1:]) != sorted(DETECTOR_COLUMNS):
         raise MeasError(f"{path}: first line '{lines[0].strip()}' is not "
                         f"'# {' '.join(DETECTOR_COLUMNS)}'")
     names = header[1:]
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if line.lstrip().startswith("#"):
-            continue
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasError(f"{path}: line {number} has {len(fields)} fields, not {len(names)} "
-                            "(blank, truncated or garbled)")
-        try:
-            row = [float(x) for x in fields]
-        except ValueError:
-            raise MeasError(f"{path}: line {number} is garbled: '{line.strip()}'") from None
-        if not all(math.isfinite(x) for x in row):
-            raise MeasError(f"{path}: line {number} holds a value that is not finite")
-        rows.append(row)
+    rows = number_rows(lines, path, len(names), comments=True)
     if len(rows) < 2:
         raise MeasError(f"{path}: {len(rows)} points, at least 2 needed for a curve")
     data = np.array(rows)

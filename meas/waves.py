@@ -67,28 +67,26 @@ def _columns(header, path):
     return cols
 
 
-def read_wrdata(path, scale=None, need=(), min_points=2):
-    """Read one wrdata file. `scale` is the expected scale name, `need` the vector names it must hold."""
+def text_lines(path, writer):
+    """The lines of a whole text file that `writer` wrote: missing, empty or cut files fail."""
     if not os.path.isfile(path):
-        raise MeasError(f"{path}: missing (the deck did not write it)")
+        raise MeasError(f"{path}: missing ({writer} did not write it)")
     with open(path, "r", encoding="ascii", errors="replace") as fh:
         text = fh.read()
     if not text.strip():
         raise MeasError(f"{path}: empty")
     if not text.endswith("\n"):
         raise MeasError(f"{path}: truncated (the last line has no end)")
-    lines = text.splitlines()
-    header = lines[0].split()
-    if _is_number(header[0]):
-        raise MeasError(f"{path}: no header line of names; the deck must `set wr_vecnames`")
-    if len(header) < 2:
-        raise MeasError(f"{path}: header '{lines[0].strip()}' names no vector")
-    if scale is not None and header[0].lower() != scale:
-        raise MeasError(f"{path}: scale is '{header[0]}', expected '{scale}'")
-    cols = _columns(header, path)
-    width = len(header)
+    return text.splitlines()
+
+
+def number_rows(lines, path, width, comments=False):
+    """The rows of numbers under a header line: each line holds `width` finite numbers; with
+    `comments`, lines starting with # are skipped. A blank, short, long or garbled line fails."""
     rows = []
     for number, line in enumerate(lines[1:], start=2):
+        if comments and line.lstrip().startswith("#"):
+            continue
         fields = line.split()
         if not fields:
             raise MeasError(f"{path}: line {number} is blank (a second block or a cut file)")
@@ -102,6 +100,22 @@ def read_wrdata(path, scale=None, need=(), min_points=2):
         if not all(math.isfinite(x) for x in row):
             raise MeasError(f"{path}: line {number} holds a value that is not finite: '{line.strip()}'")
         rows.append(row)
+    return rows
+
+
+def read_wrdata(path, scale=None, need=(), min_points=2):
+    """Read one wrdata file. `scale` is the expected scale name, `need` the vector names it must hold."""
+    lines = text_lines(path, "the deck")
+    header = lines[0].split()
+    if _is_number(header[0]):
+        raise MeasError(f"{path}: no header line of names; the deck must `set wr_vecnames`")
+    if len(header) < 2:
+        raise MeasError(f"{path}: header '{lines[0].strip()}' names no vector")
+    if scale is not None and header[0].lower() != scale:
+        raise MeasError(f"{path}: scale is '{header[0]}', expected '{scale}'")
+    cols = _columns(header, path)
+    width = len(header)
+    rows = number_rows(lines, path, width)
     if len(rows) < min_points:
         raise MeasError(f"{path}: {len(rows)} data lines, at least {min_points} needed")
     data = np.array(rows)
