@@ -1,0 +1,352 @@
+"""The parameters of the real-number model (model/nipmatchlna_rnm.sv) from block simulations.
+
+The model bench (benches/model.py) runs the decks of benches/model/ at one corner and calls these
+functions on their files; each figure is taken at a block's own terminals, never from the chain:
+
+    admittance      Y = I / V of a one-port (the RF pad, the detector's input) at 2.45 GHz
+    y_matrix        the two-port Y = I V^-1 from two runs, one port driven in each (the LNA)
+    network         the board network's ABCD at 2.45 GHz from design/match.py and its committed values
+    route_caps      the die top's route estimates on RFIN and RFOUT
+    compression     the LNA's 1 dB point and Rapp law from a tone sweep
+    detector_law    the detector's step against the tone's amplitude, and its law's two constants
+    supply          supply currents and test-pad voltages in each state
+    noise_density   output noise density at 2.45 GHz from .noise
+
+Any input that is missing, garbled, not finite or out of its range raises MeasError.
+"""
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meas import MeasError
+from meas.sparam import at_frequency
+from meas.tone import tone_fit
+from meas.waves import read_wrdata
+from meas.window import window_mean
+
+ROOT = Path(__file__).resolve().parent.parent
+F_RF = 2.45e9            # Hz, the tone
+K_BOLTZMANN = 1.380649e-23
+Q_ELECTRON = 1.602176634e-19
+
+# ---- small-signal blocks ----
+
+
+def admittance(path, f=F_RF):
+    """Y = i / v at f of a one-port: a wrdata file of complex v and i (i into the port)."""
+    w = read_wrdata(path, scale="frequency", need=("v", "i"), min_points=1)
+    v = at_frequency(w.scale, w["v"], f, f"v in {path}")
+    i = at_frequency(w.scale, w["i"], f, f"i in {path}")
+    if v == 0:
+        raise MeasError(f"{path}: no voltage at the port")
+    return complex(i / v)
+
+
+def y_matrix(path1, path2, f=F_RF):
+    """The two-port's Y at f from two runs (files of v1 i1 v2 i2, currents into the ports): column j of
+    V and I holds run j, and I = Y V for both runs at once, so Y = I V^-1."""
+    cols_v, cols_i = [], []
+    for path in (path1, path2):
+        w = read_wrdata(path, scale="frequency", need=("v1", "i1", "v2", "i2"), min_points=1)
+        cols_v.append([at_frequency(w.scale, w[k], f, f"{k} in {path}") for k in ("v1", "v2")])
+        cols_i.append([at_frequency(w.scale, w[k], f, f"{k} in {path}") for k in ("i1", "i2")])
+    v = np.array(cols_v, complex).T
+    i = np.array(cols_i, complex).T
+    det = v[0, 0] * v[1, 1] - v[0, 1] * v[1, 0]
+    if abs(det) <= 1e-9 * max(np.max(np.abs(v)) ** 2, 1e-300):
+        raise MeasError(f"{path1}, {path2}: the two runs drive the ports alike (V is singular)")
+    return i @ np.linalg.inv(v)
+
+
+# ---- the board network ----
+
+def _match_module():
+    sys.path.insert(0, str(ROOT / "design"))
+    try:
+        import match
+    finally:
+        sys.path.pop(0)
+    return match
+
+
+def spice_params(text, where):
+    """The .param assignments of a SPICE file: {name: float}."""
+    values = {}
+    for line in text.splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[6:]):
+            try:
+                values[name] = float(value)
+            except ValueError:
+                raise MeasError(f"{where}: .param {name} = {value} is not a number") from None
+            if not math.isfinite(values[name]):
+                raise MeasError(f"{where}: .param {name} = {value} is not finite")
+    return values
+
+
+def network(values_path, f=F_RF):
+    """ABCD of the board network at f, port 1 to the pad, from design/match.py's network_abcd on the
+    committed values (board/match_values.inc). The file's line constants and its Thevenin equivalent
+    must be those the script makes of its lengths, or the file was not made by this script."""
+    path = Path(values_path)
+    if not path.is_file():
+        raise MeasError(f"{path}: missing")
+    p = spice_params(path.read_text(), str(path))
+    need = ("match_z1", "match_len_line", "match_len_stub", "match_r_line", "match_l_line", "match_c_line",
+            "match_r_stub", "match_l_stub", "match_c_stub", "match_th_r", "match_th_l", "match_th_gain")
+    missing = [n for n in need if n not in p]
+    if missing:
+        raise MeasError(f"{path}: lacks {', '.join(missing)}")
+    match = _match_module()
+    net = {"z1": p["match_z1"], "l_line": p["match_len_line"], "l_stub": p["match_len_stub"]}
+    if min(net.values()) <= 0:
+        raise MeasError(f"{path}: a line impedance or length is not positive")
+    for stem, z in (("line", net["z1"]), ("stub", match.Z0)):
+        made = match.line_rlc(z)
+        given = tuple(p[f"match_{k}_{stem}"] for k in "rlc")
+        if not np.allclose(made, given, rtol=2e-5, atol=0):
+            raise MeasError(f"{path}: the {stem}'s R', L', C' {given} are not the script's {made}")
+    (a, b), (c, d) = match.network_abcd(net, f)
+    z_th, gain = match.thevenin(net, match.F_TONE)
+    if not (np.isclose(z_th.real, p["match_th_r"], rtol=2e-5)
+            and np.isclose(z_th.imag / (2 * math.pi * match.F_TONE), p["match_th_l"], rtol=2e-5)
+            and np.isclose(abs(gain), p["match_th_gain"], rtol=2e-5)):
+        raise MeasError(f"{path}: its Thevenin equivalent is not the one its lengths give")
+    return complex(a), complex(b), complex(c), complex(d)
+
+
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not m:
+        raise MeasError(f"'{text}' is not a SPICE number")
+    return float(m.group(1)) * _SUFFIX.get(m.group(2), 1.0)
+
+
+def route_caps(die_top_path, names=("Cwrfin", "Cwrfout")):
+    """The die top's route estimates by element name: {name: farad}. Each must appear once, as a
+    capacitor from its net to VSS."""
+    path = Path(die_top_path)
+    if not path.is_file():
+        raise MeasError(f"{path}: missing")
+    caps = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in names:
+            if len(words) != 4 or words[2].upper() != "VSS":
+                raise MeasError(f"{path}: '{line.strip()}' is not 'NAME NET VSS VALUE'")
+            if words[0] in caps:
+                raise MeasError(f"{path}: {words[0]} appears twice")
+            caps[words[0]] = spice_number(words[3])
+    missing = [n for n in names if n not in caps]
+    if missing:
+        raise MeasError(f"{path}: no {', '.join(missing)}")
+    if any(not 0 <= c < 1e-9 for c in caps.values()):
+        raise MeasError(f"{path}: a route estimate outside 0 to 1 nF: {caps}")
+    return caps
+
+
+# ---- compression ----
+
+SETTLE_TOL = 0.01        # relative change of a tone's amplitude between the run's two last windows
+
+
+def tone_amplitudes(path, window, f=F_RF):
+    """Amplitudes at IN and OUT of one tone run, fitted over its last `window` seconds; each must
+    agree within SETTLE_TOL with the fit over the window before."""
+    w = read_wrdata(path, scale="time", need=("v(in)", "v(out)"))
+    t = w.scale
+    t_end = t[-1]
+    if t_end - 2 * window < t[0]:
+        raise MeasError(f"{path}: the run ({t_end:g} s) is shorter than two windows of {window:g} s")
+    amps = []
+    for name in ("v(in)", "v(out)"):
+        late = tone_fit(t, w[name], f, t_end - window, t_end, f"{name} in {path}")[0]
+        early = tone_fit(t, w[name], f, t_end - 2 * window, t_end - window, f"{name} in {path}")[0]
+        if late <= 0 or abs(late - early) > SETTLE_TOL * late:
+            raise MeasError(f"{path}: {name}'s amplitude moves from {early:.6g} to {late:.6g} V between "
+                            "the last two windows: not settled")
+        amps.append(late)
+    return amps[0], amps[1]
+
+
+def rapp_db(a, a1db, p):
+    """Rapp's law in dB at input amplitude a: c = (1 + (a / A_sat)^(2p))^(-1/(2p)), A_sat set so
+    that c(a1db) = -1 dB."""
+    a_sat = a1db / (10 ** (p / 10) - 1) ** (1 / (2 * p))
+    return -10 / p * np.log10(1 + (np.asarray(a) / a_sat) ** (2 * p))
+
+
+def crossing(x, y, k, level):
+    """Where y falls through `level` between points k-1 and k (y[k-1] > level >= y[k]): the parabola
+    through those two and a third neighbour (k-2, else k+1), solved in that interval; linear where
+    there is no third point or the parabola leaves the interval."""
+    x0, x1, y0, y1 = x[k - 1], x[k], y[k - 1], y[k]
+    linear = x0 + (x1 - x0) * (level - y0) / (y1 - y0)
+    j = k - 2 if k >= 2 else (k + 1 if k + 1 < len(x) else None)
+    if j is None:
+        return float(linear)
+    coef = np.polyfit([x[j], x0, x1], [y[j], y0, y1], 2)
+    roots = np.roots(coef - np.array([0.0, 0.0, level]))
+    inside = [r.real for r in roots if abs(r.imag) < 1e-12 and x0 <= r.real <= x1]
+    return float(inside[0]) if len(inside) == 1 else float(linear)
+
+
+def compression(points):
+    """From [(A_in, A_out)] of a tone sweep, the smallest amplitude first: the small-signal gain (of
+    the smallest), the input amplitude at -1 dB (linear in dB between the two points about it), and
+    the Rapp smoothness p fitted to every point down to -6 dB."""
+    if len(points) < 3:
+        raise MeasError(f"a compression sweep needs 3 amplitudes at least, got {len(points)}")
+    a_in = np.array([p[0] for p in points], float)
+    a_out = np.array([p[1] for p in points], float)
+    if np.any(a_in <= 0) or np.any(a_out <= 0) or not np.all(np.isfinite(a_in * a_out)):
+        raise MeasError("a tone sweep holds an amplitude that is not positive")
+    if np.any(np.diff(a_in) <= 0):
+        raise MeasError("the tone sweep's input amplitudes do not increase")
+    gain = a_out / a_in
+    c_db = 20 * np.log10(gain / gain[0])
+    below = np.nonzero(c_db <= -1.0)[0]
+    if len(below) == 0:
+        raise MeasError(f"the sweep up to {a_in[-1]:.4g} V never compresses by 1 dB (least {np.min(c_db):.3f} dB)")
+    k = below[0]
+    if k == 0:
+        raise MeasError("the smallest amplitude is compressed already")
+    a1db = crossing(a_in, c_db, k, -1.0)
+    use = c_db >= -6.0
+    ps = np.exp(np.linspace(np.log(0.3), np.log(10.0), 400))
+    err = [np.sum((rapp_db(a_in[use], a1db, p) - c_db[use]) ** 2) for p in ps]
+    j = int(np.argmin(err))
+    if j in (0, len(ps) - 1):
+        raise MeasError(f"the Rapp law's smoothness runs to the end of its range ({ps[j]:.3g})")
+    fit_err = float(np.max(np.abs(rapp_db(a_in[use], a1db, ps[j]) - c_db[use])))
+    return {"gain": float(gain[0]), "a1db": float(a1db), "p": float(ps[j]), "fit_err_db": fit_err,
+            "c_db": c_db}
+
+
+# ---- the detector ----
+
+def thermal_voltage(temp_c):
+    t = float(temp_c) + 273.15
+    if not t > 0:
+        raise MeasError(f"temperature {temp_c} C is below absolute zero")
+    return K_BOLTZMANN * t / Q_ELECTRON
+
+
+def ln_i0(x):
+    """ln I0(x), I0 the modified Bessel function of the first kind (asymptotic beyond x = 500)."""
+    x = np.abs(np.asarray(x, float))
+    small = np.log(np.i0(np.minimum(x, 500.0)))
+    large = x - 0.5 * np.log(2 * np.pi * np.maximum(x, 1.0)) + np.log1p(1 / (8 * np.maximum(x, 1.0)))
+    return np.where(x <= 500.0, small, large)
+
+
+def det_law(a, scale, gain, u_t):
+    """The detector's step: scale U_T ln I0(gain A / U_T)."""
+    return scale * u_t * ln_i0(gain * np.asarray(a) / u_t)
+
+
+def plateaus(t, amp, min_len):
+    """(t_start, t_end, level) of each stretch where amp holds one level for min_len or longer."""
+    t = np.asarray(t, float)
+    amp = np.asarray(amp, float)
+    tol = 1e-9 * max(float(np.max(np.abs(amp))), 1e-12)
+    out = []
+    k = 0
+    n = len(t)
+    while k < n:
+        j = k
+        while j + 1 < n and abs(amp[j + 1] - amp[k]) <= tol:
+            j += 1
+        if t[j] - t[k] >= min_len:
+            out.append((float(t[k]), float(t[j]), float(amp[k])))
+        k = j + 1
+    return out
+
+
+def detector_steps(t, v, amp, read=10e-9, settle_tol=0.02, floor=50e-6):
+    """[(A, step)] from a run whose tone amplitude steps up: the first plateau at amplitude 0 gives
+    the level with no tone, each later plateau its step over that level, read over its last `read`
+    seconds; the mean over the `read` before must agree within settle_tol of the step (or `floor` V)."""
+    flats = plateaus(t, amp, 2 * read)
+    if len(flats) < 3:
+        raise MeasError(f"the detector run holds {len(flats)} plateaus of its amplitude, 3 needed")
+    if flats[0][2] != 0.0:
+        raise MeasError("the detector run does not start with the tone off")
+    zero = window_mean(t, v, flats[0][1] - read, flats[0][1], what="the detector's level with no tone")
+    out = []
+    last_a = 0.0
+    for t0, t1, a in flats[1:]:
+        if not a > last_a:
+            raise MeasError(f"the detector run's amplitudes do not increase ({a:g} V after {last_a:g} V)")
+        late = window_mean(t, v, t1 - read, t1, what=f"the detector's level at {a:g} V")
+        early = window_mean(t, v, t1 - 2 * read, t1 - read, what=f"the detector's level at {a:g} V")
+        step = late - zero
+        if abs(late - early) > max(settle_tol * abs(step), floor):
+            raise MeasError(f"the detector's level at {a * 1e3:.4g} mV moves by {1e3 * (late - early):.4g} mV "
+                            "over its last windows: not settled")
+        out.append((a, step))
+        last_a = a
+    return zero, out
+
+
+def fit_detector_law(points, u_t):
+    """(scale, gain, worst relative error) of the law fitted to [(A, step)] by least relative squares:
+    for each gain the scale is linear; the gain is searched on a fine logarithmic grid."""
+    a = np.array([p[0] for p in points], float)
+    s = np.array([p[1] for p in points], float)
+    if len(a) < 3:
+        raise MeasError(f"a detector law needs 3 amplitudes at least, got {len(a)}")
+    if np.any(s <= 0):
+        raise MeasError(f"a detector step is not positive: {s}")
+    best = None
+    for gain in np.exp(np.linspace(np.log(1e-3), np.log(10.0), 2000)):
+        f = det_law(a, 1.0, gain, u_t) / s
+        scale = np.sum(f) / np.sum(f * f)
+        err = np.sum((scale * f - 1) ** 2)
+        if best is None or err < best[0]:
+            best = (err, scale, gain)
+    _, scale, gain = best
+    if gain in (1e-3, 10.0):
+        raise MeasError(f"the detector law's gain runs to the end of its range ({gain:g})")
+    worst = float(np.max(np.abs(det_law(a, scale, gain, u_t) / s - 1)))
+    return float(scale), float(gain), worst
+
+
+# ---- noise and supply ----
+
+def noise_density(path, f=F_RF):
+    """Output noise density (V/rtHz) at f from a .noise run's onoise_spectrum."""
+    w = read_wrdata(path, scale="frequency", need=("onoise_spectrum",), min_points=1)
+    v = float(at_frequency(w.scale, w["onoise_spectrum"], f, f"onoise_spectrum in {path}"))
+    if not v > 0:
+        raise MeasError(f"{path}: the output noise density is not positive ({v:g})")
+    return v
+
+
+def state_reading(path, t1, t2):
+    """Mean die current (A) and test-pad voltage (V) over [t1, t2] of one state's transient."""
+    w = read_wrdata(path, scale="time", need=("i_die", "v(test)"))
+    return (window_mean(w.scale, w["i_die"], t1, t2, what=f"i_die in {path}"),
+            window_mean(w.scale, w["v(test)"], t1, t2, what=f"v(test) in {path}"))
+
+
+# ---- the parameter file ----
+
+def params_text(values, header_lines):
+    """The model's parameter file: the header as comments, then `name = value` in the given order."""
+    lines = [f"# {h}" if h else "#" for h in header_lines]
+    for name, value in values.items():
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            raise MeasError(f"'{name}' is not a parameter name")
+        value = float(value)
+        if not math.isfinite(value):
+            raise MeasError(f"parameter {name} is not finite ({value})")
+        lines.append(f"{name} = {value:.10g}")
+    return "\n".join(lines) + "\n"

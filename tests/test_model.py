@@ -1,0 +1,451 @@
+"""The real-number model (model/nipmatchlna_rnm.sv) on known cases, its parameter file's failures, and
+the measurement code that makes its parameters (meas/rnm.py) and the bench's detector table."""
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, os.path.dirname(__file__))
+
+from meas import MeasError, rnm  # noqa: E402
+from meas.waves import read_wrdata  # noqa: E402
+from test_meas_support import ngspice  # noqa: E402
+
+K_B = 1.380649e-23
+Q_E = 1.602176634e-19
+T0 = 290.0
+
+
+# ---- the model in Icarus ----
+
+@pytest.fixture(scope="module")
+def sims(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rnm")
+    out = {}
+    for name, tb in (("figures", "benches/rtl/tb_model.sv"), ("modes", "tests/rtl/tb_model_modes.sv")):
+        vvp = folder / f"{name}.vvp"
+        build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(vvp), str(ROOT / "model/nipmatchlna_rnm.sv"),
+                                str(ROOT / tb)], capture_output=True, text=True)
+        assert build.returncode == 0, build.stderr
+        out[name] = vvp
+    return out
+
+
+def run(vvp, params, *plusargs):
+    return subprocess.run(["vvp", "-n", str(vvp), f"+params={params}", *plusargs], capture_output=True,
+                          text=True, timeout=60)
+
+
+def figures(vvp, params):
+    done = run(vvp, params)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figs = {}
+    for line in done.stdout.splitlines():
+        name, eq, value = line.partition(" = ")
+        if eq:
+            figs[name] = float(value)
+    return figs
+
+
+def modes(vvp, params, *plusargs):
+    done = run(vvp, params, *plusargs)
+    assert done.returncode == 0, done.stdout + done.stderr
+    cases = {}
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if words[:1] == ["case"]:
+            cases[words[1]] = dict(w.split("=") for w in words[2:])
+    return cases
+
+
+def edited(tmp_path, case, edits):
+    text = (CASES / case).read_text()
+    for old, new in edits:
+        assert old in text, f"{case}: '{old}' not found"
+        text = text.replace(old, new)
+    path = tmp_path / case
+    path.write_text(text)
+    return path
+
+
+def test_matched_3db_pad_before_a_gain_stage(sims):
+    f = figures(sims["figures"], CASES / "model_pad3db.params")
+    assert f["s21_db"] == pytest.approx(20 - 10 * math.log10(2), abs=1e-4)       # 16.99 dB
+    assert f["gain_small_db"] == pytest.approx(f["s21_db"], abs=1e-3)
+    assert f["nf_db"] == pytest.approx(10 * math.log10(4), abs=1e-4)               # Friis: 2 + (2 - 1) 2
+    # unilateral: the stage's input reaches 100 mV at V_s = 0.1 / (0.7071 / 2), V_s^2 / 400 W
+    assert f["ip1db_dbm"] == pytest.approx(10 * math.log10((0.1 / (0.5 / math.sqrt(2))) ** 2 / 400) + 30, abs=1e-3)
+    assert f["compression_at_ip1db_db"] == pytest.approx(1.0, abs=1e-4)
+    assert f["pd_gain_db"] == pytest.approx(f["s21_db"] - 60, abs=1e-4)
+
+
+def test_hot_board_adds_the_pads_noise_at_its_temperature(sims, tmp_path):
+    f = figures(sims["figures"], edited(tmp_path, "model_pad3db.params", [("temp_c = 16.85", "temp_c = 85")]))
+    f_net = 1 + (2 - 1) * (85 + 273.15) / T0
+    assert f["nf_db"] == pytest.approx(10 * math.log10(f_net + (2 - 1) * 2), abs=1e-4)
+    assert f["s21_db"] == pytest.approx(20 - 10 * math.log10(2), abs=1e-4)
+
+
+def test_series_resistor_is_bilateral(sims):
+    f = figures(sims["figures"], CASES / "model_series50.params")
+    assert f["s21_db"] == pytest.approx(20 * math.log10(2 / 3), abs=1e-4)
+    assert f["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
+
+
+def pad3db_detector_step(rfin_dbm, scale=1.0, gain=0.5, a1db=0.1, p=1.0, temp_c=16.85):
+    """The known case's step by hand: unilateral, so A_in = |H_in| V_s with H_in = 0.7071 / 2, and
+    A_out = 10 A_in c(A_in)."""
+    v_s = math.sqrt(8 * 50 * 10 ** ((rfin_dbm - 30) / 10))
+    a_in = v_s / (2 * math.sqrt(2))
+    a_sat = a1db / (10 ** (p / 10) - 1) ** (1 / (2 * p))
+    c = (1 + (a_in / a_sat) ** (2 * p)) ** (-1 / (2 * p))
+    u_t = K_B * (temp_c + 273.15) / Q_E
+    return float(rnm.det_law(10 * a_in * c, scale, gain, u_t))
+
+
+def test_test_modes_and_power_down(sims):
+    c = modes(sims["modes"], CASES / "model_pad3db.params")
+    assert c["normal"]["test_on"] == "0" and float(c["normal"]["test_v"]) == 0.0
+    assert float(c["normal"]["idd_ua"]) == pytest.approx(5000) and float(c["normal"]["det_ua"]) == 0.0
+    assert c["bias"]["test_on"] == "1" and float(c["bias"]["test_v"]) == pytest.approx(0.5)
+    assert float(c["det_zero"]["test_v"]) == pytest.approx(0.3)
+    assert float(c["det_zero"]["det_ua"]) == pytest.approx(10)
+    assert float(c["det_zero"]["idd_ua"]) == pytest.approx(5010)
+    step = float(c["det_rf"]["test_v"]) - 0.3
+    assert step == pytest.approx(pad3db_detector_step(-25), rel=1e-6)
+    assert 0.02 < step < 0.04
+    for name in ("pd", "pd_bias", "pd_det_rf"):
+        assert c[name]["test_on"] == "0" and float(c[name]["test_v"]) == 0.0, name
+        assert float(c[name]["idd_ua"]) == pytest.approx(0.5) and float(c[name]["det_ua"]) == 0.0
+        assert float(c[name]["gain_db"]) == pytest.approx(20 - 10 * math.log10(2) - 60, abs=1e-4)
+    assert c["pd_unknown"]["test_on"] == "x" and float(c["pd_unknown"]["test_v"]) == 0.0
+
+
+def test_detector_step_of_a_large_tone(sims):
+    """+10 dBm drives the stage far into compression and the detector's ln I0 past its series (x > 20)."""
+    c = modes(sims["modes"], CASES / "model_pad3db.params", "+rfin=10")
+    step = float(c["det_rf"]["test_v"]) - 0.3
+    assert step == pytest.approx(pad3db_detector_step(10), rel=1e-6)
+    assert 0.5 * 1.9 / (K_B * 290 / Q_E) > 20
+
+
+@pytest.mark.parametrize("edits, says", [
+    ([("lna_y21_re_ms = 200", "lna_y21_re_ms = abc")], "not a finite number"),
+    ([("lna_y21_re_ms = 200", "lna_y21_re_ms = 200x")], "not a finite number"),
+    ([("lna_y21_re_ms = 200", "lna_y21_re_ms = 1e999")], "not a finite number"),
+    ([("lna_y21_re_ms = 200", "lna_y21_re_ms =")], "not 'name = value'"),
+    ([("lna_y21_re_ms = 200", "lna_y21_re_ms 200")], "not 'name = value'"),
+    ([("lna_y21_re_ms = 200", "lna_y21-re_ms = 200")], "is not a name"),
+    ([("lna_y21_re_ms = 200", "lna_y21_rx_ms = 200")], "unknown parameter"),
+    ([("lna_y21_re_ms = 200\n", "")], "lacks lna_y21_re_ms"),
+    ([("vmon_v = 0.5", "vmon_v = 0.5\nvmon_v = 0.6")], "given twice"),
+])
+def test_garbled_parameter_file_fails(sims, tmp_path, edits, says):
+    done = run(sims["figures"], edited(tmp_path, "model_pad3db.params", edits))
+    assert done.returncode != 0
+    assert "FATAL" in done.stdout + done.stderr and says in done.stdout + done.stderr
+
+
+def test_missing_parameter_file_fails(sims, tmp_path):
+    done = run(sims["figures"], tmp_path / "none.params")
+    assert done.returncode != 0 and "cannot open the parameter file" in done.stdout + done.stderr
+
+
+def test_comments_and_blank_lines_are_read(sims, tmp_path):
+    path = edited(tmp_path, "model_pad3db.params", [("vmon_v = 0.5", "\n   vmon_v = 0.25   # at TEST\n")])
+    assert figures(sims["figures"], path)["vmon_v"] == pytest.approx(0.25)
+
+
+def test_written_parameters_read_back(sims, tmp_path):
+    values = {}
+    for line in (CASES / "model_pad3db.params").read_text().splitlines():
+        line = line.split("#")[0].strip()
+        if line:
+            name, _, value = line.partition("=")
+            values[name.strip()] = float(value)
+    path = tmp_path / "written.params"
+    path.write_text(rnm.params_text(values, ["written by rnm.params_text", ""]))
+    assert figures(sims["figures"], path)["s21_db"] == pytest.approx(20 - 10 * math.log10(2), abs=1e-4)
+
+
+def test_parameter_text_refuses_bad_values():
+    with pytest.raises(MeasError):
+        rnm.params_text({"a": float("nan")}, [])
+    with pytest.raises(MeasError):
+        rnm.params_text({"Bad-name": 1.0}, [])
+
+
+# ---- wrdata files written here ----
+
+def wrdata(path, scale, columns):
+    """A file as ngspice's wrdata writes it (wr_singlescale, wr_vecnames); complex columns twice."""
+    names, cols = [scale[0]], [np.asarray(scale[1], float)]
+    for name, values in columns:
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            cols += [values.real, values.imag]
+        else:
+            names.append(name)
+            cols.append(values.astype(float))
+    lines = [" ".join(names)] + [" ".join(f"{x:.12e}" for x in row) for row in zip(*cols)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+F = [2.44e9, 2.45e9, 2.46e9]
+
+
+def test_admittance_known_answer(tmp_path):
+    y = complex(4.8e-6, 1.43e-3)
+    path = wrdata(tmp_path / "pad.txt", ("frequency", F), [("v", np.full(3, 2 + 0j)), ("i", np.full(3, 2 * y))])
+    assert rnm.admittance(path) == pytest.approx(y, rel=1e-9)
+
+
+def test_admittance_bad_inputs(tmp_path):
+    with pytest.raises(MeasError):
+        rnm.admittance(tmp_path / "none.txt")
+    path = wrdata(tmp_path / "zero.txt", ("frequency", F), [("v", np.zeros(3, complex)), ("i", np.ones(3, complex))])
+    with pytest.raises(MeasError):
+        rnm.admittance(path)
+    path = tmp_path / "garbled.txt"
+    path.write_text("frequency v v i i\n2.45e9 1 0 x 0\n")
+    with pytest.raises(MeasError):
+        rnm.admittance(path)
+
+
+Y_KNOWN = np.array([[0.98e-3 + 5.5e-3j, -0.70e-3 - 0.26e-3j], [36.5e-3 - 2.3e-3j, 4.4e-3 + 5.8e-3j]])
+
+
+def two_runs(tmp_path, y, v_runs, stem="lna"):
+    paths = []
+    for k, v in enumerate(v_runs, 1):
+        v = np.array(v, complex)
+        i = y @ v
+        paths.append(wrdata(tmp_path / f"{stem}_p{k}.txt", ("frequency", [2.45e9]),
+                            [("v1", [v[0]]), ("i1", [i[0]]), ("v2", [v[1]]), ("i2", [i[1]])]))
+    return paths
+
+
+def test_y_matrix_from_any_two_independent_drives(tmp_path):
+    p1, p2 = two_runs(tmp_path, Y_KNOWN, [(1, 0.3 + 0.1j), (0.2, 1)])
+    y = rnm.y_matrix(p1, p2)
+    assert np.allclose(y, Y_KNOWN, rtol=1e-9, atol=1e-15)
+    assert abs(y[1, 0]) > 10 * abs(y[0, 1])          # forward and reverse not exchanged
+
+
+def test_y_matrix_from_ngspice_sources(tmp_path):
+    """tests/cases/model_twoport.cir: 100 ohm and 200 ohm to ground, 1 kohm between, 10 mS from port 1's
+    voltage into port 2, driven by 0 V DC sources as the model's deck drives the LNA."""
+    ngspice(tmp_path, "model_twoport.cir")
+    y = rnm.y_matrix(tmp_path / "tp_p1.txt", tmp_path / "tp_p2.txt")
+    assert np.allclose(y, [[11e-3, -1e-3], [9e-3, 6e-3]], rtol=1e-6, atol=1e-12)
+
+
+def test_y_matrix_refuses_alike_drives(tmp_path):
+    p1, p2 = two_runs(tmp_path, Y_KNOWN, [(1, 0.5), (2, 1)])
+    with pytest.raises(MeasError):
+        rnm.y_matrix(p1, p2)
+
+
+# ---- the board network ----
+
+def test_network_of_the_committed_values():
+    a, b, c, d = rnm.network(ROOT / "board/match_values.inc")
+    assert a * d - b * c == pytest.approx(1, abs=1e-9)              # passive and reciprocal
+    values = rnm.spice_params((ROOT / "board/match_values.inc").read_text(), "values")
+    z_th = (b + 50 * d) / (a + 50 * c)
+    assert z_th.real == pytest.approx(values["match_th_r"], rel=1e-5)
+    assert abs(1 / (a + 50 * c)) == pytest.approx(values["match_th_gain"], rel=1e-5)
+    # its available loss from 50 ohm: between 0.2 and 1 dB (0.11 dB per matched quarter wave)
+    loss = 10 * math.log10(z_th.real / (50 * abs(1 / (a + 50 * c)) ** 2))
+    assert 0.2 < loss < 1.0
+
+
+@pytest.mark.parametrize("old, new", [
+    (".param match_th_r = ", ".param match_th_r = 2*"),          # garbled
+    (".param match_z1 = ", ".param match_z1x = "),               # missing
+    ("match_th_gain = ", "match_th_gain = 1.8"),                 # not the script's Thevenin
+    (".param match_len_line = ", ".param match_len_line = 2"),  # a length the equivalent doesn't fit
+])
+def test_network_refuses_values_it_did_not_make(tmp_path, old, new):
+    text = (ROOT / "board/match_values.inc").read_text()
+    assert old in text
+    path = tmp_path / "match_values.inc"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(MeasError):
+        rnm.network(path)
+
+
+def test_route_caps(tmp_path):
+    path = tmp_path / "top.cir"
+    path.write_text("* top\nCwrfin  RFIN  VSS 10f\nCwrfout RFOUT VSS 1.7e-14\n")
+    assert rnm.route_caps(path) == {"Cwrfin": pytest.approx(10e-15), "Cwrfout": pytest.approx(17e-15)}
+    path.write_text("Cwrfin RFIN VSS 10f\n")
+    with pytest.raises(MeasError):
+        rnm.route_caps(path)
+    path.write_text("Cwrfin RFIN VSS 10f\nCwrfin RFIN VSS 10f\nCwrfout RFOUT VSS 17f\n")
+    with pytest.raises(MeasError):
+        rnm.route_caps(path)
+    path.write_text("Cwrfin RFIN VDD 10f\nCwrfout RFOUT VSS 17f\n")
+    with pytest.raises(MeasError):
+        rnm.route_caps(path)
+    path.write_text("Cwrfin RFIN VSS ten\nCwrfout RFOUT VSS 17f\n")
+    with pytest.raises(MeasError):
+        rnm.route_caps(path)
+
+
+# ---- compression ----
+
+def rapp_points(a1db, p, gain=1.4, amps=(0.01, 0.05, 0.08, 0.11, 0.14, 0.17, 0.2, 0.25, 0.3, 0.4)):
+    c = 10 ** (rnm.rapp_db(np.array(amps), a1db, p) / 20)
+    return [(a, gain * a * k) for a, k in zip(amps, c)]
+
+
+@pytest.mark.parametrize("a1db, p", [(0.12, 1.1), (0.24, 1.1), (0.12, 2.5)])
+def test_compression_of_a_rapp_stage(a1db, p):
+    comp = rnm.compression(rapp_points(a1db, p))
+    assert comp["a1db"] == pytest.approx(a1db, rel=0.01)
+    assert comp["p"] == pytest.approx(p, rel=0.03)
+    assert comp["gain"] == pytest.approx(1.4, rel=1e-3)
+
+
+def test_compression_bad_sweeps():
+    with pytest.raises(MeasError):
+        rnm.compression(rapp_points(2.0, 1.0))                        # never 1 dB down
+    with pytest.raises(MeasError):
+        rnm.compression(rapp_points(0.12, 1.0)[::-1])                 # amplitudes falling
+    with pytest.raises(MeasError):
+        rnm.compression(rapp_points(0.12, 1.0)[:2])                   # too few
+    with pytest.raises(MeasError):
+        rnm.compression(rapp_points(0.004, 1.0))                      # compressed from the start
+
+
+def tone_file(path, a_in, a_out, grow=0.0, t_end=9e-9):
+    t = np.arange(0, t_end + 1e-15, 10e-12)
+    w = 2 * np.pi * 2.45e9
+    v_out = -(a_out * (1 + grow * t / t_end)) * np.sin(w * t) + 0.01 + 0.2 * a_out * np.sin(2 * w * t)
+    return wrdata(path, ("time", t), [("v(in)", a_in * np.sin(w * t)), ("v(out)", v_out)])
+
+
+def test_tone_amplitudes_known(tmp_path):
+    a_in, a_out = rnm.tone_amplitudes(tone_file(tmp_path / "t.txt", 0.1, 0.25), 7 / 2.45e9)
+    assert a_in == pytest.approx(0.1, rel=1e-4)
+    assert a_out == pytest.approx(0.25, rel=1e-4)
+
+
+def test_tone_amplitudes_refuses_unsettled_or_short_runs(tmp_path):
+    with pytest.raises(MeasError):
+        rnm.tone_amplitudes(tone_file(tmp_path / "grow.txt", 0.1, 0.25, grow=0.5), 7 / 2.45e9)
+    with pytest.raises(MeasError):
+        rnm.tone_amplitudes(tone_file(tmp_path / "short.txt", 0.1, 0.25, t_end=4e-9), 3e-9)
+
+
+# ---- the detector ----
+
+U_T = K_B * 300.15 / Q_E
+
+
+def detector_run(path, scale, gain, tau=3e-9, first=0.0, zero=0.29):
+    """A stepped-amplitude run as benches/model/detector.cir makes it: level zero, then eight 40 ns
+    segments; the output approaches each level with time constant tau, with a ripple at the tone."""
+    amps = [0.01, 0.02, 0.035, 0.05, 0.07, 0.1, 0.14, 0.2]
+    t = np.arange(0, 360e-9 + 1e-15, 20e-12)
+    amp = np.full_like(t, first)
+    level = np.full_like(t, zero)
+    for k, a in enumerate(amps):
+        t0 = 40e-9 + 40e-9 * k
+        seg = t >= t0
+        amp[seg] = np.where(t[seg] < t0 + 2e-9, amp[seg], a)
+        ramp = seg & (t < t0 + 2e-9)
+        amp[ramp] = (amps[k - 1] if k else 0.0) + (a - (amps[k - 1] if k else 0.0)) * (t[ramp] - t0) / 2e-9
+        target = zero + det_law_value(a, scale, gain)
+        start = zero + (det_law_value(amps[k - 1], scale, gain) if k else 0.0)
+        level[seg] = target + (start - target) * np.exp(-(t[seg] - t0) / tau)
+    ripple = 1e-3 * np.sin(2 * np.pi * 2.45e9 * t)
+    return wrdata(path, ("time", t), [("v(vdet)", level + ripple), ("v(amp)", amp)]), amps
+
+
+def det_law_value(a, scale, gain):
+    return float(rnm.det_law(a, scale, gain, U_T))
+
+
+def test_detector_steps_and_law(tmp_path):
+    path, amps = detector_run(tmp_path / "det.txt", 1.6, 0.35)
+    w = read_wrdata(path, scale="time")
+    zero, steps = rnm.detector_steps(w.scale, w["v(vdet)"], w["v(amp)"], read=24 / 2.45e9)
+    assert zero == pytest.approx(0.29, abs=1e-5)
+    assert [a for a, _ in steps] == pytest.approx(amps)
+    for a, s in steps:
+        assert s == pytest.approx(det_law_value(a, 1.6, 0.35), rel=0.01, abs=2e-5)
+    scale, gain, worst = rnm.fit_detector_law(steps, U_T)
+    assert scale == pytest.approx(1.6, rel=0.02)
+    assert gain == pytest.approx(0.35, rel=0.01)
+    assert worst < 0.02
+
+
+def test_detector_law_known_values():
+    # small swing: U_T ln I0(x) ~ U_T x^2 / 4; large: ~ U_T (x - ln sqrt(2 pi x))
+    assert det_law_value(1e-3, 1.0, 0.5) == pytest.approx((0.5e-3) ** 2 / (4 * U_T), rel=1e-3)
+    x = 0.5 * 2.0 / U_T
+    assert det_law_value(2.0, 1.0, 0.5) == pytest.approx(U_T * (x - 0.5 * math.log(2 * math.pi * x)), rel=1e-3)
+    assert det_law_value(0.07, 2.0, 0.5) == pytest.approx(2 * det_law_value(0.07, 1.0, 0.5))
+
+
+def test_detector_steps_refuse_bad_runs(tmp_path):
+    path, _ = detector_run(tmp_path / "slow.txt", 1.6, 0.35, tau=30e-9)
+    w = read_wrdata(path, scale="time")
+    with pytest.raises(MeasError):
+        rnm.detector_steps(w.scale, w["v(vdet)"], w["v(amp)"], read=24 / 2.45e9)
+    path, _ = detector_run(tmp_path / "first.txt", 1.6, 0.35, first=0.005)
+    w = read_wrdata(path, scale="time")
+    with pytest.raises(MeasError):
+        rnm.detector_steps(w.scale, w["v(vdet)"], w["v(amp)"], read=24 / 2.45e9)
+    with pytest.raises(MeasError):
+        rnm.fit_detector_law([(0.01, 1e-4), (0.05, -1e-3), (0.1, 1e-2)], U_T)
+
+
+# ---- noise and supply ----
+
+def test_noise_density(tmp_path):
+    path = wrdata(tmp_path / "noise.txt", ("frequency", F), [("onoise_spectrum", [1.5e-9, 1.6e-9, 1.7e-9]),
+                                                             ("inoise_spectrum", [7e-10, 7e-10, 7e-10])])
+    assert rnm.noise_density(path) == pytest.approx(1.6e-9)
+    path = wrdata(tmp_path / "bad.txt", ("frequency", F), [("onoise_spectrum", [0.0, 0.0, 0.0])])
+    with pytest.raises(MeasError):
+        rnm.noise_density(path)
+
+
+def test_state_reading(tmp_path):
+    t = np.linspace(0, 100e-9, 51)
+    i = np.where(t < 40e-9, 9e-3, 5.5e-3)
+    path = wrdata(tmp_path / "s.txt", ("time", t), [("i_die", i), ("v(test)", np.full_like(t, 0.509))])
+    current, v = rnm.state_reading(path, 50e-9, 100e-9)
+    assert current == pytest.approx(5.5e-3, rel=1e-3)
+    assert v == pytest.approx(0.509)
+    with pytest.raises(MeasError):
+        rnm.state_reading(path, 50e-9, 200e-9)
+
+
+# ---- the bench's detector table ----
+
+def test_detector_table_power_at_port_1():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    text = bench.detector_table([(0.07, 0.0093), (0.14, 0.0325)], complex(0, 4.0), "tt")
+    lines = text.splitlines()
+    assert lines[1] == "# amplitude_mv step_mv pin_dbm" and "small-signal S21" in lines[0]
+    amp, step, pin = (float(x) for x in lines[2].split())
+    assert (amp, step) == (70.0, 9.3)
+    # 70 mV at RFOUT through |S21| = 4: V_s = 2 x 0.07 / 4, P = V_s^2 / 400 W
+    assert pin == pytest.approx(10 * math.log10(0.035 ** 2 / 400) + 30, abs=1e-3)
+    assert float(lines[3].split()[2]) - pin == pytest.approx(20 * math.log10(2), abs=1e-3)
