@@ -74,7 +74,7 @@ sim: rtl gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 look:
-	for b in devices_op devices_noise startup_devices; do for c in $(CORNERS); do \
+	for b in devices_op devices_noise startup_devices por_levels; do for c in $(CORNERS); do \
 	  signoff sim configs/look.toml $$b --corner $$c --schematic || exit 1; done; done
 
 crossings: rtl gds
