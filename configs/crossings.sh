@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# make crossings: each block's shortest bench once at every crossing corner of configs/crossings.toml,
-# and the VDDD dip once at tt. Outside CI. Each bench runs its corners in turn (one run folder a
+# make crossings: each block's shortest bench once at every crossing corner of configs/crossings.toml
+# (powerup with its VDDD dip among them). Outside CI. Each bench runs its corners in turn (one run folder a
 # bench), three benches at a time, one ngspice thread each. The figures and the row verdicts that
 # `signoff sim` prints land in build/crossings/BENCH.log; a bench that fails to run ends the script
 # non-zero. doc/crossings.md records a run's results.
@@ -24,6 +24,5 @@ export -f run_bench
 export out corners
 status=0
 printf '%s\n' $benches | xargs -P 3 -I{} bash -c 'run_bench {}' || status=1
-signoff sim configs/crossings.toml vddd_dip --corner tt > "$out/vddd_dip.log" 2>&1 || status=1
-grep -hE "^[a-z_]+ x_|^vddd_dip tt|^row |could not|error" "$out"/*.log
+grep -hE "^[a-z_]+ x_|^row |could not|error" "$out"/*.log
 exit $status

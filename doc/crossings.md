@@ -9,7 +9,12 @@ Run: `make crossings` on 2026-12-24 (03:55 to 04:06 UTC), one run a corner, no m
 parallel fingers merged), testmux and por as schematics, the board lines as in the sign-off. The
 pdown bench was run again at every corner at 04:25 UTC after its `as_printed` was set (the first run
 printed the cold corners' fractions of a nA, which the command took for a missing unit prefix and
-left unmeasured). The logs are build/crossings/BENCH.log of that run (not committed).
+left unmeasured). The logs are build/crossings/BENCH.log of that run (not committed). After the
+controller's gate netlist joined the pdown bench and the power-on reset gained its brown-out detector,
+powerup and pdown were run again at every crossing (`signoff sim configs/crossings.toml BENCH --corner
+C --samples 0`, 2026-12-24 06:06 to 06:12 UTC); their rows below are from those runs, and the
+powerup bench now ends with VDDD dipping to 0.4 V for 10 us (TEST isolated after it at every crossing,
+0.12 to 4.4 mV).
 
 | corner | transistors | supply | temperature | resistors, capacitors |
 |---|---|---|---|---|
@@ -31,7 +36,7 @@ also runs its stability grid (-20 and 85 C, 1.08 and 1.32 V) at each crossing.
 | s11 (at most -8 dB) | -18.36 | -17.90 | -18.17 | -16.55 | -16.57 | -17.38 | -17.24 |
 | nf (at most 5 dB) | 2.44 | 3.42 | 2.39 | 2.60 | 2.83 | 2.60 | 2.83 |
 | esd_gate (at most 4 V, stretch) | 2.58 | 2.21 | 2.18 | 2.26 | 2.56 | 2.45 | 2.36 |
-| pd_current (at most 2 uA) | 0.00016 | 0.309 | 0.0063 | 0.030 | 0.00086 | 0.0054 | 0.0054 |
+| pd_current (at most 2 uA) | 0.00060 | 0.592 | 0.025 | 0.075 | 0.0020 | 0.012 | 0.012 |
 | det_step (at least 5 mV) | 9.18 | 5.84 | 10.04 | 10.88 | 8.25 | 10.83 | 8.07 |
 | startup (at most 1000 ns) | 72.3 | 53.1 | 51.5 | 58.2 | 62.6 | 78.0 | 56.4 |
 | powerup_reset (0 errors) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -46,12 +51,8 @@ Every row is met at every crossing. Where a crossing came close:
 
 ## VDDD dipping to 0.4 V for 10 us
 
-Run once: `signoff sim configs/crossings.toml vddd_dip --corner tt` (benches/crossings/vddd_dip.cir,
-same run). RSTN high, PD low, VDD steady; VDDD falls in 1 us to 0.4 V at 30 us, stays 10 us, rises in
-1 us. The bench wrapper loads the controller's flops with a test state (DET_ZERO) when VDDD comes back.
-
-Result: missed. After the first power-up TEST is isolated (0.7 mV); after the dip it reads 288 mV: the
-controller stayed in DET_ZERO. Cause: the power-on reset's RC node drains at power-off only through a
-PMOS diode to VDDD, so at VDDD = 0.4 V it stays near 0.85 V, above its inverter's threshold when VDDD
-returns, and no reset is given. The case stands in signoff/pending (por_short_dip) with this cause;
-the failures notes, item 32.
+First run here as a bench of its own at tt: after the dip TEST read 288 mV, the controller still in the
+test state its flops woke in, since the power-on reset's RC node drained only to VDDD plus a PMOS
+threshold (failures notes, item 32). The power-on reset now has a brown-out detector, and the dip is
+the last part of the powerup bench, so it runs in CI at the four locked corners and with powerup at
+every crossing above.

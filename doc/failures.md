@@ -131,7 +131,14 @@ simulations (ngspice, the kit's models) at the corner named.
 32. **The power-on reset misses a short VDDD dip.** Symptom: with VDDD dipping to 0.4 V for 10 us
     (RSTN high, PD low), the controller came back in the test state its flops woke in (TEST at 289 mV,
     crossings run at tt). Cause: the RC node drains only to VDDD plus a PMOS threshold (about 0.85 V),
-    above the inverter's threshold when VDDD returns. Not fixed: listed in signoff/pending.
+    above the inverter's threshold when VDDD returns. Fix: a brown-out detector in ip/por.cir (a
+    thick-oxide PMOS sensor on a long NMOS load) empties the RC node to VSS while VDDD is below its
+    level, 0.65 V (fast_hot) to 0.93 V (slow_cold) in the look-only deck por_levels (schematic), above
+    the 0.55 V where the flops lose their state and below the 1.08 V supply; a NAND holds the reset
+    while the detector reads VDDD low. PD opens the detector's load (31 nA under power-down at
+    fast_hot). The powerup bench now ends with the same dip: TEST isolated after it at the four
+    corners (signoff sim, powerup, 2026-12-24 06:10 UTC, 0.15 to 4.7 mV); with the old reset it read
+    288 mV at tt.
 
 ## Drawing the core
 

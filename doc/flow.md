@@ -118,4 +118,6 @@ schematics. supply_ua = 0.678 uA (row pd_current, at most 2 uA: met), of which t
 339 nA; blocks_ua = dieb_ua = 0.678 uA; the controller's outputs at 5 uV; no "Transient op" in the
 log. The controller's share is 1.7 times the architecture's 200 nA (Design failures, item 46: the
 first cut's 30 registers leaked 823 nA; the bit-serial key comparison and the state held in the
-output register leave 11).
+output register leave 11). Run again at 06:05 UTC, after the power-on reset gained its brown-out
+detector (Design failures, item 32): supply_ua = 0.687 uA, the reset's share 31 nA, the
+controller's 339 nA.
