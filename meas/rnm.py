@@ -7,10 +7,12 @@ functions on their files; each figure is taken at a block's own terminals, never
     y_matrix        the two-port Y = I V^-1 from two runs, one port driven in each (the LNA)
     network         the board network's ABCD at 2.45 GHz from design/match.py and its committed values
     route_caps      the die top's route estimates on RFIN and RFOUT
-    compression     the LNA's 1 dB point and Rapp law from a tone sweep
-    detector_law    the detector's step against the tone's amplitude, and its law's two constants
-    supply          supply currents and test-pad voltages in each state
+    tone_amplitudes, compression   the LNA's 1 dB point and Rapp law from a tone sweep
+    detector_steps, fit_detector_law   the detector's step against the tone's amplitude, and its
+                    law's two constants (det_law)
+    state_reading   supply current and test-pad voltage in one state
     noise_density   output noise density at 2.45 GHz from .noise
+    params_text     the model's parameter file
 
 Any input that is missing, garbled, not finite or out of its range raises MeasError.
 """
