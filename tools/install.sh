@@ -14,9 +14,10 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # tools that come with the machine's kit and sign-off set-up, not from a package of this project
-for tool in ngspice signoff python3 klayout magic netgen; do
+for tool in ngspice signoff python3 klayout magic netgen yosys openroad; do
   command -v "$tool" >/dev/null || { echo "install: $tool is missing, and no package of this project provides it" >&2; exit 1; }
 done
+[ -n "${FLOW_HOME:-}" ] && [ -d "$FLOW_HOME" ] || { echo "install: no OpenROAD flow under FLOW_HOME='${FLOW_HOME:-}'" >&2; exit 1; }
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "install: no ihp-sg13g2 kit under PDK_ROOT='${PDK_ROOT:-}'" >&2; exit 1; }
 # the layout scripts and the rule script run in the kit's Python, which carries the klayout module
 "${PYTHON_EXE:?install: PYTHON_EXE, the Python with the klayout module, is not set}" -c "import klayout.db" \
