@@ -37,10 +37,11 @@ between blocks (the die top's estimates, sized from a floorplan sketch in ip/nip
 | bias | ip/bias.cir, layout/bias.py | mirrors of the host's 20 uA; wide-swing VCAS; detector references; VMON |
 | detector | ip/detector.cir, layout/detector.py | 100 fF into a weak-inversion source follower, gate on VREFD through rhigh |
 | testmux | ip/testmux.cir | two transmission gates, off under PD |
-| por | ip/por.cir | RC power-on reset combined with RSTN and PD; PD's pull-up |
+| por | ip/por.cir | RC power-on reset with a brown-out detector, combined with RSTN and PD; PD's pull-up |
 | die top | ip/nipmatchlna.cir | the blocks wired, with the routes' estimated loads; included by the benches |
 | network | design/match.py, board/match.cir | the filter-type match, its values generated in board/match_values.inc |
-| controller | rtl/test_ctrl.sv | serial frame, key, NORMAL -> BIAS -> DET_ZERO -> DET_RF |
+| controller | rtl/test_ctrl.sv, flow/ | serial frame, key, NORMAL -> BIAS -> DET_ZERO -> DET_RF; through the kit's OpenROAD flow, and as a gate netlist in the power-down bench |
+| model | model/nipmatchlna_rnm.sv | real-number model: gain, noise figure, compression, the detector, power-down, the test modes (doc/model.md) |
 
 ## Results
 
@@ -107,23 +108,28 @@ The tests (what `.ci/run` calls):
     make test
 
 Both install what they use first (`make install`, tools/install.sh: Icarus and make from Debian,
-pytest, numpy and klayout from PyPI where missing; it stops, naming it, on a tool that no package of
+pytest, numpy, klayout and matplotlib from PyPI where missing; it stops, naming it, on a tool that no package of
 the project provides). Other steps of the flow: `make gds` (draw the blocks into build/gds), `make
 extract` (Magic's extraction of each drawn block, and its parallel fingers merged for simulation),
-`make rules` (the project's own LU.b and wide-metal checks), `make network` (simulate the pad
+`make rules` (the project's own LU.b and wide-metal checks), `make gates` (the controller's gate
+netlist for the power-down bench), `make network` (simulate the pad
 admittance at every corner on the extracted die and design the board network), `make rtl` (compile
 the controller for the decks), `make sim BENCH=sparam CORNER=tt` (one bench at one corner while
 designing), `make look` (device prints on the schematic: headroom, gate capacitance, noise shares,
 the clamp's current), `make crossings` (each block's shortest bench at the crossings of the
 specification's ranges, outside CI; doc/crossings.md), `make stimulus` (type out the modes and
-powerup stimuli).
+powerup stimuli), `make plots RUN=FOLDER` (the datasheet's plots from a sign-off run's folder, and
+the layout pictures).
 
 ## How it is checked
 
 Benches are plain ngspice decks in `benches/`: sparam (S21, S11, mu, and the S-parameters where mu is
 least), noise, power, pdown, detector, top (the whole circuit with the controller in
-d_cosim, a 30 ns tone run), modes (the controller through its states), powerup, startup and esd;
-logic runs the controller's reset test in Icarus. They feed signals through real source impedances
+d_cosim, a 30 ns tone run), modes (the controller through its states), powerup (with a VDDD dip),
+startup and esd. Three command benches: model (benches/model.py: block simulations at the corner feed
+the real-number model, which is held to the transistor chain; doc/model.md), logic (the controller's
+reset test, and its self-checking bench around the model, in Icarus) and flow (flow/run.sh: the
+controller through the kit's stock OpenROAD flow, timed at the slow and fast corners; doc/flow.md). They feed signals through real source impedances
 with real edges and load each block with its next stage.
 The long transient benches (detector, modes, powerup) drive RFIN through the board network's exact
 Thevenin equivalent at 2.45 GHz (board/match.cir), since ngspice's lossy-line convolution grows with the
@@ -173,14 +179,19 @@ extraction stops it), the rule script's tests (small layouts just inside and jus
 the finger merge's tests, and the controller's Icarus run.
 
 Planted faults (`[[fault]]`, patches in tests/faults/): in the LNA's layout script, R_F's upper end
-dropped on the cascode node d1 (signoff/lna.toml: fails LVS); the power-on reset left out of RSTI
-(fails the power-up row); det_zero left out of the controller's reset (fails the reset test); and
+dropped on the cascode node d1 (signoff/lna.toml: fails LVS); R_F drawn and written half as long
+(fails the model's own gain, model_gain); the power-on reset left out of RSTI (fails the power-up
+row); det_zero left out of the controller's reset (fails the reset test); and
 swapped ports and a flipped current sign in the measurement code (fail its tests). The R_F slip was
 first planted in the LNA's schematic (failing S21); once the LNA was drawn the benches simulate its
 extraction, so the slip now lives where a designer would make it, in the layout script.
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, with its plots (doc/img, made by `make plots` from a named run).
+- doc/model.md: the real-number model, its equations, where its parameters come from, and its
+  agreement with the transistors.
+- doc/flow.md: the controller through the OpenROAD flow, its timing at both corners, its gate netlist.
 - doc/review.md: each finding of the design review (R1 to R13), of the second review (C1) and of the
   review of the first cut (F1 to F11), with the test or run that shows it fixed.
 - doc/crossings.md: the crossings run, block by block.
