@@ -69,14 +69,22 @@ DETECTOR_COLUMNS = ("amplitude_mv", "step_mv", "pin_dbm")
 
 
 def read_detector_step(path):
-    """The detector's step against input power from a file whose first line is
-    `# amplitude_mv step_mv pin_dbm` (the names in any order), then one line of three numbers a point;
-    further lines starting with # are comments. Returns a dict of arrays by name, sorted by pin_dbm."""
+    """The detector's step against input power from a file that opens with lines starting with #, one
+    of them `# amplitude_mv step_mv pin_dbm` (the names in any order) and the others comments, then
+    one line of three numbers a point; later lines starting with # are comments too. Returns a dict of
+    arrays by name, sorted by pin_dbm."""
     lines = text_lines(path, "the model bench")
-    header = lines[0].split()
-    if not header or header[0] != "#" or sorted(header[1:]) != sorted(DETECTOR_COLUMNS):
-        raise MeasError(f"{path}: first line '{lines[0].strip()}' is not "
-                        f"'# {' '.join(DETECTOR_COLUMNS)}'")
+    header = None
+    for line in lines:
+        words = line.split()
+        if not words or words[0] != "#":
+            break
+        if sorted(words[1:]) == sorted(DETECTOR_COLUMNS):
+            header = words
+            break
+    if header is None:
+        raise MeasError(f"{path}: no line '# {' '.join(DETECTOR_COLUMNS)}' among the comments before "
+                        f"the first point")
     names = header[1:]
     rows = number_rows(lines, path, len(names), comments=True)
     if len(rows) < 2:

@@ -116,10 +116,18 @@ def test_detector_step_columns_by_name_and_sorted(tmp_path):
     assert list(cols["amplitude_mv"]) == [10, 31.6]
 
 
+def test_detector_step_column_line_after_a_comment(tmp_path):
+    path = tmp_path / "detector_step.txt"
+    path.write_text("# the step at corner tt\n# amplitude_mv step_mv pin_dbm\n10 2.8 -30\n31.6 28 -20\n")
+    cols = curves.read_detector_step(path)
+    assert list(cols["step_mv"]) == [2.8, 28] and list(cols["pin_dbm"]) == [-30, -20]
+
+
 BAD_DETECTOR = {
     "empty": "",
     "no header": "17.8 9.0 -25\n31.6 28.5 -20\n",
     "wrong header": "# amplitude_mv step pin_dbm\n17.8 9.0 -25\n31.6 28.5 -20\n",
+    "header after a point": "# points\n17.8 9.0 -25\n# amplitude_mv step_mv pin_dbm\n31.6 28.5 -20\n",
     "garbled": "# amplitude_mv step_mv pin_dbm\n17.8 9.x -25\n31.6 28.5 -20\n",
     "short line": "# amplitude_mv step_mv pin_dbm\n17.8 9.0\n31.6 28.5 -20\n",
     "nan": "# amplitude_mv step_mv pin_dbm\n17.8 nan -25\n31.6 28.5 -20\n",

@@ -15,7 +15,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, os.path.dirname(__file__))
 
-from meas import MeasError, rnm  # noqa: E402
+from meas import MeasError, curves, rnm  # noqa: E402
 from meas.waves import read_wrdata  # noqa: E402
 from test_meas_support import ngspice  # noqa: E402
 
@@ -449,3 +449,15 @@ def test_detector_table_power_at_port_1():
     # 70 mV at RFOUT through |S21| = 4: V_s = 2 x 0.07 / 4, P = V_s^2 / 400 W
     assert pin == pytest.approx(10 * math.log10(0.035 ** 2 / 400) + 30, abs=1e-3)
     assert float(lines[3].split()[2]) - pin == pytest.approx(20 * math.log10(2), abs=1e-3)
+
+
+def test_detector_table_reads_back_for_the_plot(tmp_path):
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    path = tmp_path / "detector_step.txt"
+    path.write_text(bench.detector_table([(0.14, 0.0325), (0.07, 0.0093)], complex(0, 4.0), "tt"))
+    cols = curves.read_detector_step(path)
+    # sorted by power: the 70 mV point first, 6.02 dB below the 140 mV one
+    assert list(cols["amplitude_mv"]) == [70.0, 140.0] and list(cols["step_mv"]) == [9.3, 32.5]
+    assert cols["pin_dbm"][1] - cols["pin_dbm"][0] == pytest.approx(20 * math.log10(2), abs=1e-3)
