@@ -46,34 +46,41 @@ between blocks (the die top's estimates, sized from a floorplan sketch in ip/nip
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` on a clean clone of main with an empty HOME
-(2026-12-24, 04:30 UTC, 828 s wall time on 8 cores; the run prints it on its last line):
-`signoff run signoff/nipmatchlna.toml`, ending SIGNOFF OPEN, at the four locked corners. The lna, bias,
+(2026-12-24, started 06:12 UTC, 668 s wall time on 8 cores; the run prints it on its last line):
+`signoff run signoff/nipmatchlna.toml`, ending SIGNOFF PASS, at the four locked corners. The lna, bias,
 rfpad, clamp and detector are their extracted layouts (Magic's extraction, capacitance only, with each
 device's parallel fingers merged for simulation); the testmux, the power-on reset and the routes
 between blocks are schematics with estimated wire loads, which is why the command's table says "met
 on the schematic" for the whole-circuit rows. The board lines are in every RF bench. The worst corner
-is named.
+is named. doc/datasheet.md gives every corner's figures.
 
 | Row | Limit | Worst (corner) | Range | Status |
 |---|---|---|---|---|
-| S21 at 2.45 GHz, with the board lines | >= 10 dB | 11.58 dB (slow_hot) | 11.58 to 12.43 | met, drawn core extracted |
+| S21 at 2.45 GHz, with the board lines | >= 10 dB | 11.57 dB (slow_hot) | 11.57 to 12.43 | met, drawn core extracted |
 | worst S11, 2.400-2.4835 GHz | <= -8 dB | -16.54 dB (slow_cold) | -18.84 to -16.54 | met, drawn core extracted |
 | noise figure at 2.45 GHz, lines' noise added | <= 5 dB | 3.31 dB (fast_hot) | 2.34 to 3.31 | met, drawn core extracted |
 | normal-mode supply power (tt) | <= 10 mW | 6.63 mW | | met, drawn core extracted |
-| power-down current (fast_hot) | <= 2 uA | 0.339 uA | | met, drawn core extracted |
+| power-down current (fast_hot) | <= 2 uA | 0.687 uA (the controller's gates 339 nA) | | met, drawn core extracted |
 | detector step, -25 dBm | >= 5 mV | 7.10 mV (fast_hot) | 7.10 to 10.49 | met, drawn core extracted |
 | detector step under mismatch, 8 samples | >= 5 mV | 6.86 mV (fast_hot) | 6.86 to 10.63 | met, drawn core extracted |
-| detector step, fast_hot at 1.08 V (own row, from the crossings) | >= 5 mV | 5.84 mV | | met, drawn core extracted |
+| detector step, fast_hot at 1.08 V (own row, from the crossings) | >= 5 mV | 5.83 mV | | met, drawn core extracted |
 | whole circuit, tone gain, tt (function_tt) | >= 10 dB | 12.36 dB | | met, drawn core extracted |
 | whole circuit, tone gain, every corner | >= 10 dB | 11.49 dB (slow_hot) | 11.49 to 12.36 | met, drawn core extracted |
 | test modes: wrong readings | 0 | 0 | 0 at all four corners | met, drawn core extracted |
 | stability, least mu 0.1-20 GHz, 16 points | >= 1 | 1.023 (fast_hot, -20 C, 1.32 V) | 1.023 to 1.041 | met, drawn core extracted; at 0.1 GHz, the AC-coupled ports' lossless limit |
 | start-up settling | <= 1000 ns | 345 ns (slow_hot, 1 us ramp) | 46 to 345 | met, drawn core extracted |
-| power-up reset (own row) | 0 | 0 | | met, drawn core extracted |
+| power-up reset and VDDD dip (own row) | 0 | 0 | 0 at all four corners | met, drawn core extracted |
+| model S21 against the transistors | <= 0.5 dB | 0.0033 dB (slow_cold) | 0.0008 to 0.0033 | met, model from the extracted blocks |
+| model's own S21 (own row) | >= 10 dB | 11.57 dB (slow_hot) | 11.57 to 12.43 | met, model from the extracted blocks |
+| IP1dB (stretch, model) | >= -20 dBm | -18.08 dBm (slow_cold) | -18.08 to -15.32 | met, model from the extracted blocks |
+| logic bench around the model: failed checks | 0 | 0 of 253 | | met (RTL and model) |
 | controller's reset test in Icarus: unknown outputs | 0 | 0 | | met (RTL) |
+| flow: violations after detailed routing | 0 | 0 | | met (stock OpenROAD flow) |
+| flow: worst setup / hold slack, slow and fast corners | >= 0 ns | 18.45 / 0.176 ns | | met (routed, OpenRCX parasitics) |
 | ESD gate peak under 1 A (stretch) | <= 4 V | 2.72 V (slow_hot) | 2.21 to 2.72 | met, drawn core extracted |
-| model S21 agreement; logic bench around the model; flow | | | | not built: signoff/pending |
-| IP1dB (stretch, model) | >= -20 dBm | | | not measured: no model yet |
+
+The five planted faults of the models configuration were each caught in the run: R_F at half length
+drove the model's own S21 to 9.05 to 9.77 dB.
 
 The drawn blocks, each signed off by its own configuration in the same run (`signoff run
 signoff/BLOCK.toml`: the kit's DRC with zero errors, LVS matched, Magic's extraction, its row at tt,
@@ -89,9 +96,8 @@ slow_hot and fast_hot, all SIGNOFF PASS):
 
 layout/rules.py found no violation of LU.b or the wide-metal spacing on any of them in that run
 (worst tie distance 13.4 um, against 20 um). The crossings of the specification's ranges are in
-doc/crossings.md: every row met; VDDD dipping to 0.4 V for 10 us leaves the controller in a test state
-(signoff/pending, por_short_dip). The detector's zero moves with the tone on by 2.6%
-(fast_hot) to 5.2% (slow_hot) of the step (at most 10%).
+doc/crossings.md: every row met. The detector's zero moves with the tone on by 2.6% (fast_hot) to
+5.2% (slow_hot) of the step (at most 10%).
 
 ## Running it
 

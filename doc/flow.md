@@ -35,8 +35,8 @@ and a hold margin of 50 ps; the Liberty fanout limit of 8 binds the tree too, so
 and CTS_BUF_DISTANCE 100; routing tracks on the cells' grid, 0.48 um in x and 0.42 um in y on
 Metal1 to Metal5 (flow/make_tracks.tcl), with a global-routing layer adjustment of 0.3
 (flow/fastroute.tcl); fillers without decap cells, placed before detailed routing as well
-(flow/fill_before_route.tcl). Core at 30% utilisation inside the platform's power ring; synthesis
-through read_slang.
+(flow/fill_before_route.tcl). Core at 10% utilisation (Design failures, item 47) inside the
+platform's power ring; synthesis through read_slang.
 
 ## Constraints (flow/test_ctrl.sdc) and why
 

@@ -54,9 +54,10 @@ script and the schematic) moves the LNA's Y-parameters and must fail it.
 
 ## Results
 
-`signoff sim signoff/nipmatchlna.toml model --corner C` at the four locked corners, 2026-12-24 06:00 to
-06:02 UTC (lna, bias, rfpad, clamp and detector extracted; testmux and por schematics). Each run took
-about 17 s (two ngspice runs at a time).
+`signoff sim signoff/nipmatchlna.toml model --corner C` at the four locked corners, 2026-12-24 05:59 to
+06:02 UTC (lna, bias, rfpad, clamp and detector extracted; testmux and por schematics), each about
+17 s (two ngspice runs at a time). The clean-clone CI run of 06:12 UTC (the README's) printed the same
+figures to every digit shown.
 
 | corner | model S21 | transistor S21 | error | model NF | model IP1dB | transistor IP1dB | TEST in BIAS | zero | step at -25 dBm | supply | under PD |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -70,7 +71,8 @@ not traced (each block's fixture biases and supplies it on its own, not through 
 the transistor chain's, as it follows only the tone's fundamental and holds y11 and the pads linear.
 Its current under PD leaves out the controller's gates (the pdown bench has them). With R_F planted at
 half length (model_rf_half), the model's S21 fell to 9.71 dB at tt and 9.17 dB at slow_hot (the same
-command on a patched copy of the tree, 06:03 UTC), and the transistors' with it.
+command on a patched copy of the tree, 06:03 UTC), and the transistors' with it; in the CI run the
+fault was caught at all four corners, 9.05 (fast_hot) to 9.77 dB.
 
 ## The logic bench
 
@@ -81,4 +83,4 @@ DET_ZERO with the tone on and off, the zero plus a step that grows with the tone
 detector's current only when it is on, the small-signal gain in every state, and the state each frame
 must leave (right, wrong key, wrong command, 15, 17 and 0 bits, a frame whose 16th SCLK edge comes as
 CSN rises, RSTN and PD in each state). 253 checks, none failed (`signoff sim signoff/nipmatchlna.toml
-logic`, 06:05 UTC).
+logic`, 06:03 UTC, and the CI run).

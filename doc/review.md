@@ -38,6 +38,6 @@ A second review of the plan added one case (C1), kept in the second review's rec
 | F6 | the README's commands do not set up a fresh machine | tools/install.sh, called by `make install`, on which `make test` and `make signoff` depend, and by .ci/run | done; .ci/run on a clean clone with an empty HOME |
 | F7 | device probes in row decks void extracted runs | sparam, noise and startup read nets and sources only; device prints in benches/look (configs/look.toml, `make look`, schematic); g1, d1, the clamp's gate and rc and the detector's g labelled in their blocks' top cells. Run: every row printed with the five blocks extracted | done |
 | F8 | route loads between blocks vanish when blocks are drawn | ip/nipmatchlna.cir: RFIN feed 10 fF, RFOUT feed and the detector's tap 17 fF, VDET 13 fF, sized from a floorplan sketch written beside them; seen by every bench and by design/match.py's admittance deck | done |
-| F9 | a model fed the die's two-port tests none of its equations | model/nipmatchlna_rnm.sv composes the pad's admittance, the LNA's two-port (normal and power-down) into its load, the detector's input, the route estimates and the network's ABCD by its own equations; compression, noise, the detector's law and the states' currents from block runs (doc/model.md). Project row model_gain (the model's own S21, at least 10 dB) and the fault model_rf_half (R_F half as long in the layout script and the schematic), which moves the LNA's Y-parameters. Runs: model at the four corners: s21_error_db 0.0008 to 0.0033 dB, model_gain 11.57 dB worst (slow_hot); on a patched copy the fault gave 9.71 dB (tt) and 9.17 dB (slow_hot) | shown; the CI run judges the fault at every corner |
+| F9 | a model fed the die's two-port tests none of its equations | model/nipmatchlna_rnm.sv composes the pad's admittance, the LNA's two-port (normal and power-down) into its load, the detector's input, the route estimates and the network's ABCD by its own equations; compression, noise, the detector's law and the states' currents from block runs (doc/model.md). Project row model_gain (the model's own S21, at least 10 dB) and the fault model_rf_half (R_F half as long in the layout script and the schematic), which moves the LNA's Y-parameters. Runs: model at the four corners: s21_error_db 0.0008 to 0.0033 dB, model_gain 11.57 dB worst (slow_hot); the fault caught at every corner of the clean-clone CI run of 06:12 UTC, 9.05 to 9.77 dB | shown |
 | F10 | the logic bench would check typed-in silicon figures | benches/rtl/tb_logic.sv around the model with one parameter file, tests/cases/logic_params.txt (copied from a tt model run); it checks only relations the design promises (TEST isolated in NORMAL and under PD, VMON in BIAS, the zero with the tone on and off, the zero plus a growing step in DET_RF, the detector's current, the gain in every state, the state each frame leaves). Run: logic, 253 checks, 0 failed (row logic_bench) | shown |
 | F11 | the power-down deck cannot read the flow's gate netlist | `make gates` (flow/gates.tcl: Yosys with the kit's Liberty, written as standard-cell SPICE to build/gates/test_ctrl.spice) before the sign-off run, in .ci/run and in `make signoff`; benches/pdown.cir includes it in both dies; `tests/test_gates.py`. Run: pdown at fast_hot with share_ctrl_na printed (339 nA; doc/flow.md) | shown |
