@@ -1,4 +1,4 @@
-# bias: layout of ip/bias.cir (IHP SG13G2), drawn by hand with the kit's PCells.
+# bias: layout of ip/bias.cir (IHP SG13G2), placed and wired by this script from the kit's PCells.
 # Run: $PYTHON_EXE layout/bias.py build/gds/bias.gds
 #
 # Floorplan, bottom to top: the two rppd resistors lying along x; channel A (their ends); channel G

@@ -1,4 +1,4 @@
-# detector: layout of ip/detector.cir (IHP SG13G2), drawn by hand with the kit's PCells.
+# detector: layout of ip/detector.cir (IHP SG13G2), placed and wired by this script from the kit's PCells.
 # Run: $PYTHON_EXE layout/detector.py build/gds/detector.gds
 #
 # Floorplan: the three MIMs in a line at the left (Cf, Cz, and Cdet up at Cz's right shoulder, its top

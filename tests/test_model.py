@@ -101,7 +101,7 @@ def test_series_resistor_is_bilateral(sims):
 
 
 def pad3db_detector_step(rfin_dbm, scale=1.0, gain=0.5, a1db=0.1, p=1.0, temp_c=16.85):
-    """The known case's step by hand: unilateral, so A_in = |H_in| V_s with H_in = 0.7071 / 2, and
+    """The known case's step in closed form: unilateral, so A_in = |H_in| V_s with H_in = 0.7071 / 2, and
     A_out = 10 A_in c(A_in)."""
     v_s = math.sqrt(8 * 50 * 10 ** ((rfin_dbm - 30) / 10))
     a_in = v_s / (2 * math.sqrt(2))
