@@ -216,3 +216,16 @@ simulations (ngspice, the kit's models) at the corner named.
     TopMetal2". Cause: at 30% utilisation the core shrank below the platform's TopMetal2 straps
     (40 um of straps at a 13.6 um offset). Fix: CORE_UTILIZATION 10 (flow/config.mk), a core of
     about 95 um.
+
+## The model and its benches
+
+48. **The logic bench failed its gain check in every state.** Symptom: 79 of 253 checks failed, each
+    "the LNA's small-signal gain" (`signoff sim`, logic, with the first parameter file). Cause: the
+    check read the model's gain at -40 dBm, only 24 dB below its input 1 dB point; the soft Rapp law
+    fitted to the LNA (p = 1.14 at tt) compresses there by about 0.007 dB, and the check allowed one
+    part in a million. Fix: the tone 40 dB below the model's own 1 dB point, 0.01 dB allowed.
+49. **The detector plot was not made from a whole run.** Symptom: `make plots` stopped on
+    detector_step.txt: "first line ... is not '# amplitude_mv step_mv pin_dbm'". Cause: the model
+    bench writes a line that says what the file holds before its column line, and the plot's reader
+    wanted the column line first. Fix: the reader takes the column line from among the leading
+    comments; a test writes the bench's own table and reads it back.
