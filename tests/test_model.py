@@ -289,16 +289,17 @@ def test_route_caps(tmp_path):
     path = tmp_path / "top.cir"
     path.write_text("* top\nCwrfin  RFIN  VSS 10f\nCwrfout RFOUT VSS 1.7e-14\n")
     assert rnm.route_caps(path) == {"Cwrfin": pytest.approx(10e-15), "Cwrfout": pytest.approx(17e-15)}
-    path.write_text("Cwrfin RFIN VSS 10f\n")
-    with pytest.raises(MeasError):
-        rnm.route_caps(path)
-    path.write_text("Cwrfin RFIN VSS 10f\nCwrfin RFIN VSS 10f\nCwrfout RFOUT VSS 17f\n")
-    with pytest.raises(MeasError):
-        rnm.route_caps(path)
-    path.write_text("Cwrfin RFIN VDD 10f\nCwrfout RFOUT VSS 17f\n")
-    with pytest.raises(MeasError):
-        rnm.route_caps(path)
-    path.write_text("Cwrfin RFIN VSS ten\nCwrfout RFOUT VSS 17f\n")
+
+
+@pytest.mark.parametrize("text", [
+    "Cwrfin RFIN VSS 10f\n",                                               # one missing
+    "Cwrfin RFIN VSS 10f\nCwrfin RFIN VSS 10f\nCwrfout RFOUT VSS 17f\n",   # one given twice
+    "Cwrfin RFIN VDD 10f\nCwrfout RFOUT VSS 17f\n",                        # not to VSS
+    "Cwrfin RFIN VSS ten\nCwrfout RFOUT VSS 17f\n",                        # not a number
+])
+def test_route_caps_refuses(tmp_path, text):
+    path = tmp_path / "top.cir"
+    path.write_text(text)
     with pytest.raises(MeasError):
         rnm.route_caps(path)
 
