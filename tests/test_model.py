@@ -438,10 +438,16 @@ def test_state_reading(tmp_path):
 
 # ---- the bench's detector table ----
 
-def test_detector_table_power_at_port_1():
+
+def model_bench():
+    """benches/model.py as a module (it is a script, not a package member)."""
     spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
+    return bench
+
+def test_detector_table_power_at_port_1():
+    bench = model_bench()
     text = bench.detector_table([(0.07, 0.0093), (0.14, 0.0325)], complex(0, 4.0), "tt")
     lines = text.splitlines()
     assert lines[1] == "# amplitude_mv step_mv pin_dbm" and "small-signal S21" in lines[0]
@@ -453,9 +459,7 @@ def test_detector_table_power_at_port_1():
 
 
 def test_detector_table_reads_back_for_the_plot(tmp_path):
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
+    bench = model_bench()
     path = tmp_path / "detector_step.txt"
     path.write_text(bench.detector_table([(0.14, 0.0325), (0.07, 0.0093)], complex(0, 4.0), "tt"))
     cols = curves.read_detector_step(path)
