@@ -110,37 +110,42 @@ lines included. "Extracted" means the lna, bias, rfpad, clamp and detector are M
 their drawn layouts (capacitance only), and the test mux, the power-on reset and the routes between
 blocks are schematics with estimated wire loads.
 
-Transistor figures are the run's, at each locked corner, on the extracted drawn blocks; the
-whole-circuit rows carry the controller's RTL in d_cosim. "Limit" is the specification's where it sets
-one.
+Every figure is the run's. "Least" and "greatest" are over the four locked corners (the corner in
+brackets); "typical" is tt. "Extracted" is as above; "controller RTL" means the controller ran as its
+RTL in d_cosim beside the transistors. "Limit" is the specification's where it sets one.
 
-| Parameter | Conditions | tt | slow_cold | slow_hot | fast_hot | Limit |
-|---|---|---|---|---|---|---|
-| S21 | 2.45 GHz, 50 ohm ports, board lines included | 12.43 dB | 12.21 dB | 11.57 dB | 11.87 dB | at least 10 dB |
-| worst S11 | 2.400 to 2.4835 GHz | -18.84 dB | -16.54 dB | -17.24 dB | -17.41 dB | at most -8 dB |
-| noise figure | 2.45 GHz, the lines' noise added | 2.71 dB | 2.34 dB | 3.15 dB | 3.31 dB | at most 5 dB |
-| tone gain, whole circuit | 2.45 GHz, controller in NORMAL, 30 ns transient | 12.36 dB | 12.11 dB | 11.49 dB | 11.82 dB | at least 10 dB |
-| input 1 dB compression point | model (fed from the corner's block runs) | -16.48 dBm | -18.08 dBm | -17.18 dBm | -15.32 dBm | at least -20 dBm (stretch) |
-| input 1 dB compression point | transistors, whole die through the network's Thevenin equivalent (model bench) | -16.63 dBm | -18.26 dBm | -17.37 dBm | -15.44 dBm | |
-| supply power, normal mode | VDD and VDDD, from a transient | 6.63 mW | | | | at most 10 mW, at tt |
-| supply current, normal mode | VDD, VDDD and the host reference (model bench's supply deck) | 5.53 mA | 4.59 mA | 4.87 mA | 6.30 mA | |
-| power-down current | VDD, VDDD and the host reference, ESD included | | | | 0.687 uA | at most 2 uA, at fast_hot |
-| detector step | DET_RF less DET_ZERO, -25 dBm tone, untrimmed | 9.49 mV | 10.49 mV | 7.67 mV | 7.10 mV | at least 5 mV |
-| detector step under mismatch | 8 seeded samples at each corner, least to greatest | 9.12 to 9.66 mV | 10.07 to 10.63 mV | 7.44 to 7.79 mV | 6.86 to 7.23 mV | at least 5 mV |
-| detector step, low supply | fast transistors, 85 C, 1.08 V | | | | 5.83 mV | at least 5 mV (own row, from the crossings) |
-| detector zero | TEST in DET_ZERO (modes bench) | 288.8 mV | 198.8 mV | 289.6 mV | 369.1 mV | |
-| zero's shift with the tone on | share of the step | 2.8% | 4.0% | 5.2% | 2.6% | at most 10% (design review) |
-| VMON on TEST | BIAS (modes bench) | 508.5 mV | 482.1 mV | 508.1 mV | 515.6 mV | |
-| least mu, 0.1 to 20 GHz | die alone, -20 and 85 C, 1.08 and 1.32 V on each corner | | | | 1.023 (at -20 C, 1.32 V) | at least 1 |
-| start-up settling | from PD release or VDD at 98% (1 us and 10 us ramps), to 2% | 82.8 ns | 77.5 ns | 344.8 ns | 45.6 ns | at most 1000 ns |
-| LNA gate peak under ESD | 1 A, 10 ns rise, into the RF pad, die unpowered | 2.41 V | 2.63 V | 2.72 V | 2.21 V | at most 4 V (stretch) |
-| test modes | wrong TEST readings, wrong frames obeyed, test states left on | 0 | 0 | 0 | 0 | 0 |
-| power-up and VDDD dip | TEST left connected after each | 0 | 0 | 0 | 0 | 0 (own row) |
+| Parameter | Conditions | Least | Typical | Greatest | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| S21 | 2.45 GHz, 50 ohm ports, board lines included | 11.57 (slow_hot) | 12.43 | 12.43 (tt) | dB | at least 10 dB | extracted |
+| worst S11 | 2.400 to 2.4835 GHz | -18.84 (tt) | -18.84 | -16.54 (slow_cold) | dB | at most -8 dB | extracted |
+| noise figure | 2.45 GHz, the lines' noise added | 2.34 (slow_cold) | 2.71 | 3.31 (fast_hot) | dB | at most 5 dB | extracted |
+| tone gain, whole circuit | 2.45 GHz, controller in NORMAL, 30 ns transient | 11.49 (slow_hot) | 12.36 | 12.36 (tt) | dB | at least 10 dB | extracted, controller RTL |
+| input 1 dB compression point | at port 1 | -18.08 (slow_cold) | -16.48 | -15.32 (fast_hot) | dBm | at least -20 dBm (stretch) | model, fed from the extracted blocks |
+| input 1 dB compression point | at port 1, whole die through the network's Thevenin equivalent (model bench) | -18.26 (slow_cold) | -16.63 | -15.44 (fast_hot) | dBm |  | extracted |
+| supply current, normal mode | VDD, VDDD and the host reference (model bench's supply deck) | 4.59 (slow_cold) | 5.53 | 6.30 (fast_hot) | mA |  | extracted |
+| detector step | DET_RF less DET_ZERO, -25 dBm tone, untrimmed | 7.10 (fast_hot) | 9.49 | 10.49 (slow_cold) | mV | at least 5 mV | extracted |
+| detector zero | TEST in DET_ZERO (modes bench) | 198.8 (slow_cold) | 288.8 | 369.1 (fast_hot) | mV |  | extracted, controller RTL |
+| zero's shift with the tone on | share of the step (detector bench) | 2.6 (fast_hot) | 2.8 | 5.2 (slow_hot) | % | at most 10% (design review) | extracted |
+| VMON on TEST | BIAS (modes bench) | 482.1 (slow_cold) | 508.5 | 515.6 (fast_hot) | mV |  | extracted, controller RTL |
+| start-up settling | from PD release or VDD at 98% (1 us and 10 us ramps), to 2% | 45.6 (fast_hot) | 82.8 | 344.8 (slow_hot) | ns | at most 1000 ns | extracted |
+| LNA gate peak under ESD | 1 A, 10 ns rise, into the RF pad, die unpowered | 2.21 (fast_hot) | 2.41 | 2.72 (slow_hot) | V | at most 4 V (stretch) | extracted |
+| supply power, normal mode | VDD and VDDD, from a transient; at tt only | | 6.63 | | mW | at most 10 mW | extracted |
+| power-down current | VDD, VDDD and the host reference, ESD included; at fast_hot only (the controller's gates 339 nA) | | | 0.687 (fast_hot) | uA | at most 2 uA | extracted, the controller's gate netlist |
+| detector step under mismatch | 8 seeded samples at each corner | 6.86 (fast_hot, sample 6) | 9.12 to 9.66 | 10.63 (slow_cold) | mV | at least 5 mV | extracted |
+| detector step, low supply | fast transistors, 85 C, 1.08 V (own row, from the crossings) | 5.83 | | | mV | at least 5 mV | extracted |
+| least mu, 0.1 to 20 GHz | die alone, each corner at -20 and 85 C and 1.08 and 1.32 V (16 points) | 1.023 (fast_hot, -20 C, 1.32 V) | 1.031 (tt, 27 C, 1.2 V) | 1.041 (slow process, 85 C, 1.08 V) | | at least 1 | extracted |
+| test modes | wrong TEST readings, wrong frames obeyed, test states left on | 0 | 0 | 0 | | 0 | extracted, controller RTL |
+| power-up and VDDD dip | TEST left connected after each | 0 | 0 | 0 | | 0 (own row) | extracted, schematic por, controller RTL |
+
+Per corner, the S21, S11 and noise figure at tt, slow_cold, slow_hot and fast_hot: 12.43, 12.21, 11.57
+and 11.87 dB; -18.84, -16.54, -17.24 and -17.41 dB; 2.71, 2.34, 3.15 and 3.31 dB. The detector's
+step under mismatch spread 9.12 to 9.66 mV at tt, 10.07 to 10.63 at slow_cold, 7.44 to 7.79 at
+slow_hot and 6.86 to 7.23 at fast_hot.
 
 The least mu over the 16 points (each corner at -20 and 85 C and at 1.08 and 1.32 V) ranged from
 1.023 to 1.041. The least lies at 0.1 GHz, the lossless limit of the AC-coupled ports, at 12 of the
-points, and at 20 GHz, the sweep's top, at the four hot points of the slow process (1.035 to 1.041). Under mismatch the least of the 32 samples is
-6.86 mV, at fast_hot (sample 6).
+points, and at 20 GHz, the sweep's top, at the four hot points of the slow process (1.035 to 1.041).
+Under mismatch the least of the 32 samples is 6.86 mV, at fast_hot (sample 6).
 
 The controller (row logic_bench: 253 checks of the controller around the model, none failed;
 logic_reset: no unknown output after reset) and its flow (no routing violation, setup slack 18.45 ns,
