@@ -20,7 +20,7 @@ import sys
 
 import numpy as np
 
-from meas import MeasError
+from meas import MeasError, spice_number
 from meas import flow, modes, noise, sparam, timing, tone
 from meas.waves import read_in
 from meas.window import window_mean, worst
@@ -30,15 +30,12 @@ BAND = (2.400e9, 2.4835e9)    # Hz, the 2.4 GHz ISM band
 WIDE = (0.1e9, 20e9)          # Hz, the stability sweep
 PORT_VECTORS = ("v1", "i1", "v2", "i2")
 
-_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
 def number(text):
     """A number in seconds or hertz, plain or with a SPICE suffix."""
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?s?", text.strip().lower())
-    if not m:
-        raise argparse.ArgumentTypeError(f"not a number: '{text}'")
-    return float(m.group(1)) * _SUFFIX.get(m.group(2), 1.0)
+    try:
+        return spice_number(text, unit="s")
+    except MeasError:
+        raise argparse.ArgumentTypeError(f"not a number: '{text}'") from None
 
 
 def emit(name, value):

@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import MeasError
+from meas import MeasError, spice_number
 from meas.sparam import at_frequency
 from meas.tone import tone_fit
 from meas.waves import read_wrdata
@@ -119,16 +119,6 @@ def network(values_path, f=F_RF):
             and np.isclose(abs(gain), p["match_th_gain"], rtol=2e-5)):
         raise MeasError(f"{path}: its Thevenin equivalent is not the one its lengths give")
     return complex(a), complex(b), complex(c), complex(d)
-
-
-_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
-    if not m:
-        raise MeasError(f"'{text}' is not a SPICE number")
-    return float(m.group(1)) * _SUFFIX.get(m.group(2), 1.0)
 
 
 def route_caps(die_top_path, names=("Cwrfin", "Cwrfout")):
@@ -307,15 +297,16 @@ def fit_detector_law(points, u_t):
         raise MeasError(f"a detector law needs 3 amplitudes at least, got {len(a)}")
     if np.any(s <= 0):
         raise MeasError(f"a detector step is not positive: {s}")
+    gains = np.exp(np.linspace(np.log(1e-3), np.log(10.0), 2000))
     best = None
-    for gain in np.exp(np.linspace(np.log(1e-3), np.log(10.0), 2000)):
+    for k, gain in enumerate(gains):
         f = det_law(a, 1.0, gain, u_t) / s
         scale = np.sum(f) / np.sum(f * f)
         err = np.sum((scale * f - 1) ** 2)
         if best is None or err < best[0]:
-            best = (err, scale, gain)
-    _, scale, gain = best
-    if gain in (1e-3, 10.0):
+            best = (err, scale, gain, k)
+    _, scale, gain, k = best
+    if k in (0, len(gains) - 1):
         raise MeasError(f"the detector law's gain runs to the end of its range ({gain:g})")
     worst = float(np.max(np.abs(det_law(a, scale, gain, u_t) / s - 1)))
     return float(scale), float(gain), worst

@@ -15,7 +15,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, os.path.dirname(__file__))
 
-from meas import MeasError, curves, rnm  # noqa: E402
+from meas import MeasError, curves, post, rnm  # noqa: E402
 from meas.waves import read_wrdata  # noqa: E402
 from test_meas_support import ngspice  # noqa: E402
 
@@ -399,6 +399,25 @@ def test_detector_law_known_values():
     x = 0.5 * 2.0 / U_T
     assert det_law_value(2.0, 1.0, 0.5) == pytest.approx(U_T * (x - 0.5 * math.log(2 * math.pi * x)), rel=1e-3)
     assert det_law_value(0.07, 2.0, 0.5) == pytest.approx(2 * det_law_value(0.07, 1.0, 0.5))
+
+
+@pytest.mark.parametrize("gain", [1e-4, 30.0])
+def test_detector_law_fit_refuses_a_gain_off_its_range(gain):
+    # the best gain lies beyond either end of the searched range (1e-3 to 10): the fit must say so
+    a = np.array([0.01, 0.02, 0.05, 0.1, 0.2])
+    steps = rnm.det_law(a, 1.3, gain, U_T)
+    with pytest.raises(MeasError, match="end of its range"):
+        rnm.fit_detector_law(list(zip(a, steps)), U_T)
+
+
+def test_spice_number():
+    assert rnm.spice_number("10f") == pytest.approx(1e-14)
+    assert rnm.spice_number("1.7e-14") == pytest.approx(1.7e-14)
+    assert rnm.spice_number("2meg") == pytest.approx(2e6) and rnm.spice_number("2m") == pytest.approx(2e-3)
+    assert post.number("200ns") == pytest.approx(2e-7) and post.number("2u") == pytest.approx(2e-6)
+    for bad in ("ten", "10fs", "1e", ""):
+        with pytest.raises(MeasError):
+            rnm.spice_number(bad)
 
 
 def test_detector_steps_refuse_bad_runs(tmp_path):
