@@ -26,78 +26,96 @@ between blocks (the die top's estimates, sized from a floorplan sketch in ip/nip
  testmux: VMON | VDET -> TEST [rfpad] -> tester's probe 1 Mohm || 10 pF
  SCLK SDI CSN -> test_ctrl (RTL) -> SELM SELD DETEN DETZ (one-hot, all 0 in NORMAL)
  por: power-on reset on VDDD, with RSTN and PD -> RSTI (the controller's reset); PD's pull-up
+ ctrlpwr: the controller's rail switched off under PD, its reset held until the rail is up
  clamp: RC-triggered sg13_hv NMOS across VDD and VSS
 ```
 
 | Block | File | What it is |
 |---|---|---|
-| rfpad | ip/rfpad.cir, layout/rfpad.py | 60 um bond pad on TopMetal2 over gate-off sg13_hv NMOS and PMOS drain diodes (93 fF extracted, tt) |
-| clamp | ip/clamp.cir, layout/clamp.py | RC-triggered (0.5 us) 1600 um sg13_hv NMOS rail clamp, sized for 1 A |
+| rfpad | ip/rfpad.cir, layout/rfpad.py | 60 um bond pad on TopMetal2 over gate-off sg13_hv NMOS (100 um) and PMOS (170 um) drain diodes at least lengths, their metal sized for 1 A (143 to 149 fF extracted) |
+| clamp | ip/clamp.cir, layout/clamp.py | RC-triggered (0.5 us) 3200 um sg13_hv NMOS rail clamp, sized for 1 A |
 | lna | ip/lna.cir, layout/lna.py | cascode common source, 215 um M1, R_F 1.1 kohm, 5.3 mA; a secondary ESD clamp at M1's gate |
 | bias | ip/bias.cir, layout/bias.py | mirrors of the host's 20 uA; wide-swing VCAS; detector references; VMON |
 | detector | ip/detector.cir, layout/detector.py | 100 fF into a weak-inversion source follower, gate on VREFD through rhigh |
 | testmux | ip/testmux.cir | two transmission gates, off under PD |
 | por | ip/por.cir | RC power-on reset with a brown-out detector, combined with RSTN and PD; PD's pull-up |
+| ctrlpwr | ip/ctrlpwr.cir | the controller's supply switch: its rail off under PD, its reset held until the rail is up |
 | die top | ip/nipmatchlna.cir | the blocks wired, with the routes' estimated loads; included by the benches |
 | network | design/match.py, board/match.cir | the filter-type match, its values generated in board/match_values.inc |
-| controller | rtl/test_ctrl.sv, flow/ | serial frame, key, NORMAL -> BIAS -> DET_ZERO -> DET_RF; through the kit's OpenROAD flow, and as a gate netlist in the power-down bench |
+| controller | rtl/test_ctrl.sv, flow/ | serial frame, key, NORMAL -> BIAS -> DET_ZERO -> DET_RF; through the kit's OpenROAD flow, and as its routed netlist in the power-down bench |
 | model | model/nipmatchlna_rnm.sv | real-number model: gain, noise figure, compression, the detector, power-down, the test modes (doc/model.md) |
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of main with an empty HOME
-(2026-12-24, started 06:12 UTC, 668 s wall time on 8 cores; the run prints it on its last line):
-`signoff run signoff/nipmatchlna.toml`, ending SIGNOFF PASS, at the four locked corners. The lna, bias,
-rfpad, clamp and detector are their extracted layouts (Magic's extraction, capacitance only, with each
-device's parallel fingers merged for simulation); the testmux, the power-on reset and the routes
-between blocks are schematics with estimated wire loads, which is why the command's table says "met
-on the schematic" for the whole-circuit rows. The board lines are in every RF bench. The worst corner
-is named. doc/datasheet.md gives every corner's figures.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of main at commit 6cb3204
+with an empty HOME (2026-12-24, started 18:27:54 UTC, 1306 s wall time on 8 cores; the run prints it
+on its last line). `signoff run signoff/nipmatchlna.toml` ended **SIGNOFF OPEN**, at the four locked
+corners: 28 of its 30 rows met, its nine planted faults caught, its locked rows and generated files
+as committed. The RFIN and RFOUT pads' ESD peaks miss their 10 V rows and stand in signoff/pending
+with their best figure (doc/datasheet.md, section ESD). The lna, bias, rfpad, clamp and detector are
+their extracted layouts (Magic's extraction, capacitance only, with each device's parallel fingers
+merged for simulation); the testmux, the power-on reset, the controller's supply switch and the
+routes between blocks are schematics with estimated wire loads, which is why the command's table says
+"met on the schematic" for the whole-circuit rows. The board lines are in every RF bench. The worst
+corner is named. doc/datasheet.md gives every corner's figures.
 
 | Row | Limit | Worst (corner) | Range | Status |
 |---|---|---|---|---|
-| S21 at 2.45 GHz, with the board lines | >= 10 dB | 11.57 dB (slow_hot) | 11.57 to 12.43 | met, drawn core extracted |
-| worst S11, 2.400-2.4835 GHz | <= -8 dB | -16.54 dB (slow_cold) | -18.84 to -16.54 | met, drawn core extracted |
-| noise figure at 2.45 GHz, lines' noise added | <= 5 dB | 3.31 dB (fast_hot) | 2.34 to 3.31 | met, drawn core extracted |
+| S21 at 2.45 GHz, with the board lines | >= 10 dB | 11.49 dB (slow_hot) | 11.49 to 12.38 | met, drawn core extracted |
+| worst S11, 2.400-2.4835 GHz | <= -8 dB | -16.09 dB (slow_cold) | -18.59 to -16.09 | met, drawn core extracted |
+| noise figure at 2.45 GHz, lines' noise added | <= 5 dB | 3.30 dB (fast_hot) | 2.35 to 3.30 | met, drawn core extracted |
 | normal-mode supply power (tt) | <= 10 mW | 6.63 mW | | met, drawn core extracted |
-| power-down current (fast_hot) | <= 2 uA | 0.687 uA (the controller's gates 339 nA) | | met, drawn core extracted |
-| detector step, -25 dBm | >= 5 mV | 7.10 mV (fast_hot) | 7.10 to 10.49 | met, drawn core extracted |
-| detector step under mismatch, 8 samples | >= 5 mV | 6.86 mV (fast_hot) | 6.86 to 10.63 | met, drawn core extracted |
-| detector step, fast_hot at 1.08 V (own row, from the crossings) | >= 5 mV | 5.83 mV | | met, drawn core extracted |
-| whole circuit, tone gain, tt (function_tt) | >= 10 dB | 12.36 dB | | met, drawn core extracted |
-| whole circuit, tone gain, every corner | >= 10 dB | 11.49 dB (slow_hot) | 11.49 to 12.36 | met, drawn core extracted |
+| power-down current (fast_hot) | <= 2 uA | 0.365 uA (the controller 0.19 nA) | | met, drawn core extracted, the controller's routed netlist |
+| detector step, -25 dBm | >= 5 mV | 6.52 mV (fast_hot) | 6.52 to 9.58 | met, drawn core extracted |
+| detector step under mismatch, 8 samples | >= 5 mV | 6.33 mV (fast_hot) | 6.33 to 9.92 | met, drawn core extracted |
+| detector step, fast_hot at 1.08 V (own row) | >= 5 mV | 5.37 mV | | met, drawn core extracted |
+| S21 under mismatch, 8 samples at slow_hot and fast_hot (own row) | >= 10 dB | 11.40 dB (slow_hot) | 11.40 to 11.99 | met, drawn core extracted |
+| whole circuit, tone gain, tt (function_tt) | >= 10 dB | 12.31 dB | | met, drawn core extracted |
+| whole circuit, tone gain, every corner | >= 10 dB | 11.41 dB (slow_hot) | 11.41 to 12.31 | met, drawn core extracted |
 | test modes: wrong readings | 0 | 0 | 0 at all four corners | met, drawn core extracted |
-| stability, least mu 0.1-20 GHz, 16 points | >= 1 | 1.023 (fast_hot, -20 C, 1.32 V) | 1.023 to 1.041 | met, drawn core extracted; at 0.1 GHz, the AC-coupled ports' lossless limit |
-| start-up settling | <= 1000 ns | 345 ns (slow_hot, 1 us ramp) | 46 to 345 | met, drawn core extracted |
-| power-up reset and VDDD dip (own row) | 0 | 0 | 0 at all four corners | met, drawn core extracted |
-| model S21 against the transistors | <= 0.5 dB | 0.0033 dB (slow_cold) | 0.0008 to 0.0033 | met, model from the extracted blocks |
-| model's own S21 (own row) | >= 10 dB | 11.57 dB (slow_hot) | 11.57 to 12.43 | met, model from the extracted blocks |
-| IP1dB (stretch, model) | >= -20 dBm | -18.08 dBm (slow_cold) | -18.08 to -15.32 | met, model from the extracted blocks |
-| logic bench around the model: failed checks | 0 | 0 of 253 | | met (RTL and model) |
+| stability, least mu 0.1-20 GHz, 16 points | >= 1 | 1.022 (fast_hot, -20 C, 1.32 V) | 1.022 to 1.035 | met, drawn core extracted; at 0.1 GHz, the AC-coupled ports' lossless limit |
+| start-up settling | <= 1000 ns | 337 ns (slow_hot, 1 us ramp) | 46 to 337 | met, drawn core extracted |
+| power-up reset, VDDD dip and PD release (own row) | 0 | 0 | 0 at all four corners | met, drawn core extracted |
+| RFIN pad's ESD peak, 1 A (own row) | <= 10 V | 15.85 V (slow_cold) | 13.96 to 15.85 | **missed**, pending after three attempts |
+| RFOUT pad's ESD peak, 1 A (own row) | <= 10 V | 15.85 V (slow_cold) | 13.96 to 15.85 | **missed**, pending after three attempts |
+| TEST pad's ESD peak, 1 A (own row) | <= 10 V | 9.08 V (slow_hot) | 6.63 to 9.08 | met, drawn core extracted; the test mux's pass gates carry part of the pulse |
+| model S21 against the transistors | <= 0.5 dB | 0.0036 dB (slow_cold) | 0.0010 to 0.0036 | met, model from the extracted blocks |
+| model S21 against the transistors, tight (own row) | <= 0.05 dB | 0.0036 dB (slow_cold) | 0.0010 to 0.0036 | met, model from the extracted blocks |
+| model IP1dB against the whole die's (own row) | <= 0.3 dB | 0.173 dB (slow_hot) | 0.150 to 0.173 | met, model from the extracted blocks |
+| model NF against the noise bench's (own row) | <= 0.2 dB | 0.0004 dB (fast_hot) | 0.0000 to 0.0004 | met, model from the extracted blocks |
+| model detector step against the detector bench's (own row) | <= 5% | 3.34% (slow_cold) | 2.41 to 3.34 | met, model from the extracted blocks |
+| model's own S21 (own row) | >= 10 dB | 11.49 dB (slow_hot) | 11.49 to 12.38 | met, model from the extracted blocks |
+| IP1dB (stretch, model) | >= -20 dBm | -18.10 dBm (slow_cold) | -18.10 to -15.16 | met, model from the extracted blocks |
+| logic bench around the model: failed checks | 0 | 0 of 1468 | | met (RTL and model) |
 | controller's reset test in Icarus: unknown outputs | 0 | 0 | | met (RTL) |
 | flow: violations after detailed routing | 0 | 0 | | met (stock OpenROAD flow) |
+| flow: the flow's own KLayout DRC on the routed GDS (own row) | 0 | 0 | | met (stock OpenROAD flow) |
 | flow: worst setup / hold slack, slow and fast corners | >= 0 ns | 18.45 / 0.176 ns | | met (routed, OpenRCX parasitics) |
-| ESD gate peak under 1 A (stretch) | <= 4 V | 2.72 V (slow_hot) | 2.21 to 2.72 | met, drawn core extracted |
+| ESD gate peak under 1 A (stretch) | <= 4 V | 2.56 V (slow_hot) | 2.06 to 2.56 | met, drawn core extracted |
 
-The five planted faults of the models configuration were each caught in the run: R_F at half length
-drove the model's own S21 to 9.05 to 9.77 dB.
+The nine planted faults of the models configuration were each caught in the run: R_F at half length
+drove the model's own S21 to 9.04 to 9.72 dB; the LNA's y12 left out of the model put it 1.85 to
+2.36 dB off the transistors, and the RFOUT pad left out 0.162 to 0.179 dB; sel_det raised in BIAS
+failed 136 of the logic bench's checks; the power-on reset bypassed and the supply switch's reset
+hold left out each left TEST connected in the power-up bench; det_zero left out of the reset left unknown
+outputs; and the two measurement slips failed their tests.
 
 The drawn blocks, each signed off by its own configuration in the same run (`signoff run
 signoff/BLOCK.toml`: the kit's DRC with zero errors, LVS matched, Magic's extraction, its row at tt,
 slow_hot and fast_hot, all SIGNOFF PASS):
 
-| Block | Area | Wiring (extracted) | Own row (limit): worst |
-|---|---|---|---|
-| lna | 18200 um^2 | 320 fF | lna_gain (>= 0.5 dB): 1.79 dB |
-| rfpad | 4992 um^2 | 45 fF | pad_cap (<= 150 fF): 95.0 fF |
-| clamp | 13431 um^2 | 460 fF | clamp_leak (<= 150 nA): 12.1 nA |
-| bias | 8538 um^2 | 250 fF | bias_vmon (0.41 to 0.61 V): 0.516 V |
-| detector | 4508 um^2 | 124 fF | detector_step (>= 6 mV): 7.64 mV |
+| Block | Area | Own row (limit): worst |
+|---|---|---|
+| lna | 18200 um^2 | lna_gain (>= 0.5 dB): 1.72 dB |
+| rfpad | 5026 um^2 | pad_cap (<= 150 fF): 148.65 fF |
+| clamp | 23199 um^2 | clamp_leak (<= 150 nA): 23.5 nA |
+| bias | 8538 um^2 | bias_vmon (0.41 to 0.61 V): 0.516 V |
+| detector | 4607 um^2 | detector_step (>= 6 mV): 7.06 mV |
 
-layout/rules.py found no violation of LU.b or the wide-metal spacing on any of them in that run
-(worst tie distance 13.4 um, against 20 um). The crossings of the specification's ranges are in
-doc/crossings.md: every row met. The detector's zero moves with the tone on by 2.6% (fast_hot) to
-5.2% (slow_hot) of the step (at most 10%).
+layout/rules.py found no violation of LU.b, the wide-metal spacing or TV1.n on any of them in that run
+(worst tie distance 13.42 um, against 20 um), and the kit's antenna deck none. The crossings of the
+specification's ranges are in doc/crossings.md, run on an earlier commit. The detector's zero moves
+with the tone on by 2.8% (fast_hot) to 5.5% (slow_hot) of the step (at most 10%).
 
 ## Running it
 
@@ -118,8 +136,8 @@ pytest, numpy, klayout and matplotlib from PyPI where missing; it stops, naming 
 the project provides). Other steps of the flow: `make gds` (draw the blocks into build/gds), `make
 extract` (Magic's extraction of each drawn block, and its parallel fingers merged for simulation),
 `make rules` (the project's own LU.b, wide-metal and TopVia1 checks), `make antennas` (the kit's
-antenna rules on every drawn block), `make gates` (the controller's gate
-netlist for the power-down bench), `make network` (simulate the pad
+antenna rules on every drawn block), `make gates` (the controller through the
+flow, its routed netlist written as standard-cell SPICE for the power-down bench), `make network` (simulate the pad
 admittance at every corner on the extracted die and design the board network), `make rtl` (compile
 the controller for the decks), `make sim BENCH=sparam CORNER=tt` (one bench at one corner while
 designing), `make look` (device prints on the schematic: headroom, gate capacitance, noise shares,
@@ -130,14 +148,16 @@ the layout pictures).
 
 ## How it is checked
 
-Benches are plain ngspice decks in `benches/`: sparam (S21, S11, mu, and the S-parameters where mu is
-least), noise, power, pdown, detector, top (the whole circuit with the controller in
-d_cosim, a 30 ns tone run), modes (the controller through its states), powerup (with a VDDD dip),
-startup and esd. Three command benches: model (benches/model.py: block simulations at the corner feed
-the real-number model, which is held to the transistor chain; doc/model.md), logic (the controller's
+Benches are plain ngspice decks in `benches/`: sparam (S21, S11, S22, S12, mu, and the S-parameters
+where mu is least), noise, power, pdown, detector, top (the whole circuit with the controller in
+d_cosim, a 30 ns tone run), modes (the controller through its states), powerup (with a VDDD dip and
+a PD release), startup and esd (1 A into each pad, both polarities). Four command benches: model and
+model_detector (benches/model.py: block simulations at the corner feed the real-number model, which
+is held to the transistors' S21, NF, IP1dB and detector step; doc/model.md), logic (the controller's
 reset test, and its self-checking bench around the model, in Icarus) and flow (flow/run.sh: the
-controller through the kit's stock OpenROAD flow, timed at the slow and fast corners; doc/flow.md). They feed signals through real source impedances
-with real edges and load each block with its next stage.
+controller through the kit's stock OpenROAD flow, timed at the slow and fast corners, with the flow's
+own DRC; doc/flow.md). They feed signals through real source impedances with real edges and load
+each block with its next stage.
 The long transient benches (detector, modes, powerup) drive RFIN through the board network's exact
 Thevenin equivalent at 2.45 GHz (board/match.cir), since ngspice's lossy-line convolution grows with the
 square of a run's length; the AC benches and top keep the lines. Row decks read nets and sources only
@@ -192,9 +212,12 @@ the finger merge's tests, and the controller's Icarus run.
 
 Planted faults (`[[fault]]`, patches in tests/faults/): in the LNA's layout script, R_F's upper end
 dropped on the cascode node d1 (signoff/lna.toml: fails LVS); R_F drawn and written half as long
-(fails the model's own gain, model_gain); the power-on reset left out of RSTI (fails the power-up
-row); det_zero left out of the controller's reset (fails the reset test); and
-swapped ports and a flipped current sign in the measurement code (fail its tests). The R_F slip was
+(fails the model's own gain, model_gain); the LNA's y12 left out of the model's input admittance
+(fails model_s21); the RFOUT pad left out of the model's LNA load (fails model_agreement); the
+power-on reset left out of RSTI, and the supply switch's reset hold left out (each fails the power-up
+row); det_zero left out of the controller's reset (fails the reset test); sel_det also raised in BIAS
+(fails the logic bench); and swapped ports and a flipped current sign in the measurement code (fail
+its tests). The R_F slip was
 first planted in the LNA's schematic (failing S21); once the LNA was drawn the benches simulate its
 extraction, so the slip now lives where a designer would make it, in the layout script.
 
@@ -203,9 +226,11 @@ extraction, so the slip now lives where a designer would make it, in the layout 
 - doc/datasheet.md: the datasheet, with its plots (doc/img, made by `make plots` from a named run).
 - doc/model.md: the real-number model, its equations, where its parameters come from, and its
   agreement with the transistors.
-- doc/flow.md: the controller through the OpenROAD flow, its timing at both corners, its gate netlist.
-- doc/review.md: each finding of the design review (R1 to R13), of the second review (C1) and of the
-  review of the first cut (F1 to F11), with the test or run that shows it fixed.
+- doc/flow.md: the controller through the OpenROAD flow, its timing at both corners, its DRC, its
+  routed netlist and its supply switch.
+- doc/review.md: each finding of the design review (R1 to R13), of the second review (C1), of the
+  review of the first cut (F1 to F11) and of the review of the signed-off specification (F12 to
+  F25), with the test or run that shows it fixed.
 - doc/crossings.md: the crossings run, block by block.
 - doc/design_review.rst: the second review's cases.
 - doc/failures.md: each design failure met, with its symptom, cause and fix.

@@ -3,12 +3,14 @@
 2.45 GHz receive front end for the radio of a wearable medical patch, on IHP SG13G2 (ihp-sg13g2).
 
 Status: every figure here comes from simulation; no silicon exists. Only a sign-off run whose last
-line is `SIGNOFF PASS` is signed off. The figures come from one whole run of `.ci/run` on a clean
-clone of main with an empty HOME (2026-12-24, started 06:12 UTC, 668 s wall time on 8 cores), which
-ran `make test` and `signoff run` on signoff/nipmatchlna.toml and on each drawn block's
-configuration (called "the run" below). Every configuration of that run ended `SIGNOFF PASS`; the
-project's list of open items (signoff/pending) held only this datasheet, written afterwards from the
-run's folder.
+line is `SIGNOFF PASS` is signed off, and the whole IP is not: its run ends `SIGNOFF OPEN`, with the
+RFIN and RFOUT pads' ESD peaks over their 10 V rows (section ESD). The figures come from one whole run
+of `.ci/run` on a clean clone of main at commit 6cb3204 with an empty HOME (2026-12-24, started
+18:27:54 UTC, 1306 s wall time on 8 cores), which ran `make test` and `signoff run` on
+signoff/nipmatchlna.toml and on each drawn block's configuration (called "the run" below). Each drawn
+block's configuration ended `SIGNOFF PASS`; signoff/nipmatchlna.toml ended `SIGNOFF OPEN`, 28 of its 30
+rows met and the two pad rows missed, each listed in signoff/pending. This datasheet was written
+afterwards from the run's folder.
 
 ## What it is
 
@@ -31,23 +33,33 @@ A production tester applies a CW tone and reads only DC pins.
  IREF (host, from VDD) -> bias: VBP, VCAS (replica), VBD, VREFD, VMON;  PD opens IREF
  testmux: VMON | VDET -> TEST [rfpad] -> tester's probe 1 Mohm || 10 pF
  SCLK SDI CSN -> test_ctrl -> SELM SELD DETEN DETZ (one-hot, all 0 in NORMAL)
- por: power-on reset on VDDD, with RSTN and PD -> the controller's reset; PD's pull-up
+ por: power-on reset on VDDD, with RSTN and PD -> RSTI; PD's pull-up
+ ctrlpwr: the controller's rail switched off under PD, its reset held until the rail is up
  clamp: RC-triggered sg13_hv NMOS across VDD and VSS
 ```
 
 ## Pins
 
-| Pin | Function | Level | Load it sees, or presents |
-|---|---|---|---|
-| RFIN | RF input, from port 1 through the board network | DC 0 V (Cblk on die) | presents 2.05 mS in parallel with 459 fF at 2.45 GHz (tt, the run's sparam bench, extracted); the network turns it into 50 ohm |
-| RFOUT | RF output | DC 0 V (Cout on die) | a 50 ohm load (port 2) |
-| TEST | DC test output: VMON in BIAS, the detector in DET_ZERO and DET_RF, isolated otherwise | 0 to VDD | the tester's probe, 1 Mohm in parallel with 10 pF |
-| VDD, VSS | analog supply | 1.08 to 1.32 V | 5.52 mA in normal mode (tt, the run's power bench) |
-| VDDD | the controller's and the power-on reset's supply | equal to VDD | 3.1 uW at tt in normal mode, outside frames (the run's power bench), mostly the power-on reset's brown-out detector (2.3 uA, look-only deck por_levels) and PD's pull-up (0.3 uA) |
-| IREF | host reference current into the bias block | 20 uA from the host, fed from VDD | PD pulls it to VDD and opens its path |
-| PD | power-down, high = off; on-die pull-up, so a floating PD powers the IP down | VDDD CMOS | a few uA while the host holds it low |
-| RSTN | the controller's reset, low = reset | VDDD CMOS | one standard-cell input |
-| SCLK, SDI, CSN | the serial frame | VDDD CMOS, SCLK at most 10 MHz | one standard-cell input each |
+Directions are the IP's: "in" is driven by the host or the board, "out" by the IP. The digital inputs
+are CMOS on VDDD: every bench drives them rail to rail (0 V and VDDD) with 1 ns edges through 1 kohm
+or 50 ohm; their switching thresholds were not characterised.
+
+| Pin | Direction | Function | Level | Load it sees, or presents |
+|---|---|---|---|---|
+| RFIN | in | RF input, from port 1 through the board network (section Board network) | DC 0 V (Cblk on die) | presents 2.05 mS in parallel with 509 fF at 2.44 GHz (tt; 1.76 to 2.29 mS and 504 to 518 fF over the corners), the admittance `make network` simulates on the extracted die, remade in the run |
+| RFOUT | out | RF output | DC 0 V (Cout on die) | drives a 50 ohm load (port 2) |
+| TEST | out | DC test output: VMON in BIAS, the detector in DET_ZERO and DET_RF, undriven otherwise | 0 to VDD | the tester's probe, 1 Mohm in parallel with 10 pF |
+| VDD, VSS | supply | analog supply and ground | 1.08 to 1.32 V | 5.52 mA in normal mode (tt, the run's power bench) |
+| VDDD | supply | the controller's, its supply switch's and the power-on reset's supply | equal to VDD | 3.09 uW at tt in normal mode, outside frames (the run's power bench) |
+| IREF | in (current) | the host's 20 uA reference, fed from VDD, into the bias block | the pin sits at 0.27 V (fast_hot) to 0.42 V (slow_cold) with 20 uA in it (0.34 V at tt): the host's source must hold 20 uA with 0.66 to 1.05 V across it | PD opens its path and pulls it to VDD |
+| PD | in | power-down, high = off | VDDD CMOS | an on-die pull-up to VDDD of 0.15 uA (slow_hot) to 0.35 uA (fast_hot), 0.29 uA at tt, into a host driver that holds it low; floating, PD powers the IP down |
+| RSTN | in | the controller's reset, low = reset | VDDD CMOS | gates of the power-on reset's logic |
+| SCLK, SDI, CSN | in | the serial frame | VDDD CMOS, SCLK at most 10 MHz | one standard-cell input each (through the controller's port buffers) |
+
+IREF's and PD's figures are from the look-only decks devices_op and por_levels (`signoff sim
+configs/look.toml BENCH --corner C --schematic`, commit 6cb3204, 2026-12-24 19:03 UTC, schematic).
+The IP protects RFIN, RFOUT and TEST only (section ESD); every other pin is the integrator's to pad and
+protect.
 
 ## Modes
 
@@ -57,7 +69,7 @@ A production tester applies a CW tone and reads only DC pins.
 | Bias test | 0 | BIAS | on | off | VMON, tracks the LNA current (1/118 of it into about 11 kohm) |
 | Detector zero | 0 | DET_ZERO | on | on, its gate shunted to VREFD | the detector's zero |
 | Detector with RF | 0 | DET_RF | on | on, live | the zero plus the step |
-| Power-down | 1 | held in reset, NORMAL | off | off | isolated |
+| Power-down | 1 | its rail off, reset on return | off | off | isolated |
 
 The production test reads VMON in BIAS, then the zero in DET_ZERO and the detector in DET_RF with the
 tone on in both detector states; the step is the difference of the two readings. Each reading is taken
@@ -66,11 +78,37 @@ after the probe has settled from the previous state.
 ### The serial frame
 
 CSN low, 16 bits on SDI, MSB first, each taken on SCLK's rising edge; bits 15:4 are the fixed key,
-bits 3:0 the command (1 = step). When CSN rises, a frame of exactly 16 bits with the key and command 1
-advances the state NORMAL -> BIAS -> DET_ZERO -> DET_RF -> NORMAL; any other frame (wrong key, wrong
-command, fewer or more than 16 bits, or no SCLK edge at all) sets NORMAL.
+bits 3:0 the command (1 = step). The key is the controller's parameter KEY (rtl/test_ctrl.sv), 12'hA5C
+as delivered; an integrator who changes it passes another value at instantiation and in the tester's
+program. The frame that steps the state is therefore 0xA5C1. When CSN rises, a frame of exactly 16
+bits with the key and command 1 advances the state NORMAL -> BIAS -> DET_ZERO -> DET_RF -> NORMAL; any
+other frame (wrong key, wrong command, fewer or more than 16 bits, or no SCLK edge at all) sets NORMAL.
 
-Timing that the host keeps (flow/test_ctrl.sdc, the constraints with which the run's flow bench timed the routed controller at the kit's slow and fast corners with 5% derates: setup slack 18.45 ns and hold slack 0.176 ns at worst, no routing violation; doc/flow.md):
+```
+        ___                                                                           ______
+ CSN       \_________________________________________________________________________/
+              >= 20 ns      100 ns                                          >= 20 ns
+ SCLK  _____________/~~\____/~~\____/~~\__ ... __/~~\____/~~\____/~~\_______________________
+ SDI   ========X  b15  X  b14  X  b13  X   ...   X  b2   X  b1   X  b0   X=================
+               |<----------- key 0xA5C: 1010 0101 1100 ---------->|<- cmd 0001 ->|
+ bits are taken on SCLK's rising edges; SDI set up 50 ns before each, held 0 ns after
+```
+
+The waiting time after each step, from CSN's rising edge to the reading, as the run's modes bench
+takes it (benches/modes_gen.py; the tester's probe of 1 Mohm and 10 pF on TEST). Shorter waits were not
+simulated.
+
+| Step into | Wait before reading TEST | What settles |
+|---|---|---|
+| BIAS | 1.63 us (read over the next 0.5 us) | the probe charging to VMON |
+| DET_ZERO (from BIAS) | 1.88 us, the tone on for its last 0.25 us (read over 50 ns) | the probe coming down from VMON, then the detector's filter under the tone |
+| DET_RF (from DET_ZERO) | 0.68 us, the tone on for its last 0.25 us (read over 50 ns) | the detector's filter |
+| NORMAL (from DET_RF, or any other frame) | TEST is undriven from 0.13 us on | the probe's charge decays with its own 10 us |
+| the first frame after PD falls | 10 us from PD's release to CSN falling (the bench's wait) | the LNA and bias restart; the controller's rail comes up and its reset is held until the rail is up |
+
+Timing that the host keeps (flow/test_ctrl.sdc, the constraints with which the run's flow bench timed
+the routed controller at the kit's slow and fast corners with 5% derates: setup slack 18.45 ns and
+hold slack 0.176 ns at worst, no routing violation; doc/flow.md):
 
 | Parameter | Least | Note |
 |---|---|---|
@@ -79,8 +117,8 @@ Timing that the host keeps (flow/test_ctrl.sdc, the constraints with which the r
 | SDI hold after SCLK's rising edge | 0 ns | |
 | CSN lead: CSN falling to the first SCLK rising edge | 20 ns | the controller recognises a new frame on its first SCLK edge |
 | CSN lag: the last (16th) SCLK rising edge to CSN rising | 20 ns | the verdict is registered on the 16th edge; a frame whose CSN rises with its last edge counts as short |
-| RSTN release before CSN falls | 20 ns | RSTN is released while CSN is high |
-| PD release before CSN falls | 20 ns | PD is released while CSN is high, as RSTN |
+| RSTN release before CSN falls | 20 ns | RSTN is released while CSN is high; timed by the flow as recovery |
+| PD release before CSN falls | 10 us | the benches' wait; the controller's rail and its held reset come back first, and shorter waits were not simulated (the flow times PD's release at 20 ns like RSTN's, which leaves the rail out) |
 | CSN high between frames | none | the timing needs no least high time; the benches use 60 ns or more |
 
 No clear or set that switches on CSN's edges reaches the state register: CSN's falling edge toggles a
@@ -89,16 +127,20 @@ rising edge takes the receiver's registered verdict only if the receiver has see
 
 ### Reset rules
 
-- RSTN low or PD high resets the controller at once, in assert and release; the first frame after
-  the release is obeyed.
+- RSTN low resets the controller at once, in assert and release; the first frame after the release is
+  obeyed.
+- PD high switches the controller's rail off (ip/ctrlpwr.cir), so its flops lose their state. When PD
+  falls the rail comes back, and the controller's reset is held until the rail is up, so the flops wake
+  into NORMAL. The first frame 10 us after PD's release is obeyed (modes bench, every corner).
 - A power-on reset on VDDD holds the controller in NORMAL while VDDD ramps (RC of 5 us: it releases
   about 3.5 us after a 10 us ramp ends), whatever state its flops woke in.
 - After VDDD has been off, leave it off for at least 25 us, the benches' off time between power-ups
   (shorter power-offs were not simulated).
 - A dip of VDDD alone (VDD steady) to 0.4 V for 10 us resets the controller: the power-on reset's
   brown-out detector empties its RC node while VDDD is below its level (0.65 V at fast_hot to 0.93 V
-  at slow_cold, schematic), and the reset is released the usual 3.5 us or more after VDDD is back.
-  The power-up bench ends with that dip at every corner.
+  at slow_cold, look-only deck por_levels, schematic), and the reset is released the usual 3.5 us or
+  more after VDDD is back. The power-up bench ends with that dip at every corner, then PD high for
+  5 us and its release.
 - PD opens the brown-out detector: under power-down it draws leakage only and does not watch VDDD.
 
 ## Electrical characteristics
@@ -106,94 +148,185 @@ rising edge takes the receiver's registered verdict only if the receiver has see
 Conditions: supply 1.08 to 1.32 V, temperature -20 to 85 C; the four locked corners are tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C),
 with the kit's resistor, capacitor and HBT corners to match. 50 ohm ports, the board network's lossy
-lines included. "Extracted" means the lna, bias, rfpad, clamp and detector are Magic's extraction of
-their drawn layouts (capacitance only), and the test mux, the power-on reset and the routes between
-blocks are schematics with estimated wire loads.
+lines included.
 
 Every figure is the run's. "Least" and "greatest" are over the four locked corners (the corner in
-brackets); "typical" is tt. "Extracted" is as above; "controller RTL" means the controller ran as its
-RTL in d_cosim beside the transistors. "Limit" is the specification's where it sets one.
+brackets); "typical" is tt. "Extracted" means the lna, bias, rfpad, clamp and detector are Magic's
+extraction of their drawn layouts (capacitance only), and the test mux, the power-on reset, the
+controller's supply switch and the routes between blocks are schematics with estimated wire loads.
+"Controller RTL" means the controller ran as its RTL in d_cosim beside the transistors; "model" means
+the real-number model fed from block simulations of the extracted blocks at the same corner. "Limit"
+is the specification's, or the project's own row where marked.
 
 | Parameter | Conditions | Least | Typical | Greatest | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| S21 | 2.45 GHz, 50 ohm ports, board lines included | 11.57 (slow_hot) | 12.43 | 12.43 (tt) | dB | at least 10 dB | extracted |
-| worst S11 | 2.400 to 2.4835 GHz | -18.84 (tt) | -18.84 | -16.54 (slow_cold) | dB | at most -8 dB | extracted |
-| noise figure | 2.45 GHz, the lines' noise added | 2.34 (slow_cold) | 2.71 | 3.31 (fast_hot) | dB | at most 5 dB | extracted |
-| tone gain, whole circuit | 2.45 GHz, controller in NORMAL, 30 ns transient | 11.49 (slow_hot) | 12.36 | 12.36 (tt) | dB | at least 10 dB | extracted, controller RTL |
-| input 1 dB compression point | at port 1 | -18.08 (slow_cold) | -16.48 | -15.32 (fast_hot) | dBm | at least -20 dBm (stretch) | model, fed from the extracted blocks |
-| input 1 dB compression point | at port 1, whole die through the network's Thevenin equivalent (model bench) | -18.26 (slow_cold) | -16.63 | -15.44 (fast_hot) | dBm |  | extracted |
-| supply current, normal mode | VDD, VDDD and the host reference (model bench's supply deck) | 4.59 (slow_cold) | 5.53 | 6.30 (fast_hot) | mA |  | extracted |
-| detector step | DET_RF less DET_ZERO, -25 dBm tone, untrimmed | 7.10 (fast_hot) | 9.49 | 10.49 (slow_cold) | mV | at least 5 mV | extracted |
-| detector zero | TEST in DET_ZERO (modes bench) | 198.8 (slow_cold) | 288.8 | 369.1 (fast_hot) | mV |  | extracted, controller RTL |
-| zero's shift with the tone on | share of the step (detector bench) | 2.6 (fast_hot) | 2.8 | 5.2 (slow_hot) | % | at most 10% (design review) | extracted |
-| VMON on TEST | BIAS (modes bench) | 482.1 (slow_cold) | 508.5 | 515.6 (fast_hot) | mV |  | extracted, controller RTL |
-| start-up settling | from PD release or VDD at 98% (1 us and 10 us ramps), to 2% | 45.6 (fast_hot) | 82.8 | 344.8 (slow_hot) | ns | at most 1000 ns | extracted |
-| LNA gate peak under ESD | 1 A, 10 ns rise, into the RF pad, die unpowered | 2.21 (fast_hot) | 2.41 | 2.72 (slow_hot) | V | at most 4 V (stretch) | extracted |
+| S21 | 2.45 GHz, 50 ohm ports, board lines included | 11.49 (slow_hot) | 12.38 | 12.38 (tt) | dB | at least 10 dB | extracted |
+| worst S11 | 2.400 to 2.4835 GHz | -18.59 (tt) | -18.59 | -16.09 (slow_cold) | dB | at most -8 dB | extracted |
+| S22 | 2.45 GHz | -8.18 (slow_cold) | -8.03 | -7.41 (slow_hot) | dB | | extracted |
+| S12 | 2.45 GHz, through the board network | -21.92 (slow_cold) | -21.41 | -21.14 (fast_hot) | dB | | extracted |
+| power-down isolation | S21 at 2.45 GHz with PD high | -25.19 (tt) | -25.19 | -24.36 (fast_hot) | dB | | model |
+| noise figure | 2.45 GHz, the lines' noise added | 2.35 (slow_cold) | 2.71 | 3.30 (fast_hot) | dB | at most 5 dB | extracted |
+| tone gain, whole circuit | 2.45 GHz, controller in NORMAL, 30 ns transient | 11.41 (slow_hot) | 12.31 | 12.31 (tt) | dB | at least 10 dB | extracted, controller RTL |
+| input 1 dB compression point | at port 1 | -18.10 (slow_cold) | -16.39 | -15.16 (fast_hot) | dBm | at least -20 dBm (stretch) | model |
+| input 1 dB compression point | at port 1, whole die through the network's Thevenin equivalent (model bench) | -18.26 (slow_cold) | -16.55 | -15.31 (fast_hot) | dBm | | extracted |
+| supply current, normal mode | VDD, VDDD and the host reference (model bench's supply deck) | 4.59 (slow_cold) | 5.53 | 6.30 (fast_hot) | mA | | extracted |
 | supply power, normal mode | VDD and VDDD, from a transient; at tt only | | 6.63 | | mW | at most 10 mW | extracted |
-| power-down current | VDD, VDDD and the host reference, ESD included; at fast_hot only (the controller's gates 339 nA) | | | 0.687 (fast_hot) | uA | at most 2 uA | extracted, the controller's gate netlist |
-| detector step under mismatch | 8 seeded samples at each corner | 6.86 (fast_hot, sample 6) | 9.12 to 9.66 | 10.63 (slow_cold) | mV | at least 5 mV | extracted |
-| detector step, low supply | fast transistors, 85 C, 1.08 V (own row, from the crossings) | 5.83 | | | mV | at least 5 mV | extracted |
-| least mu, 0.1 to 20 GHz | die alone, each corner at -20 and 85 C and 1.08 and 1.32 V (16 points) | 1.023 (fast_hot, -20 C, 1.32 V) | 1.031 (tt, 27 C, 1.2 V) | 1.041 (slow process, 85 C, 1.08 V) | | at least 1 | extracted |
+| power-down current | VDD, VDDD and the host reference, ESD included; at fast_hot only | | | 0.365 (fast_hot) | uA | at most 2 uA | extracted, the controller's routed netlist |
+| detector step | DET_RF less DET_ZERO, -25 dBm tone, untrimmed | 6.52 (fast_hot) | 8.70 | 9.58 (slow_cold) | mV | at least 5 mV | extracted |
+| detector step under mismatch | 8 seeded samples at each corner | 6.33 (fast_hot, sample 8) | 8.45 to 9.05 | 9.92 (slow_cold) | mV | at least 5 mV | extracted |
+| detector step, low supply | fast transistors, 85 C, 1.08 V | 5.37 | | | mV | at least 5 mV (own row) | extracted |
+| detector zero | TEST in DET_ZERO (modes bench) | 198.8 (slow_cold) | 288.7 | 368.5 (fast_hot) | mV | | extracted, controller RTL |
+| zero's shift with the tone on | share of the step (detector bench) | 2.8 (fast_hot) | 3.0 | 5.5 (slow_hot) | % | at most 10% (design review) | extracted |
+| VMON on TEST | BIAS (modes bench) | 482.1 (slow_cold) | 508.5 | 515.7 (fast_hot) | mV | | extracted, controller RTL |
+| S21 under mismatch | 8 seeded samples at slow_hot and fast_hot | 11.40 (slow_hot, sample 8) | | 11.99 (fast_hot, sample 6) | dB | at least 10 dB (own row) | extracted |
+| start-up settling | from PD release or VDD at 98% (1 us and 10 us ramps), to 2% | 45.6 (fast_hot) | 64.6 | 336.9 (slow_hot) | ns | at most 1000 ns | extracted |
+| least mu, 0.1 to 20 GHz | die alone, each corner at -20 and 85 C and 1.08 and 1.32 V (16 points) | 1.022 (fast_hot, -20 C, 1.32 V) | 1.030 (tt, 27 C, 1.2 V) | 1.035 (slow process, -20 C, 1.08 V) | | at least 1 | extracted |
 | test modes | wrong TEST readings, wrong frames obeyed, test states left on | 0 | 0 | 0 | | 0 | extracted, controller RTL |
-| power-up and VDDD dip | TEST left connected after each | 0 | 0 | 0 | | 0 (own row) | extracted, schematic por, controller RTL |
+| power-up, VDDD dip and PD release | TEST left connected after each | 0 | 0 | 0 | | 0 (own row) | extracted, controller RTL |
+| ESD: RFIN and RFOUT pads' peak | 1 A, 10 ns rise, die unpowered, larger of both polarities | 13.96 (fast_hot) | 14.73 | 15.85 (slow_cold) | V | at most 10 V (own rows): missed | extracted |
+| ESD: TEST pad's peak | the same | 6.63 (slow_cold) | 7.78 | 9.08 (slow_hot) | V | at most 10 V (own row) | extracted |
+| ESD: unpowered VDD's peak | the same, highest of the six pulses | 2.58 (fast_hot) | 2.75 | 3.06 (slow_hot) | V | | extracted |
+| ESD: LNA gate peak | 1 A into RFIN, both polarities | 2.06 (fast_hot) | 2.28 | 2.56 (slow_hot) | V | at most 4 V (stretch) | extracted |
 
-Per corner, the S21, S11 and noise figure at tt, slow_cold, slow_hot and fast_hot: 12.43, 12.21, 11.57
-and 11.87 dB; -18.84, -16.54, -17.24 and -17.41 dB; 2.71, 2.34, 3.15 and 3.31 dB. The detector's
-step under mismatch spread 9.12 to 9.66 mV at tt, 10.07 to 10.63 at slow_cold, 7.44 to 7.79 at
-slow_hot and 6.86 to 7.23 at fast_hot.
+Per corner at tt, slow_cold, slow_hot and fast_hot: S21 12.38, 12.13, 11.49 and 11.86 dB; worst S11
+-18.59, -16.09, -16.64 and -17.04 dB; noise figure 2.71, 2.35, 3.16 and 3.30 dB; S22 -8.03, -8.18,
+-7.41 and -7.79 dB; S12 -21.41, -21.92, -21.73 and -21.14 dB; power-down isolation -25.19, -25.07,
+-24.47 and -24.36 dB; detector step 8.70, 9.58, 6.98 and 6.52 mV. The detector's step under mismatch
+spread 8.45 to 9.05 mV at tt, 9.35 to 9.92 at slow_cold, 6.83 to 7.15 at slow_hot and 6.33 to 6.75 at
+fast_hot; S21 under mismatch 11.40 to 11.58 dB at slow_hot and 11.74 to 11.99 dB at fast_hot.
 
-The least mu over the 16 points (each corner at -20 and 85 C and at 1.08 and 1.32 V) ranged from
-1.023 to 1.041. The least lies at 0.1 GHz, the lossless limit of the AC-coupled ports, at 12 of the
-points, and at 20 GHz, the sweep's top, at the four hot points of the slow process (1.035 to 1.041).
-Under mismatch the least of the 32 samples is 6.86 mV, at fast_hot (sample 6).
+The least mu lies at 0.1 GHz, the lossless limit of the AC-coupled ports, at the eight points of the
+typical and fast processes, and at 20 GHz, the sweep's top, at the eight points of the slow process
+(1.030 to 1.035).
 
-The controller (row logic_bench: 253 checks of the controller around the model, none failed;
-logic_reset: no unknown output after reset) and its flow (no routing violation, setup slack 18.45 ns,
-hold slack 0.176 ns) run once, with no corner.
+Under power-down at fast_hot the LNA's share is 245 nA of the 365 nA, the power-on reset's 31 nA, the
+bias block's 29 nA, the clamp's 23 nA, and the controller's 0.19 nA behind its supply switch (the
+pdown bench's second die on per-block supplies). The controller's routed netlist (66 cells) is the
+flow's, written as the kit's standard cells in SPICE; its decap fillers are left out (section What was
+run and what was not).
+
+The controller (row logic_bench: 1468 checks of the controller around the model, none failed;
+logic_reset: no unknown output after reset) and its flow (no routing violation, no violation of the
+flow's own DRC, setup slack 18.45 ns, hold slack 0.176 ns) run once, with no corner.
 
 ## The model
 
 A real-number SystemVerilog model (model/nipmatchlna_rnm.sv) covers gain, noise figure, compression,
 the detector's transfer, power-down and the test modes. Its parameters come from block simulations at
 the blocks' terminals, made at the same corner in the same run (the model bench), never from the chain's
-own S21.
+own S21. Its noise comes from the LNA's two-port noise parameters at its own terminals, so that another
+board network gives its own noise figure.
 
-The run's model bench at each corner (doc/model.md: the equations, each parameter's block run, and
-the planted fault that moves the model's gain):
+The run's model and model_detector benches at each corner, each figure against the transistors of the
+same run (doc/model.md: the equations, each parameter's block run, the planted faults):
 
-| Figure | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|
-| model S21 | 12.429 dB | 12.207 dB | 11.572 dB | 11.871 dB |
-| transistor S21 (the chain, same run) | 12.430 dB | 12.210 dB | 11.575 dB | 11.872 dB |
-| difference (row model_s21, at most 0.5 dB) | 0.0014 dB | 0.0033 dB | 0.0031 dB | 0.0008 dB |
-| model noise figure | 2.70 dB | 2.34 dB | 3.15 dB | 3.31 dB |
-| model input 1 dB point | -16.48 dBm | -18.08 dBm | -17.18 dBm | -15.32 dBm |
-| model step at -25 dBm | 10.02 mV | 11.33 mV | 8.29 mV | 7.47 mV |
+| Figure | tt | slow_cold | slow_hot | fast_hot | Row (limit) |
+|---|---|---|---|---|---|
+| model S21 | 12.380 dB | 12.122 dB | 11.488 dB | 11.854 dB | model_gain (at least 10 dB) |
+| transistor S21 | 12.382 dB | 12.126 dB | 11.491 dB | 11.855 dB | |
+| difference | 0.0017 dB | 0.0036 dB | 0.0034 dB | 0.0010 dB | model_s21 (0.5 dB), model_agreement (0.05 dB) |
+| model noise figure | 2.707 dB | 2.348 dB | 3.158 dB | 3.301 dB | |
+| difference from the noise bench | 0.0003 dB | 0.0000 dB | 0.0001 dB | 0.0004 dB | model_nf (0.2 dB) |
+| model input 1 dB point | -16.39 dBm | -18.10 dBm | -17.17 dBm | -15.16 dBm | ip1db (stretch, at least -20 dBm) |
+| difference from the whole die's | 0.162 dB | 0.163 dB | 0.173 dB | 0.150 dB | model_ip1db (0.3 dB) |
+| model step at -25 dBm | 8.94 mV | 9.90 mV | 7.15 mV | 6.69 mV | |
+| difference from the detector bench's | 2.72% | 3.34% | 2.41% | 2.52% | model_det_step (5%) |
 
-The model's step at -25 dBm sits 0.4 to 0.8 mV above the detector bench's (the table above). The
-model's detector law is fitted to the detector alone driven by an ideal tone at RFOUT, and the model
-takes that tone's amplitude from its own chain; the cause of the difference was not traced further
-(no row bounds the model's step). With R_F planted at half length (fault model_rf_half) the run
-found the model's S21 at 9.05 to 9.77 dB, under its 10 dB row at every corner.
+The three planted slips were each caught at every corner: R_F at half length moved the model and the
+transistors together to 9.04 to 9.72 dB, under model_gain's 10 dB; the LNA's y12 left out of the
+model's input admittance put the model 1.85 to 2.36 dB off the transistors (model_s21); the RFOUT
+pad left out of the LNA's load put it 0.162 to 0.179 dB off (model_agreement).
+
+## Board network
+
+The board carries the filter-type match between port 1 (50 ohm) and the RFIN pad: one K-inverter
+realised as a shunt short-circuited stub at port 1, and one line of Z1 from there to the pad, shortened
+from a quarter wave to cancel the pad's susceptance. Its values are generated by design/match.py into
+board/match_values.inc (`make network`), sized for the centre of the four corners' pad admittance on
+the extracted die; the run remade the file and found it equal to the committed one.
+
+```
+                          Z1 = 56.80 ohm, 10.149 mm
+  port 1  o----+--------------------------------------------------o  RFIN pad (die)
+  50 ohm       |   (tee at port 1's reference plane)     (far end: the pad; bond wire not modelled)
+               |
+               |  stub: Z0 = 50.00 ohm, 4.437 mm
+               |
+              GND  (short: a via to the board's ground plane, 1 mohm in the benches)
+```
+
+| Item | Value |
+|---|---|
+| substrate assumed | microstrip on the patch substrate, effective permittivity 2.7 (phase velocity 0.609 c; a quarter wave at 2.44 GHz is 18.693 mm) |
+| line loss assumed | 0.11 dB a matched quarter wave (5.88 dB/m), all in R' = 2 alpha Z (ngspice's LTRA takes no G with L and C) |
+| Z1 line | 56.80 ohm, 10.149 mm: R' 76.97 ohm/m, L' 311.35 nH/m, C' 96.49 pF/m |
+| shorted stub | 50 ohm, 4.437 mm: R' 67.75 ohm/m, L' 274.05 nH/m, C' 109.62 pF/m |
+| prototype (0.5 dB ripple, one pole, 2.44 GHz, 250 MHz) | Z1 56.80 ohm, x1 44.61 ohm, K01 18.08 ohm, dl -5.292 mm |
+| pad admittance it is sized for | 2.0266 mS in parallel with 510.6 fF at 2.44 GHz (centre of the corners: 1.763 to 2.290 mS, 503.7 to 517.5 fF) |
+| available loss from 50 ohm, 2.45 GHz | 0.474 dB |
+| Thevenin equivalent at the pad, 2.45 GHz, port 1's generator behind 50 ohm | 37.77 + j116.7 ohm (37.77 ohm and 7.58 nH), open-circuit voltage 0.8229 of the generator's EMF |
+
+S11's sensitivity to the board's tolerance (design/match.py's ABCD model of the lossy lines with each
+corner's simulated pad admittance; worst S11 from 2.400 to 2.4835 GHz over the four corners; limit
+-8 dB):
+
+| Board | Worst in-band S11 |
+|---|---|
+| as designed | -16.09 dB |
+| Z1 line 2% long / short | -12.77 / -13.83 dB |
+| stub 2% long / short | -14.84 / -15.45 dB |
+| Z1 5% high / low | -15.30 / -16.02 dB |
+| stub's impedance 5% high / low | -13.55 / -13.70 dB |
+
+The line's length matters most: 2% is 0.2 mm. The as-designed figure of the line model equals the
+sparam bench's worst S11 of the run (-16.09 dB at slow_cold).
+
+## ESD
+
+The IP protects its three pads and its analog supply; the integrator protects the rest.
+
+| Pin | Protection in the IP |
+|---|---|
+| RFIN, RFOUT, TEST | each pad has a dual-diode stage (ip/rfpad.cir): the drain junctions of a gate-off sg13_hv NMOS (100 um, l = 0.45 um) to VSS and a gate-off sg13_hv PMOS (170 um, l = 0.4 um) to VDD, drawn under the pad with their metal and vias sized for 1 A at 0.3 A/um^2 (layout/rfpad.py prints each strip's and via's share) |
+| VDD to VSS | an RC-triggered rail clamp, a 3200 um sg13_hv NMOS (ip/clamp.cir), which takes a pad's positive pulse after the PMOS diode |
+| M1's gate | a secondary clamp of two diode-connected NMOS behind Cblk (ip/lna.cir) |
+| VDDD, IREF, PD, RSTN, SCLK, SDI, CSN | none: the integrator's pads and protection (the kit's IO cells need a 3.3 V IOVDD, which this IP does not have); VDDD has no clamp of its own |
+
+The run's esd bench pulses each pad with 1 A, a 10 ns rise, held 100 ns, die alone and unpowered, both
+polarities (the electrical table gives the peaks). The RFIN and RFOUT pads peak at 13.96 to 15.85 V,
+over the project's 10 V rows (the drop of the kit's characterised 2 kV diode at 1 A): meeting them
+takes about 260 um of NMOS and 450 um of PMOS diodes, some 200 fF, past the pad's 150 fF row, so both
+rows stay open after three recorded attempts (design failures, item 51). The TEST pad's 9.08 V is not
+the pad devices' figure alone: the design review (section "Review of the repairs", F26) found the test
+mux's thin-oxide pass gates carrying most of a pulse into TEST, which no row judges; that was not run
+here, and the mux has no series resistor or clamp of its own yet.
+
+The pulse is an estimate of a charged discharge's current, not an HBM class: no HBM or CDM rating is
+claimed. The figures are simulations of the kit's PSP models, whose junctions run linear above about
+2 mA a finger (so the gate-off devices carry most of the pulse in their channels), with no metal
+resistance (extraction is capacitance only; layout/rfpad.py estimates the pad's metal at about
+0.8 ohm, 0.8 V more at 1 A).
 
 ## Layout
 
 The drawn blocks, each by one KLayout script in layout/, each passing the kit's DRC and LVS in its own
-sign-off configuration in the run:
+sign-off configuration in the run, with no violation of the project's LU.b, wide-metal and TV1.n
+checks nor of the kit's antenna rules:
 
 | Block | Script | Size | Area | Own row in its configuration (worst in the run) |
 |---|---|---|---|---|
-| lna | layout/lna.py | 172.0 x 105.8 um | 18200 um^2 | lna_gain, at least 0.5 dB: 1.79 dB |
-| rfpad | layout/rfpad.py | 60.0 x 83.2 um | 4992 um^2 | pad_cap, at most 150 fF: 95.0 fF |
-| clamp | layout/clamp.py | 111.0 x 121.0 um | 13431 um^2 | clamp_leak, at most 150 nA: 12.1 nA |
-| bias | layout/bias.py | 177.5 x 48.1 um | 8538 um^2 | bias_vmon, 0.41 to 0.61 V: 0.516 V |
-| detector | layout/detector.py | 103.9 x 43.4 um | 4508 um^2 | detector_step, at least 6 mV: 7.64 mV |
+| lna | layout/lna.py | 172.0 x 105.8 um | 18200 um^2 | lna_gain, at least 0.5 dB: 1.72 dB (slow_hot) |
+| rfpad | layout/rfpad.py | 60.0 x 83.8 um | 5026 um^2 | pad_cap, at most 150 fF: 148.65 fF (slow_hot) |
+| clamp | layout/clamp.py | 111.0 x 209.0 um | 23199 um^2 | clamp_leak, at most 150 nA: 23.5 nA (fast_hot) |
+| bias | layout/bias.py | 177.5 x 48.1 um | 8538 um^2 | bias_vmon, 0.41 to 0.61 V: 0.508 to 0.516 V |
+| detector | layout/detector.py | 106.2 x 43.4 um | 4607 um^2 | detector_step, at least 6 mV: 7.06 mV (fast_hot) |
 
-The test mux, the power-on reset and the die top are not drawn. The controller was routed by the
-kit's stock OpenROAD flow in the run's flow bench (66 cells, 1092 um^2 of cells in a 9027 um^2 core);
-that layout had no DRC or LVS run of its own (the flow's `make lvs` fails as installed).
+The test mux, the power-on reset, the controller's supply switch and the die top are not drawn. The
+controller was routed by the kit's stock OpenROAD flow in the run's flow bench (66 cells, 1092 um^2 of
+cells in a 9027 um^2 core); the flow's own KLayout DRC found no violation in its GDS, and it had no
+LVS (the flow's `make lvs` fails as installed).
 
-Pictures (layout/pictures.py, `make pictures`, from the drawn GDS; doc/img/layout.txt):
+Pictures (layout/pictures.py, `make pictures`, from the run's drawn GDS; doc/img/layout.txt):
 
 ![lna](img/layout_lna.png)
 ![rfpad](img/layout_rfpad.png)
@@ -203,12 +336,12 @@ Pictures (layout/pictures.py, `make pictures`, from the drawn GDS; doc/img/layou
 
 ## Plots
 
-Made by `make plots` (tools/plots.py) from the run's folder; doc/img/plots.txt names the files each
-plot was made from.
+Made by tools/plots.py from the run's folder; doc/img/plots.txt names the files each plot was made
+from.
 
-S21 and S11 against frequency at the four corners, extracted core with the board lines:
+S21, S11, S22 and S12 against frequency at the four corners, extracted core with the board lines:
 
-![S21 and S11](img/s_params.png)
+![S-parameters](img/s_params.png)
 
 Noise figure against frequency, network included (the lines' noise added from their available loss):
 
@@ -231,27 +364,39 @@ supply ramps:
 
 ## What was run and what was not
 
-Run, in the run: the project's tests (`make test`, 296 passed); the layouts and the project's own
-LU.b and wide-metal checks; each drawn block's configuration (the kit's DRC, LVS against the
-schematic, Magic's extraction, its own row at tt, slow_hot and fast_hot); the models configuration,
-every row at the four locked corners (stability on a grid of temperature and supply, the detector's
-step with 8 mismatch samples at each corner, the low-supply step at fast_hot) and its five planted
-faults, each caught (the power-on reset bypassed, det_zero left out of the controller's reset, R_F at
-half length, and two slips in the measurement code), with the lna configuration's layout fault (R_F's
-end on the cascode node, caught by LVS).
+Run, in the run: the project's tests (`make test`, 357 passed); the layouts, the project's own LU.b,
+wide-metal and TV1.n checks and the kit's antenna deck on every drawn block; each drawn block's
+configuration (the kit's DRC, LVS against the schematic, Magic's extraction, its own row at tt,
+slow_hot and fast_hot); the models configuration, every row at the four locked corners (stability on
+a grid of temperature and supply, the detector's step at each corner and S21 at slow_hot and fast_hot
+with 8 mismatch samples, the low-supply step at fast_hot), its five generated files remade and
+compared, and its nine planted faults, each caught: the power-on reset bypassed and the controller's
+reset not held by its supply switch (powerup_reset), det_zero left out of the controller's reset
+(logic_reset), sel_det also raised in BIAS (logic_bench, 136 checks failed), R_F at half length
+(model_gain), the LNA's y12 left out of the model (model_s21), the RFOUT pad left out of the model
+(model_agreement), and two slips in the measurement code (their tests); and the lna configuration's
+layout fault (R_F's end on the cascode node, caught by LVS). Besides the run, M1's and M2's V_DS
+margins under mismatch were read on the schematic (look-only deck devices_op, 8 samples, commit
+6cb3204, 2026-12-24 19:02 UTC): 59.2 to 68.6 mV and 247 to 260 mV at slow_hot, 84.0 to 98.1 mV and
+78.1 to 99.1 mV at fast_hot, each over the 50 mV the design keeps.
 
 Not run or not modelled:
 
-- The test mux, the power-on reset and the routes between blocks are schematics with estimated wire
-  loads; the die top is not laid out, so nothing checks the whole die's DRC, LVS or its wiring.
+- The RFIN and RFOUT pads' ESD rows are missed (section ESD); the test mux's pass gates under a pulse
+  into TEST, and the LNA's cascode node under a pulse into RFOUT, are judged by no row.
+- IIP3 was not run.
+- The test mux, the power-on reset, the controller's supply switch and the routes between blocks are
+  schematics with estimated wire loads; the die top is not laid out, so nothing checks the whole die's
+  DRC, LVS or its wiring.
 - Extraction is capacitance only: no wire resistance in any bench.
-- Bond wires, the package and the board's own parasitics beyond its lines are in no bench.
-- The controller's routed layout had no DRC or LVS; in the power-down bench it is its synthesised
-  gate netlist (46 cells), not the routed one (66 cells, with its clock tree and buffers); in the
-  whole-circuit benches it is its RTL.
-- Mismatch is run on the detector's step alone; the other rows are at the nominal device.
-- The crossings of the supply, temperature and process ranges are run outside CI (doc/crossings.md);
-  power-offs shorter than 25 us were not simulated.
-- The controller's power-down share, 339 nA at fast_hot, is over the architecture's 200 nA budget
-  for it; the pd_current row (at most 2 uA) is met at 0.687 uA.
-
+- Bond wires, the package, the stub's via to ground and the board's parasitics beyond its lines are
+  in no bench.
+- The controller's routed layout had the flow's DRC and no LVS; in the power-down bench it is its
+  routed netlist without the flow's decap fillers (about 22 pF on its rail); in the whole-circuit
+  benches it is its RTL.
+- A PD release less than 10 us before the first frame was not simulated, nor with the fillers on the
+  controller's rail.
+- Mismatch is run on the detector's step, on S21 and on the cascode's headroom; the other rows are at
+  the nominal device. The low-supply step was not run under mismatch.
+- The crossings of the supply, temperature and process ranges are run outside CI (doc/crossings.md,
+  from an earlier commit); power-offs shorter than 25 us were not simulated.

@@ -84,42 +84,41 @@ model_agreement.
 
 ## Results
 
-`signoff sim signoff/nipmatchlna.toml model --corner C` and `... model_detector --corner C` at the
-four locked corners, commit 38a39b2, 2026-12-24 08:04 to 08:12 UTC (lna, bias, rfpad, clamp and
-detector extracted; testmux and por schematics; two ngspice runs at a time): model about 30 s a
-corner, model_detector about 90 s (the detector bench's deck 78 to 86 s of it).
+The model and model_detector benches of one whole run of `.ci/run` on a clean clone of main at commit
+6cb3204 with an empty HOME (2026-12-24, started 18:27:54 UTC), at the four locked corners (lna, bias,
+rfpad, clamp and detector extracted; testmux, por and ctrlpwr schematics; the controller's routed
+netlist in the power-down decks).
 
 | corner | model S21 | transistor S21 | error | model NF | transistor NF | error | model IP1dB | transistor IP1dB | error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 12.429 dB | 12.430 dB | 0.0016 dB | 2.705 dB | 2.705 dB | 0.0004 dB | -16.48 dBm | -16.63 dBm | 0.154 dB |
-| slow_cold | 12.207 dB | 12.210 dB | 0.0034 dB | 2.338 dB | 2.338 dB | 0.0002 dB | -18.08 dBm | -18.26 dBm | 0.182 dB |
-| slow_hot | 11.571 dB | 11.575 dB | 0.0032 dB | 3.147 dB | 3.147 dB | 0.0002 dB | -17.18 dBm | -17.37 dBm | 0.189 dB |
-| fast_hot | 11.871 dB | 11.872 dB | 0.0009 dB | 3.313 dB | 3.314 dB | 0.0005 dB | -15.32 dBm | -15.44 dBm | 0.123 dB |
+| tt | 12.380 dB | 12.382 dB | 0.0017 dB | 2.707 dB | 2.707 dB | 0.0003 dB | -16.39 dBm | -16.55 dBm | 0.162 dB |
+| slow_cold | 12.122 dB | 12.126 dB | 0.0036 dB | 2.348 dB | 2.348 dB | 0.0000 dB | -18.10 dBm | -18.26 dBm | 0.163 dB |
+| slow_hot | 11.488 dB | 11.491 dB | 0.0034 dB | 3.158 dB | 3.158 dB | 0.0001 dB | -17.17 dBm | -17.35 dBm | 0.173 dB |
+| fast_hot | 11.854 dB | 11.855 dB | 0.0010 dB | 3.301 dB | 3.302 dB | 0.0004 dB | -15.16 dBm | -15.31 dBm | 0.150 dB |
 
-| corner | LNA NF_min | R_n | Y_opt | model step, -25 dBm | detector bench's step | error | zero law's gain (step's) | TEST in BIAS | supply | under PD | controller's share |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.08 dB | 59.4 ohm | 3.94 - j5.81 mS | 9.73 mV | 9.49 mV | 2.57% | 0.057 (0.345) | 0.509 V | 5.526 mA | 0.0123 uA | 6.8 nA |
-| slow_cold | 1.80 dB | 52.2 ohm | 3.74 - j5.77 mS | 10.85 mV | 10.49 mV | 3.41% | 0.070 | 0.483 V | 4.593 mA | 0.0006 uA | 0.45 nA |
-| slow_hot | 2.52 dB | 82.2 ohm | 3.58 - j5.61 mS | 7.84 mV | 7.67 mV | 2.19% | 0.092 | 0.509 V | 4.873 mA | 0.0198 uA | 5.2 nA |
-| fast_hot | 2.60 dB | 74.8 ohm | 4.08 - j5.87 mS | 7.27 mV | 7.10 mV | 2.28% | 0.055 | 0.516 V | 6.297 mA | 0.687 uA | 339 nA |
+| corner | LNA NF_min | R_n | Y_opt | model step, -25 dBm | detector bench's step | error | zero law's gain (step's) | TEST in BIAS | supply | under PD | controller's share | power-down S21 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.07 dB | 58.8 ohm | 3.95 - j5.80 mS | 8.94 mV | 8.70 mV | 2.72% | 0.057 (0.331) | 0.509 V | 5.527 mA | 0.0056 uA | 0.0009 nA | -25.19 dB |
+| slow_cold | 1.80 dB | 52.2 ohm | 3.74 - j5.77 mS | 9.90 mV | 9.58 mV | 3.34% | 0.069 (0.334) | 0.483 V | 4.593 mA | 0.0002 uA | under 0.0001 nA | -25.07 dB |
+| slow_hot | 2.51 dB | 82.1 ohm | 3.58 - j5.61 mS | 7.15 mV | 6.98 mV | 2.41% | 0.091 (0.383) | 0.509 V | 4.873 mA | 0.0155 uA | 0.019 nA | -24.47 dB |
+| fast_hot | 2.57 dB | 73.4 ohm | 4.11 - j5.86 mS | 6.69 mV | 6.52 mV | 2.52% | 0.055 (0.328) | 0.516 V | 6.299 mA | 0.365 uA | 0.19 nA | -24.36 dB |
 
 The small-signal equations are exact for linear blocks, so S21 agrees within a few mdB. The five
 noise runs of each corner fall within 0.1% of one set of noise parameters (the fit's own check): the
 LNA behaves as one linear noisy two-port, so its noise figure from another source admittance follows
 from the same parameters. The composed NF then agrees with the noise bench's within 0.0005 dB on the
-committed network; no other network was simulated here. The model's input 1 dB point lies 0.12 to
-0.19 dB above the transistor chain's, as it follows only the tone's fundamental and holds y11 and the
-pads linear. The model's step, with its zero now taken with the tone on, lies 2.2 to 3.4% above the
-detector bench's (5 to 8% with the zero of no tone); the rest was not traced (the law is fitted to the
-detector alone, driven by an ideal tone at RFOUT with the detector's own bias, not through the die
-top). The power-down current now holds the controller's gates: 0.687 uA at fast_hot, the controller
-339 nA of it, as the pdown bench counts them.
+committed network; no other network was simulated here. The model's input 1 dB point lies 0.15 to
+0.17 dB above the transistor chain's, as it follows only the tone's fundamental and holds y11 and the
+pads linear. The model's step, with its zero taken with the tone on, lies 2.4 to 3.3% above the
+detector bench's; the rest was not traced (the law is fitted to the detector alone, driven by an
+ideal tone at RFOUT with the detector's own bias, not through the die top). The power-down current
+holds the controller behind its supply switch, as the pdown bench counts it.
 
-Faults, each run by hand on a patched copy of the tree (`signoff sim signoff/nipmatchlna.toml model
---corner C`, 2026-12-24 07:57 to 08:03 UTC, the model and its decks of commit 1d54485; 38a39b2 changed
-only how benches/model.py reads printed figures): model_y12_left_out put the model 2.31 (tt), 2.04 (slow_cold), 1.88 (slow_hot) and 2.36 dB
-(fast_hot) off the transistors, failing model_s21 at every corner; model_rfout_pad_left_out put it
-0.103, 0.100, 0.111 and 0.108 dB off, failing model_agreement and meeting model_s21 at every corner.
+Faults, in the same run, each on a patched copy of the tree: model_y12_left_out put the model 2.29
+(tt), 2.00 (slow_cold), 1.85 (slow_hot) and 2.36 dB (fast_hot) off the transistors, failing model_s21
+at every corner; model_rfout_pad_left_out put it 0.167, 0.162, 0.179 and 0.174 dB off, failing
+model_agreement at every corner; model_rf_half moved the model and the transistors together to 9.69,
+9.72, 9.12 and 9.04 dB, failing model_gain at every corner.
 
 ## The logic bench
 
@@ -142,6 +141,7 @@ promises:
 
 Run: `signoff sim signoff/nipmatchlna.toml logic`, 2026-12-24 07:59 UTC: 1468 checks, none failed;
 unknown_outputs 0. On a copy patched with the fault logic_sel_det_in_bias (sel_det also raised in
-BIAS), 136 of the 1468 checks failed (the outputs against the state table and sel_error in BIAS). On a
+BIAS), 136 of the 1468 checks failed (the outputs against the state table and sel_error in BIAS); the
+clean-clone run of commit 6cb3204 (18:27:54 UTC) printed the same two counts. On a
 copy whose receiver ignored bit 7 of the frame (not planted; tried once by hand), 15 failed (the
 frames with bit 8 of the word changed, the key's bit 4, obeyed).
