@@ -121,6 +121,11 @@ hold slack 0.176 ns at worst, no routing violation; doc/flow.md):
 | PD release before CSN falls | 10 us | the benches' wait; the controller's rail and its held reset come back first, and shorter waits were not simulated (the flow times PD's release at 20 ns like RSTN's, which leaves the rail out) |
 | CSN high between frames | none | the timing needs no least high time; the benches use 60 ns or more |
 
+The whole-circuit benches send SDI set up exactly 50 ns before each SCLK edge at 10 MHz; their
+frames lead by 70 ns and lag by 100 ns, hold SDI 50 ns, and RSTN rises 8 us and PD falls 10 us before
+CSN falls. The shorter least values in the table rest on the flow's static timing of the routed
+controller, not on a simulation.
+
 No clear or set that switches on CSN's edges reaches the state register: CSN's falling edge toggles a
 frame marker, the receiver on SCLK restarts on the first edge that finds the marker changed, and CSN's
 rising edge takes the receiver's registered verdict only if the receiver has seen this frame.
