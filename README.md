@@ -78,7 +78,7 @@ corner is named. doc/datasheet.md gives every corner's figures.
 | power-up reset, VDDD dip and PD release (own row) | 0 | 0 | 0 at all four corners | met, drawn core extracted |
 | RFIN pad's ESD peak, 1 A (own row) | <= 10 V | 15.85 V (slow_cold) | 13.96 to 15.85 | **missed**, pending after three attempts |
 | RFOUT pad's ESD peak, 1 A (own row) | <= 10 V | 15.85 V (slow_cold) | 13.96 to 15.85 | **missed**, pending after three attempts |
-| TEST pad's ESD peak, 1 A (own row) | <= 10 V | 9.08 V (slow_hot) | 6.63 to 9.08 | met, drawn core extracted; the test mux's pass gates carry part of the pulse |
+| TEST pad's ESD peak, 1 A (own row) | <= 10 V | 9.08 V (slow_hot) | 6.63 to 9.08 | met, drawn core extracted; the test mux's thin-oxide pass gates carry most of the pulse (design review, F26) |
 | model S21 against the transistors | <= 0.5 dB | 0.0036 dB (slow_cold) | 0.0010 to 0.0036 | met, model from the extracted blocks |
 | model S21 against the transistors, tight (own row) | <= 0.05 dB | 0.0036 dB (slow_cold) | 0.0010 to 0.0036 | met, model from the extracted blocks |
 | model IP1dB against the whole die's (own row) | <= 0.3 dB | 0.173 dB (slow_hot) | 0.150 to 0.173 | met, model from the extracted blocks |

@@ -53,7 +53,7 @@ with the drawn blocks extracted, unless it names a look-only run of the same com
 
 | # | Finding | Shown by | Status |
 |---|---|---|---|
-| F12 | The pad's ESD path: 22 V under 1 A, only RFIN pulsed, metal too thin for the current | ip/rfpad.cir, layout/rfpad.py: gate-off sg13_hv NMOS (100 um) and PMOS (170 um) at their least lengths, their metal and vias stepped to the current each part carries at 0.3 A/um^2 (the script prints each strip and via); the rail clamp at 3200 um. benches/esd.cir pulses RFIN, RFOUT and TEST in both polarities and prints each pad's, VDD's and the gate's peak; rows esd_pad_rfin, esd_pad_rfout, esd_pad_test. Run: RFIN and RFOUT 13.96 to 15.85 V, TEST 6.63 to 9.08 V, VDD 2.58 to 3.06 V, the gate 2.06 to 2.56 V; pad_cap 148.65 fF; the network re-sized, s11, nf and s21 met. Three attempts in the design failures, item 51 | RFIN and RFOUT rows missed, pending with their best figure: 10 V takes about 200 fF of diodes, past pad_cap; TEST met, partly through the test mux's pass gates (the design review, F26) |
+| F12 | The pad's ESD path: 22 V under 1 A, only RFIN pulsed, metal too thin for the current | ip/rfpad.cir, layout/rfpad.py: gate-off sg13_hv NMOS (100 um) and PMOS (170 um) at their least lengths, their metal and vias stepped to the current each part carries at 0.3 A/um^2 (the script prints each strip and via); the rail clamp at 3200 um. benches/esd.cir pulses RFIN, RFOUT and TEST in both polarities and prints each pad's, VDD's and the gate's peak; rows esd_pad_rfin, esd_pad_rfout, esd_pad_test. Run: RFIN and RFOUT 13.96 to 15.85 V, TEST 6.63 to 9.08 V, VDD 2.58 to 3.06 V, the gate 2.06 to 2.56 V; pad_cap 148.65 fF; the network re-sized, s11, nf and s21 met. Three attempts in the design failures, item 51 | RFIN and RFOUT rows missed, pending with their best figure: 10 V takes about 200 fF of diodes, past pad_cap; TEST met with most of the pulse through the test mux's thin-oxide pass gates (the design review, F26) |
 | F13 | Ant.b at the detector follower's gate; no antenna check | ip/detector.cir, layout/detector.py: a gate-off NMOS drain junction (1 x 1 um) on the gate as its protection diode (the kit's dantenna stalled the esd bench: design failures, item 54). layout/antennas.py runs the kit's antenna deck on every drawn GDS and fails on any violation (`make antennas`, in .ci/run); `tests/test_antennas.py`. Run: 0 violations on each of the five blocks | shown |
 | F14 | One TopVia1 on each MIM top-plate connection | layout/lna.py, detector.py, bias.py: 2 x 2 TopVia1 at every landing of TopMetal1 on Metal5; the project rule TV1.n in layout/rules.py (`make rules`, in .ci/run; `tests/test_rules.py` just inside and past it). Run: at least 4 at every landing of the five blocks (design failures, item 50) | shown |
 | F15 | The VCAS replica's mismatch; mismatch run on the detector alone | ip/bias.cir: the replica's bottom device four 1.2 x 0.13 um in series (design failures, item 53). Row s21_mismatch, run: 11.40 to 11.58 dB at slow_hot and 11.74 to 11.99 dB at fast_hot. devices_op under the same mismatch (8 samples, commit 6cb3204, 19:02 UTC, schematic): M1 59.2 to 68.6 mV and M2 247 to 260 mV at slow_hot, M1 84.0 to 98.1 mV and M2 78.1 to 99.1 mV at fast_hot | shown; the margins hold, so the VBP diode and the replica stay in the bias block |
