@@ -228,10 +228,8 @@ extraction, so the slip now lives where a designer would make it, in the layout 
   agreement with the transistors.
 - doc/flow.md: the controller through the OpenROAD flow, its timing at both corners, its DRC, its
   routed netlist and its supply switch.
-- doc/review.md: each finding of the design review (R1 to R13), of the second review (C1), of the
-  review of the first cut (F1 to F11) and of the review of the signed-off specification (F12 to
-  F25), with the test or run that shows it fixed.
+- doc/design_review.rst: every finding of the design reviews (R1 to R13, C1, F1 to F29), with its
+  failing case, severity, fix and the test or run that shows it.
 - doc/crossings.md: the crossings run, block by block.
-- doc/design_review.rst: the second review's cases.
 - doc/failures.md: each design failure met, with its symptom, cause and fix.
 - signoff/pending: every row, cell and fault not met or not built yet.
