@@ -3,8 +3,8 @@
 * its lines settle; read at 2.8-3.0 us:
 *   load_ma   the current of a copy of the LNA's PMOS load (118 fingers of 2.5 um x 0.2 um, gate on VBP)
 *             with its drain held at the LNA output's DC level: the LNA's supply current
-*   vmon_v    VMON as the tester reads it in BIAS: through a copy of the test mux's closed pass gate,
-*             the TEST pad's route and the tester's probe (1 Mohm || 10 pF)
+*   vmon_v    VMON as the tester reads it in BIAS: through a copy of the test mux's closed pass gate and
+*             input protection, the TEST pad's route and the tester's probe (1 Mohm || 10 pF)
 *   vcas_v, vbd_v, vrefd_v, ibias_ua (the block's own supply current, reference excluded)
 * Loads: VBP the load's gates and the LNA's 2 pF AC ground to VDD; VCAS the cascode's 240 um gate and
 * its 1 pF; VBD the detector's four sink units through its closed pass gate.
@@ -41,9 +41,14 @@ XMk4 dk vbg 0 0 sg13_lv_nmos w=1u l=2u
 Vdk dk 0 0.3
 * VREFD: the detector's gate bias through rhigh draws no DC; its route to the detector
 Cwr VREFD 0 10f
-* VMON to the tester: the mux's closed pass gate, the TEST route and pad, the probe
-XMmn VMON VDD TEST 0 sg13_lv_nmos w=2u l=0.13u
-XMmp VMON 0 TEST VDD sg13_lv_pmos w=4u l=0.13u
+* VMON to the tester: the mux's closed pass gate, its input protection (ip/testmux.cir: the clamp on
+* the inner node tin, the series XRs), the TEST route and pad, the probe
+XMmn VMON VDD tin 0 sg13_lv_nmos w=2u l=0.13u
+XMmp VMON 0 tin VDD sg13_lv_pmos w=4u l=0.13u
+XMs1 tin tin ts 0 sg13_hv_nmos w=100u l=0.45u ng=20
+XMs2 ts ts 0 0 sg13_hv_nmos w=100u l=0.45u ng=20
+XMcn tin 0 0 0 sg13_hv_nmos w=40u l=0.45u ng=8
+XRs TEST tin 0 rppd w=4u l=30u
 Cwt TEST 0 10f
 Xprobe TEST probe
 .control

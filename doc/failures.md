@@ -306,3 +306,18 @@ simulations (ngspice, the kit's models) at the corner named.
     caught it.
 63. **Logic bench's DET_ZERO check would fail once the model's zero moves with the tone.** Fix:
     check "no lower, and a shift of at most 10% of the step".
+
+## The repairs' review: the TEST pad, the power-down release, the detector's margin
+
+64. **A pulse into TEST flowed mostly through the test mux's thin-oxide pass gates.** Symptom: under
+    +1 A into TEST, XMmp and XMdp carried 292 to 386 mA each with TEST at 6.6 to 9.1 V; under -1 A,
+    XMmn and XMdn 372 to 404 mA each; 58 to 81% of the pulse bypassed the pad's own devices, which
+    is why esd_pad_test met (9.08 V) where RFIN, the same pad cell, reads 15.85 V. Cause: the pass
+    gates sat on the pad node itself, with no series resistor or secondary clamp; their junctions,
+    and their channels once the rail clamp lifts the unpowered VDD to about 3 V, conduct beside the
+    pad. Fix: a 2 kohm rppd from TEST to an inner node tin, and on tin two diode-connected sg13_hv
+    NMOS of 100 um in series to VSS and a 40 um gate-off sg13_hv NMOS. Tried first (slow_hot): a
+    10 um gate-off sg13_hv PMOS to VDD left tin at 3.66 V, VDD plus a junction; two sg13_lv diodes of
+    40 um held 2.36 V but took 4.7 uA at VMON's 0.51 V (fast_hot), pulling VMON 50 mV low through its
+    11 kohm, and three took 0.9 uA (10 mV). The thick-oxide stack takes about 50 nA there. TEST now
+    reads the pad's own peak, and esd_pad_test misses like RFIN.
