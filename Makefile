@@ -3,8 +3,10 @@
 #   make network     simulate Y_L at the RFIN pad at every corner, design the board network
 #   make rtl         compile the test controller for the whole-circuit decks (Icarus, d_cosim)
 #   make gates       the test controller through the kit's OpenROAD flow (flow/orfs.sh, the flow
-#                    bench's settings, about a minute) and its routed netlist as the kit's standard
-#                    cells in SPICE (flow/gates.tcl), for the power-down bench (build/gates/test_ctrl.spice)
+#                    bench's settings, about a minute), its routed netlist as the kit's standard
+#                    cells in SPICE (flow/gates.tcl), for the power-down bench (build/gates/test_ctrl.spice),
+#                    and its rail's load from the routed DEF (flow/rail_load.py: decap fillers and
+#                    cells, build/gates/ctrl_rail_load.spice) for every deck with the controller's rail
 #   make gds         draw the laid-out blocks from their KLayout scripts into build/gds
 #   make extract     extract the drawn blocks (build/extracted) and merge their parallel fingers
 #                    (build/reduced: the netlists that the benches and the network script simulate)
@@ -26,6 +28,7 @@ BENCH ?= sparam
 CORNER ?= tt
 COSIM := build/rtl/ctrl_cosim.vvp
 GATES := build/gates/test_ctrl.spice
+RAIL := build/gates/ctrl_rail_load.spice
 # blocks drawn by a script in layout/; testmux and por stay schematic
 DRAWN := lna rfpad clamp bias detector
 GDS := $(DRAWN:%=build/gds/%.gds)
@@ -49,7 +52,7 @@ $(COSIM): rtl/test_ctrl.sv benches/rtl/ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-gates: $(GATES)
+gates: $(GATES) $(RAIL)
 
 # the flow's inputs: the RTL, its configuration, constraints and hook scripts
 FLOW_INPUTS := rtl/test_ctrl.sv flow/config.mk flow/test_ctrl.sdc flow/orfs.sh flow/fill_activ.py $(wildcard flow/*.json) \
@@ -61,6 +64,10 @@ $(ROUTED): $(FLOW_INPUTS)
 
 $(GATES): $(ROUTED) flow/gates.tcl
 	ROUTED_V=$< GATES_OUT=$@ yosys -q -l $(dir $@)yosys.log -c flow/gates.tcl
+
+# the DEF comes from the same run as the routed netlist; it alone lists the fillers
+$(RAIL): $(ROUTED) flow/rail_load.py
+	$(PYTHON) flow/rail_load.py $(dir $<)6_final.def $@
 
 gds: $(GDS)
 
@@ -94,7 +101,7 @@ generated: extract
 sim: rtl gates extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-look:
+look: gates
 	for b in devices_op devices_noise startup_devices por_levels; do for c in $(CORNERS); do \
 	  signoff sim configs/look.toml $$b --corner $$c --schematic || exit 1; done; done
 

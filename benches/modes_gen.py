@@ -2,17 +2,18 @@
 """Types out the stimulus of the modes and powerup benches: benches/{modes,powerup}_stimulus.inc and
 benches/{modes,powerup}_windows.txt.
 
-The sequence follows the architecture (section Modes) and the design review (R2, R3, R5, R7, and
-section "Review of the signed-off specification", F19): a power-up with RSTN high, PD low and no frame,
-from flops that woke in a test state (the bench wrapper of the controller loads one at each rise of
-the controller's rail, in the order DET_RF, DET_ZERO, BIAS, DET_RF); the key stepping through BIAS,
-DET_ZERO and DET_RF with the tone on in both detector states; a wrong key; a wrong command; a partial
-frame; a reset and the first frame after it; PD during a test state, its release and the first frame
-after it. PD turns the controller's rail off (its supply switch, ip/ctrlpwr.cir), so the release is a
-power-up of the controller alone: its flops wake in DET_ZERO, and only the reset that the switch holds
-until the rail is up returns them to NORMAL. In the modes bench the wake states are thus DET_RF
-(power-up), DET_ZERO (PD release) and BIAS (the second power-up); the powerup bench has the three
-power-ups from each state in turn. Each window is read after the tester's probe (1 Mohm || 10 pF) has settled from the state before.
+The modes sequence: a power-up with RSTN high, PD low and no frame, from flops that woke in a test
+state (the bench wrapper of the controller loads one at each rise of the controller's rail, in the
+order DET_RF, DET_ZERO, BIAS, DET_RF); the key stepping through BIAS, DET_ZERO and DET_RF with the
+tone on in both detector states; a wrong key; a wrong command; a partial frame; a reset and the first
+frame after it; PD during a test state, its release and the first frame after it; a second power-up;
+last, PD again and the first frame sent exactly PD_RELEASE_MIN after PD falls, the least wait that
+the datasheet gives. PD turns the controller's rail off (its supply switch, ip/ctrlpwr.cir), so a
+release is a power-up of the controller alone: its flops wake in a test state, and only the reset
+that the switch holds until the rail is up returns them to NORMAL. In the modes bench the wake states
+are thus DET_RF (power-up), DET_ZERO (PD release), BIAS (the second power-up) and DET_RF (the last PD
+release); the powerup bench has the three power-ups from each state in turn. Each window is read after
+the tester's probe (1 Mohm || 10 pF) has settled from the state before.
 The tone is on around the two detector readings only (the readings are taken with it on in both
 detector states), since the run under a 2.45 GHz tone, with the controller co-simulated, costs about 3 s of run time
 for each ns of simulated time.
@@ -39,7 +40,8 @@ TONE_SETTLE = 250.0      # the detector's reading settling after the tone starts
 DECAY = 8000.0           # window for an undriven pad: its probe decays with 10 us
 DIP_V = 0.4              # VDDD's dip: its floor, V (the flops hold state above 0.55 V in the benches)
 DIP_HOLD = 10000.0       # and its length at the floor, ns
-PD_HOLD = 5000.0         # PD high before its release in the powerup bench, ns: the controller's rail empties in ns
+PD_HOLD = 5000.0         # PD high before its release, ns: the controller's rail empties in ns
+PD_RELEASE_MIN = 1000.0  # PD falling to the first CSN falling, ns: the datasheet's least
 
 
 class Volts(float):
@@ -171,7 +173,7 @@ def modes_sequence():
     s.pd.set(s.t, 1)
     s.window("pd_during_bias", "isolated", DECAY)
     s.pd.set(s.t, 0)                  # the controller's rail comes back: its flops wake in DET_ZERO
-    s.wait(2000)                      # the LNA and bias restart; the controller's reset held ~0.35 us
+    s.wait(2000)                      # the LNA and bias restart
     s.window("pd_release_from_det_zero", "isolated", DECAY)
     s.frame(STEP)
     s.wait(SETTLE_DRIVEN)
@@ -180,6 +182,13 @@ def modes_sequence():
     s.power_up()
     s.wait(6000)
     s.window("powerup_from_bias", "isolated", DECAY)
+    s.pd.set(s.t, 1)
+    s.wait(PD_HOLD)
+    s.pd.set(s.t, 0)                  # the flops wake in DET_RF
+    s.wait(PD_RELEASE_MIN)
+    s.frame(STEP)
+    s.wait(SETTLE_DRIVEN)
+    s.window("frame_at_least_pd_release", "vmon", 300)
     return s
 
 

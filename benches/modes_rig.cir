@@ -1,12 +1,17 @@
 * The rig of the modes and powerup benches: the die with the board network's exact Thevenin
-* equivalent at 2.45 GHz at RFIN (board/match.cir, board_thevenin: the lines' convolution is too slow
-* for runs of this length), 50 ohm at RFOUT, the controller (RTL in d_cosim, benches/controller.cir) on
-* its rail VDDC behind its supply switch from VDDD (ctrlpwr), and the host: supply rails behind 0.5 ohm with 100 nF of board decoupling, and RSTN, PD, CSN,
-* SCLK and SDI behind 50 ohm. The host's waveforms (host_supply, host_rstn, ..., tone_on) come from the
-* stimulus that the deck includes before this file, with modes_stop, the run's length. The run writes
-* modes.txt (time, v(test), vmon, vdet) for the post (meas.post modes).
+* equivalent at 2.45 GHz at RFIN (board/match.cir, board_thevenin: the lines' convolution is too
+* slow for runs of this length), 50 ohm at RFOUT, the controller (RTL in d_cosim,
+* benches/controller.cir) on its rail VDDC behind its supply switch from VDDD (ctrlpwr), with the
+* rail's routed load (`make gates`, build/gates/ctrl_rail_load.spice: decap fillers, and the logic
+* cells with their inputs at VSS), and the host: supply rails behind 0.5 ohm with 100 nF of board
+* decoupling, and RSTN, PD, CSN, SCLK and SDI behind 50 ohm. The host's waveforms (host_supply,
+* host_rstn, ..., tone_on) come from the stimulus that the deck includes before this file, with
+* modes_stop, the run's length. The run writes modes.txt (time, v(test), vmon, vdet) for the post
+* (meas.post modes).
 .include benches/instruments.cir
 .include benches/controller.cir
+.include sg13g2_stdcell.spice
+.include build/gates/ctrl_rail_load.spice
 .include board/match.cir
 .include ip/nipmatchlna.cir
 Rsup host_supply vdd 0.5
@@ -24,6 +29,8 @@ Rsdi host_sdi sdi 50
 * RSTC (RSTI held until the rail is up)
 Xpwr pd rsti vddc rstc vddd 0 ctrlpwr
 Xctrl sclk sdi csn rstc pd vddc 0 selm seld deten detz controller
+* the rail's routed load: decap fillers and the logic cells that the RTL stands for
+Xload vddc 0 ctrl_rail_load
 Xdut rfin p2 test vdd 0 vddd iref pd rstn rsti selm seld deten detz nipmatchlna
 * port 1: a -25 dBm available tone (35.57 mV open-circuit amplitude behind 50 ohm) switched by
 * tone_on with 1 ns edges (the generator's RF switch), as it reaches RFIN through the board network

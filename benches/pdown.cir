@@ -1,4 +1,4 @@
-* pdown: power-down current of nipmatchlna, VDD + VDDD + the host reference (the review, R6)
+* pdown: power-down current of nipmatchlna, VDD + VDDD + the host reference
 * Die A: the die top on host supplies of 0.1 ohm and 100 nF each; the host reference on its own source
 * at {vdd}, so that its current is measured; PD driven high by the host through 1 kohm at VDDD level
 * (PD's on-die pull-up in por pulls the same way); RSTN high through 1 kohm; both RF pads on 50 ohm
@@ -7,9 +7,10 @@
 * gates`, build/gates/test_ctrl.spice: clock tree, port buffers, hold-fix delay), on its own rail VDDC
 * behind its supply switch (ctrlpwr: a header from VDDD, off under PD, the rail clamped to VSS), its
 * reset input on RSTC (ctrlpwr: RSTI from the power-on reset, held until the rail is up) and its PD
-* input on PD, as on the die; the host holds its serial port idle through 1 kohm drivers at VDDD
-* level (CSN high, SCLK and SDI low) into the unpowered cells; its outputs drive SELM, SELD, DETEN
-* and DETZ of the die.
+* input on PD, as on the die, with the flow's decap fillers on VDDC (`make gates`,
+* build/gates/ctrl_rail_load.spice, ctrl_fillers); the host holds its serial port idle through
+* 1 kohm drivers at VDDD level (CSN high, SCLK and SDI low) into the unpowered cells; its outputs
+* drive SELM, SELD, DETEN and DETZ of the die.
 * supply_ua = the current delivered by the VDD, VDDD and reference sources, and by the host's PD,
 * RSTN, CSN, SCLK and SDI drivers (their share is printed), from a transient: the mean over
 * 1 us after 2 us.
@@ -25,6 +26,7 @@
 * the kit's standard cells in SPICE (found on the kit's source path) and the controller's gate netlist
 .include sg13g2_stdcell.spice
 .include build/gates/test_ctrl.spice
+.include build/gates/ctrl_rail_load.spice
 * ---- die A ----
 Vsup sup 0 {vdd}
 Rsup sup vdd 0.1
@@ -47,6 +49,7 @@ Vsdi sdih 0 0
 Rsdi sdih sdi 1k
 Xpwr pd rsti vddc rstc vddd 0 ctrlpwr
 Xctrl sclk sdi csn rstc pd selm seld deten detz vddc 0 test_ctrl
+Xfill vddc 0 ctrl_fillers
 Rp1 rfin 0 50
 Rp2 rfout 0 50
 Xdut rfin rfout test vdd 0 vddd iref pd rstn rsti selm seld deten detz nipmatchlna
@@ -93,6 +96,7 @@ XmuxB   vmonb vdetb testb selmb seldb pdb a_mux 0 testmux
 XporB   rstnb pdb rstib a_por 0 por
 XpwrB   pdb rstib vddcb rstcb a_ctrl 0 ctrlpwr
 XctrlB  sclkb sdib csnb rstcb pdb selmb seldb detenb detzb vddcb 0 test_ctrl
+XfillB  vddcb 0 ctrl_fillers
 .save i(vsup) i(vsupd) i(vref) i(vpd) i(vrst) i(vsupb) i(vsupdb) i(vrefb) i(vpdb) i(vrstb)
 + i(vcsn) i(vsclk) i(vsdi) i(vcsnb) i(vsclkb) i(vsdib)
 + i(vapin) i(vapout) i(vaptst) i(vaclmp) i(valna) i(vabias) i(vadet) i(vamux) i(vapor) i(vactrl)

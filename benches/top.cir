@@ -1,13 +1,16 @@
 * top: the whole circuit in normal mode with the test controller, transient tone gain at 2.45 GHz
 * The die with its board network between 50 ohm ports, the controller (RTL in d_cosim,
-* benches/controller.cir) on its rail VDDC behind its supply switch from VDDD (ctrlpwr), the host's
-* lines behind 50 ohm with 1 ns edges: RSTN pulses low for 20 ns at the start (the controller has no
-* initial state; the pulse sets NORMAL, through RSTI and the switch's RSTC), then CSN stays
-* high. A -30 dBm available tone at 2.45 GHz starts at 0.5 ns from port 1; the post (meas.post top)
-* fits its amplitude at port 2 over 10 to 30 ns, after the network and the LNA's coupling have
-* settled: gain = |V(P2)| / (|V(src)| / 2), port to port.
+* benches/controller.cir) on its rail VDDC behind its supply switch from VDDD (ctrlpwr) with the
+* rail's routed load (build/gates/ctrl_rail_load.spice), the host's lines behind 50 ohm with 1 ns
+* edges: RSTN pulses low for 20 ns at the start (the controller has no initial state; the pulse sets
+* NORMAL, through RSTI and the switch's RSTC), then CSN stays high. A -30 dBm available tone at 2.45
+* GHz starts at 0.5 ns from port 1; the post (meas.post top) fits its amplitude at port 2 over 10 to
+* 30 ns, after the network and the LNA's coupling have settled: gain = |V(P2)| / (|V(src)| / 2),
+* port to port.
 .include benches/instruments.cir
 .include benches/controller.cir
+.include sg13g2_stdcell.spice
+.include build/gates/ctrl_rail_load.spice
 .include board/match.cir
 .include ip/nipmatchlna.cir
 * host supplies: 0.1 ohm source impedance, 100 nF of board decoupling
@@ -34,6 +37,8 @@ Rsdi sdih sdi 50
 * RSTC (RSTI held until the rail is up)
 Xpwr pd rsti vddc rstc vddd 0 ctrlpwr
 Xctrl sclk sdi csn rstc pd vddc 0 selm seld deten detz controller
+* the rail's routed load: decap fillers and the logic cells that the RTL stands for
+Xload vddc 0 ctrl_rail_load
 Xdut rfin p2 test vdd 0 vddd iref pd rstn rsti selm seld deten detz nipmatchlna
 Xnet p1 rfin board_match
 * port 1: 20 mV open-circuit amplitude is -30 dBm available into 50 ohm

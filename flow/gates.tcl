@@ -2,9 +2,10 @@
 # power-down bench (`make gates`: yosys -c flow/gates.tcl, with ROUTED_V the flow's routed netlist,
 # results/.../6_final.v, and GATES_OUT the SPICE netlist to write).
 # The routed netlist is the flow's own (clock tree, port buffers, timing repair, hold-fix delays), read
-# as it is: no synthesis here. Fillers (sg13g2_fill_*) are left out: they hold no device. The platform
-# places no tap cells (its rows are cut, the cells carry their own ties); a decap or an antenna diode,
-# if the flow placed one, stays, being devices that leak. Every cell's pins are declared in the order
+# as it is: no synthesis here. Fillers are left out: sg13g2_fill_* hold no device, and the decap
+# fillers on the rail come from the DEF (flow/rail_load.py). The platform places no tap cells (its rows
+# are cut, the cells carry their own ties); an antenna diode, if the flow placed one, stays, being a
+# device that leaks. Every cell's pins are declared in the order
 # of the kit's SPICE subcircuit, every cell's VDD and VSS are wired to two ports of the controller,
 # and the ports come in the order the decks use:
 #   test_ctrl sclk sdi csn rstn pd sel_mon sel_det det_en det_zero VDD VSS
@@ -88,6 +89,7 @@ yosys hierarchy -check -top test_ctrl
 yosys flatten -noscopeinfo
 # fillers out; nothing but the kit's cells may remain
 yosys delete {test_ctrl/t:sg13g2_fill_*}
+yosys delete {test_ctrl/t:sg13g2_decap_*}
 yosys select -assert-none {test_ctrl/t:$*}
 # every cell stays, read or not: the clock tree's load cells drive nothing, and they leak all the same
 yosys setattr -set keep 1 {test_ctrl/t:*}

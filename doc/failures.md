@@ -321,3 +321,14 @@ simulations (ngspice, the kit's models) at the corner named.
     40 um held 2.36 V but took 4.7 uA at VMON's 0.51 V (fast_hot), pulling VMON 50 mV low through its
     11 kohm, and three took 0.9 uA (10 mV). The thick-oxide stack takes about 50 nA there. TEST now
     reads the pad's own peak, and esd_pad_test misses like RFIN.
+65. **A frame sent 20 ns after PD's release was lost.** Symptom: the datasheet allowed 20 ns from
+    PD falling to CSN falling, yet the supply switch holds the controller's reset until its rail has
+    been up for about 0.7 RC. With the flow's 617 decap fillers (21.6 pF) on the rail, RSTC was
+    released 654 ns after PD fell at slow_cold and 229 ns at fast_hot (591 and 199 ns without them),
+    so a frame at the published minimum met a controller in reset. The modes bench waited 2 us and
+    never sent one sooner. Cause: the decks left the rail's fillers and cells out, as the routed
+    netlist does, and the 20 ns was the controller's recovery after RSTN alone. Fix: `make gates`
+    writes the rail's load from the flow's DEF (flow/rail_load.py) for every deck with the
+    controller's rail, the datasheet publishes 1 us from PD falling to the first frame, the own row
+    pd_release_reset holds RSTC's release within 980 ns under mismatch at every corner (635 to
+    675 ns at slow_cold), and the modes bench's last case sends its frame exactly 1 us after PD falls.
