@@ -4,12 +4,13 @@
 * RFOUT route estimate. EN high and ZERO from the controller, VDD level through 1 kohm, 0.5 ns edges.
 * VBD and VREFD from stand-ins of the bias block's outputs: a sink unit's diode at 2.5 uA, and ~10.6 uA
 * into the block's rppd (0.5 um x 124.5 um) with its 2.2 pF. OUT: the die top's VDET route estimate,
-* the test mux's closed pass gate (~1 kohm), the TEST pad's route and the tester's probe.
+* the test mux's closed pass gate (~1 kohm) behind its 2 kohm input resistor, the TEST pad's route and
+* the tester's probe.
 * The run starts from the operating point in ZERO, tone off; then
 *   0.020 us        the tone starts, at a zero crossing
-*   0.200-0.250 us  reading zero, tone on (the gate net settles in ~60 ns)
+*   0.200-0.250 us  reading zero, tone on (the gate net's time constant is ~33 ns)
 *   0.250 us        ZERO falls: detector live
-*   0.500-0.550 us  reading rf (TEST follows through the probe's 10 pF in ~70 ns)
+*   0.500-0.550 us  reading rf (TEST follows through 3 kohm into the probe's 10 pF, 30 ns)
 * Printed: step_mv = rf - zero at TEST, and zero_v.
 .include benches/instruments.cir
 * host supply behind 0.5 ohm with 100 nF of board decoupling
@@ -32,10 +33,15 @@ Iref VDD VREFD 10.6u
 XRref VREFD 0 0 rppd w=0.5u l=124.5u
 XCref VREFD 0 cap_cmim w=38.5u l=38.5u
 Xdut RFOUT VDET EN ZERO VBD VREFD VDD 0 detector
-* VDET to the mux (die top's estimate), the mux's closed pass gate, the TEST route and the probe
+* VDET to the mux (die top's estimate), the mux's closed pass gate, its input protection (the clamp on
+* the inner node tin, the series XRs), the TEST route and the probe
 Cwvdet VDET 0 13f
-XMdn VDET VDD TEST 0 sg13_lv_nmos w=2u l=0.13u
-XMdp VDET 0 TEST VDD sg13_lv_pmos w=4u l=0.13u
+XMdn VDET VDD tin 0 sg13_lv_nmos w=2u l=0.13u
+XMdp VDET 0 tin VDD sg13_lv_pmos w=4u l=0.13u
+XMs1 tin tin ts 0 sg13_hv_nmos w=100u l=0.45u ng=20
+XMs2 ts ts 0 0 sg13_hv_nmos w=100u l=0.45u ng=20
+XMcn tin 0 0 0 sg13_hv_nmos w=40u l=0.45u ng=8
+XRs TEST tin 0 rppd w=4u l=30u
 Cwt TEST 0 10f
 Xprobe TEST probe
 .control

@@ -11,25 +11,23 @@
 * Transfer: with the source held by the filter, the sink fixes the follower's mean current, so
 *   V(OUT) rises by U_T ln I0(Vg/(n U_T)), Vg = IN peak x Cdet/(Cdet + Cg), Cg the gate net's load.
 * The gate's DC level comes from VREFD through rhigh alone, in both states: the shunt of ZERO only
-* takes the tone away, so opening it leaves no pedestal (the review, R2).
+* takes the tone away, so opening it leaves no pedestal.
 *
 * ZERO shunt: an NMOS from the gate to VREFD (0.7 V) sees Vgs = VDD - VREFD = 0.5 V with its threshold
 * raised by 0.7 V of source-body bias: 20u/0.13u measured 2.5 kohm at tt, and at 1.08 V with VREFD
 * at 0.8 V its Vgs of 0.28 V is below threshold.
 * The shunt is therefore an NMOS with its source on VSS (full VDD overdrive), in series with Cz to the
-* gate: 2 pF (32 ohm at 2.45 GHz) plus the switch's ~60 ohm, about 70 ohm of RF shunt against
-* Cdet's 650 ohm. Off, the switch's drain capacitance in series with Cz adds ~12 fF to the gate net.
-* Sized on the schematic for a divider of 0.78 (gate net ~28 fF: follower 11 fF, open shunt 12 fF,
-* wiring 4 fF). As drawn (layout/detector.py, extracted) the gate net carries ~51 fF, most of it Cz's
-* bottom plate to the substrate (~19 fF), which follows the gate while Mz is open: the divider is
-* ~0.66 and the step ~25% lower than on the schematic (detector_step bench: 9.0 mV at tt against
-* 14.4 mV for a 70 mV tone at IN).
+* gate: 1 pF (65 ohm at 2.45 GHz) in series with the switch's ~60 ohm, about 90 ohm of RF shunt against
+* Cdet's 650 ohm.
+* Most of the gate net's load as drawn is Cz's bottom plate to the substrate, which follows the gate
+* while Mz is open, and Mz's drain junction; both scale with Cz and Mz, so these are no larger than
+* the zero needs, and the layout keeps g and z under Cz's corner.
 .subckt detector IN OUT EN ZERO VBD VREFD VDD VSS
 * --- coupling and gate bias ---
 * Cdet 100 fF (8.2u x 8.2u at 1.5 fF/um^2): the budget's maximum load on RFOUT; bottom plate on IN
 XCdet g IN cap_cmim w=8.2u l=8.2u
-* R_G: rhigh 0.5u x 10u, about 30 kohm: DC path from VREFD (R2, >= 20 kohm); 46x Cdet's reactance at
-* 2.45 GHz (no loss of tone), and (Cdet + Cz) x R_G = 60 ns lets the switch's charge leave in a window
+* R_G: rhigh 0.5u x 10u, about 30 kohm: DC path from VREFD; 46x Cdet's reactance at 2.45 GHz (no
+* loss of tone), and (Cdet + Cz) x R_G = 33 ns lets the switch's charge leave in a window
 XRg g VREFD VSS rhigh w=0.5u l=10u
 * antenna protection on the gate net: the top plates of Cdet and Cz hang on g, so the follower's small
 * gate needs a diode under the antenna rules (Ant.b). It is the drain junction of a gate-off NMOS,
@@ -39,11 +37,11 @@ XRg g VREFD VSS rhigh w=0.5u l=10u
 * esd bench's pulse, which couples g through Cdet (design failures)
 XMa g VSS VSS VSS sg13_lv_nmos w=1u l=1u
 * --- zero shunt ---
-* Cz 2 pF (36.5u x 36.5u): 32 ohm at 2.45 GHz; top plate on the gate, bottom plate on the switch
-XCz g z cap_cmim w=36.5u l=36.5u
-* Mz: 10u/0.13u in 2 fingers, Vgs = VDD: about 60 ohm, so ~70 ohm of shunt in all (gate tone in ZERO
-* ~10% of live, zero shift ~ U_T x^2/4 < 1 mV); 10u rather than 20u halves its ~10 fF off-state load
-XMz z ZERO VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+* Cz 1 pF (25.8u x 25.8u): 65 ohm at 2.45 GHz; top plate on the gate, bottom plate on the switch
+XCz g z cap_cmim w=25.8u l=25.8u
+* Mz: 10u/0.13u in 4 fingers, Vgs = VDD: about 60 ohm. The gate tone in ZERO is ~20% of live, which
+* leaves ~4% of the step as the zero's own shift; 4 short fingers keep its drain junction on z small
+XMz z ZERO VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4
 * R_Z: rhigh 0.5u x 3.5u, about 10 kohm, holds the switch side of Cz at VSS while Mz is open, so that
 * closing Mz kicks no charge into the gate (a floating z rose with the supply ramp and dropped the gate
 * by 0.5 V when ZERO closed); 15x Cdet's reactance, it takes < 0.5% of the tone when open

@@ -332,3 +332,10 @@ simulations (ngspice, the kit's models) at the corner named.
     controller's rail, the datasheet publishes 1 us from PD falling to the first frame, the own row
     pd_release_reset holds RSTC's release within 980 ns under mismatch at every corner (635 to
     675 ns at slow_cold), and the modes bench's last case sends its frame exactly 1 us after PD falls.
+66. **The detector's step at low supply came within 0.3 mV of its limit.** Symptom: at fast_hot and
+    1.08 V the step was 5.34 mV against 5 mV, and 5.20 mV for the least of 8 mismatch samples. Cause:
+    the gate net as drawn carried about 51 fF against the schematic's 28 fF, most of it Cz's bottom
+    plate to the substrate and Mz's drain junction, both following the gate while the zero shunt is
+    open, and the devices on g and z sat at the far end of the rows. Fix: Cz from 2 pF to 1 pF, which
+    still shunts the tone (about 4% of the step left in ZERO), Mz in 4 fingers, and the devices on g
+    and z drawn under Cz's corner. The step there rose to 6.9 mV.
