@@ -7,8 +7,9 @@
 * about what the kit's 2 kV diode diodevss_2kv drops at 1 A); vdd_peak_v, the highest unpowered VDD;
 * gate_peak_v, M1's gate (xlna.g1) under the RFIN pulses; test_inner_peak_v, the test mux's inner
 * node (tin, behind its series resistor and clamp) under the TEST pulses; rfout_d2_peak_v and
-* rfout_m2_gd_peak_v, the LNA's cascode node d2 and M2's gate to drain (VCAS - d2) under the RFOUT
-* pulses (these three: rows of at most 4 V, thin oxide); under each TEST pulse, the peak current in
+* rfout_m2_gd_peak_v, the LNA's cascode node d2 and M2's gate to drain (VCAS - d2), and
+* det_gate_peak_v, the detector's gate (xdet.g, behind Cdet), under the RFOUT pulses (these four: rows
+* of at most 4 V, thin oxide); under each TEST pulse, the peak current in
 * each of the mux's pass gates and its resistor XRs, and the pad's own devices' current (mA).
 * Device currents are the kit's PSP terminal currents (ide, ise), which the model reports in its own
 * orientation (drain and source exchanged when reversed, signs flipped for PMOS): the bench picks the
@@ -50,8 +51,8 @@ Xtp ip3 op3 tp vtp esd_die
 Itn tn 0 pwl(0 0 10n 1 110n 1 120n 0)
 Xtn in3 on3 tn vtn esd_die
 .save v(ip) v(in) v(op) v(on) v(tp) v(tn) v(vip) v(vin) v(vop) v(von) v(vtp) v(vtn) v(xip.x.xlna.g1) v(xin.x.xlna.g1)
-* the RFOUT dies: the LNA's cascode node and M2's gate
-.save v(xop.x.xlna.d2) v(xon.x.xlna.d2) v(xop.x.vcas) v(xon.x.vcas)
+* the RFOUT dies: the LNA's cascode node, M2's gate and the detector's gate
+.save v(xop.x.xlna.d2) v(xon.x.xlna.d2) v(xop.x.vcas) v(xon.x.vcas) v(xop.x.xdet.g) v(xon.x.xdet.g)
 * the TEST dies: the mux's inner node, the pass gates' far nodes, and the devices' terminal currents
 .save v(xtp.x.xmux.tin) v(xtn.x.xmux.tin) v(xtp.x.vmon) v(xtn.x.vmon) v(xtp.x.vdet) v(xtn.x.vdet)
 .save @n.xtp.x.xmux.xmmn.nsg13_lv_nmos[ide] @n.xtp.x.xmux.xmmn.nsg13_lv_nmos[ise]
@@ -101,6 +102,9 @@ let rfout_d2_peak_v = max(vecmax(abs(v(xop.x.xlna.d2))), vecmax(abs(v(xon.x.xlna
 let gdp = v(xop.x.vcas) - v(xop.x.xlna.d2)
 let gdn = v(xon.x.vcas) - v(xon.x.xlna.d2)
 let rfout_m2_gd_peak_v = max(vecmax(abs(gdp)), vecmax(abs(gdn)))
+let det_gate_pos = vecmax(v(xop.x.xdet.g))
+let det_gate_neg = vecmin(v(xon.x.xdet.g))
+let det_gate_peak_v = max(vecmax(abs(v(xop.x.xdet.g))), vecmax(abs(v(xon.x.xdet.g))))
 * current into each device's terminal on the pad's side (P) from its other channel node (Q): an
 * NMOS reports the higher of the two as its drain (ide), a PMOS the lower, with the sign flipped
 * TEST +1 A
@@ -160,6 +164,9 @@ echo "rfout_d2_pos_v = $&d2_pos"
 echo "rfout_d2_neg_v = $&d2_neg"
 echo "rfout_d2_peak_v = $&rfout_d2_peak_v"
 echo "rfout_m2_gd_peak_v = $&rfout_m2_gd_peak_v"
+echo "det_gate_pos_v = $&det_gate_pos"
+echo "det_gate_neg_v = $&det_gate_neg"
+echo "det_gate_peak_v = $&det_gate_peak_v"
 echo "test_pos_xmmn_ma = $&test_pos_xmmn_ma"
 echo "test_pos_xmmp_ma = $&test_pos_xmmp_ma"
 echo "test_pos_xmdn_ma = $&test_pos_xmdn_ma"
