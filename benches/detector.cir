@@ -51,8 +51,8 @@ Xprobe TEST probe
 set wr_singlescale
 set wr_vecnames
 save v(test)
-* under the tone the truncation error sets the time step, ~10 ps
-tran 1n 650n 0 20p
+* at most 10 ps: Gear's damping at 20 ps takes 2.4% off the tone at RFOUT and 5% off the step
+tran 1n 650n 0 10p
 wrdata det.txt v(test)
 .endc
 .end

@@ -339,3 +339,11 @@ simulations (ngspice, the kit's models) at the corner named.
     open, and the devices on g and z sat at the far end of the rows. Fix: Cz from 2 pF to 1 pF, which
     still shunts the tone (about 4% of the step left in ZERO), Mz in 4 fingers, and the devices on g
     and z drawn under Cz's corner. The step there rose to 6.9 mV.
+67. **The model's detector step stood 5.2% above the detector bench's at slow_cold.** Symptom: once
+    Cz was halved, model_det_step read 4.1% (tt) to 5.2% (slow_cold) against its 5%. Cause: the
+    bench, not the model. Its 20 ps maximum step let Gear's numerical damping take the tone at RFOUT
+    down: at tt, for a tone 20 dB below the bench's, RFOUT read 7.09 mV at 20 ps, 7.26 mV at 10 ps and
+    7.30 mV at 5 ps. The model's detector sweep, driven by an ideal source, moved by 0.1% at 10 ps.
+    Fix: the detector bench runs at 10 ps. Its step at tt reads 10.99 mV at 20 ps, 11.14 mV at 10 ps
+    and 11.23 mV at 5 ps, so it still reads about 1% low, on the safe side of the step rows, and
+    model_det_step is 2.2% (fast_hot) to 3.3% (slow_cold).
