@@ -71,9 +71,11 @@ $(RAIL): $(ROUTED) flow/rail_load.py
 
 gds: $(GDS)
 
+# each drawing gets a temporary folder of its own: the kit's PyCell library writes its preprocessed
+# modules there under fixed names and deletes them, so two drawings sharing /tmp collide
 build/gds/%.gds: layout/%.py
-	mkdir -p $(dir $@)
-	$(PYTHON_EXE) $< $@
+	mkdir -p $(dir $@) build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) $(PYTHON_EXE) $< $@
 
 # the channel wiring that the bias and detector scripts share
 build/gds/bias.gds build/gds/detector.gds: layout/channels.py

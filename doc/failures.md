@@ -347,3 +347,8 @@ simulations (ngspice, the kit's models) at the corner named.
     Fix: the detector bench runs at 10 ps. Its step at tt reads 10.99 mV at 20 ps, 11.14 mV at 10 ps
     and 11.23 mV at 5 ps, so it still reads about 1% low, on the safe side of the step rows, and
     model_det_step is 2.2% (fast_hot) to 3.3% (slow_cold).
+68. **A planted fault's build stopped in the kit's PyCell library.** Symptom: the fault model_rf_half
+    could not draw the LNA (FileNotFoundError on /tmp/bondpad_code_pre.py), so the run counted it as
+    not caught. Cause: the kit's library writes its preprocessed modules into the temporary folder
+    under fixed names and deletes them after loading, and the fault copies draw their blocks at the
+    same time. Fix: the Makefile gives each drawing a temporary folder of its own (TMPDIR).
