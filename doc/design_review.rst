@@ -37,8 +37,8 @@ the README's Results, with the drawn blocks extracted.
      - the detector's gate floats in DET_RF, a switch to VREFD passes the tone in DET_ZERO, and the
        probe is left at VMON after BIAS
      - high
-     - gate on VREFD through rhigh; the zero shunt through 2 pF to an NMOS on VSS; tone on in both
-       readings; readings after the probe settles
+     - gate on VREFD through rhigh; the zero shunt through a MIM capacitor (1 pF since F29) to an
+       NMOS on VSS; tone on in both readings; readings after the probe settles
      - detector bench (zero shift at most 10% of the step); modes bench, DET_ZERO after BIAS
    * - R3
      - state[1:0] cannot drive two transmission gates; one state shorts VMON to VDET
@@ -242,14 +242,18 @@ the README's Results, with the drawn blocks extracted.
      - under 1 A into TEST the test mux's thin-oxide pass gates carry most of the pulse; under RFOUT
        pulses the LNA's d2 reaches 3.7 V, watched by no row
      - high
-     - F26_FIX
-     - F26_SHOWN
+     - a 2 kohm rppd between TEST and the mux's inner node, a thick-oxide clamp on that node (two
+       100 um diodes in series to VSS, a 40 um gate-off NMOS); the bench prints each pass gate's and
+       the pad's own current; esd_pad_test now reads the pad alone and is pending with RFIN's
+     - rows esd_test_inner, esd_rfout_d2, esd_rfout_m2_gd, esd_det_gate; esd bench
    * - F27
      - the datasheet allows 20 ns from PD falling to the first frame, but the controller's reset
        releases up to 0.7 us later with the rail's decap fillers, which no deck held
      - high
-     - F27_FIX
-     - F27_SHOWN
+     - the decks carry the rail's decap fillers and cells, generated from the flow's DEF; the host
+       waits 1 us from PD falling to its first frame; a modes case sends it at exactly 1 us
+     - row pd_release_reset; bench pd_release; the modes bench's last case; test
+       test_rail_load
    * - F28
      - esd_gate and ip1db are stretch rows and gate nothing: the LNA's secondary clamp left out would
        still sign off
@@ -260,8 +264,9 @@ the README's Results, with the drawn blocks extracted.
    * - F29
      - the detector step at fast_hot and 1.08 V is 5.37 mV against 5 mV, and never run under mismatch
      - medium
-     - F29_FIX
-     - F29_SHOWN
+     - Cz from 2 pF to 1 pF, Mz in 4 fingers, and the gate net's devices drawn under Cz's
+       corner, so the gate net carries less of the tone away
+     - row det_step_low_supply_mismatch (8 samples); rows s21, s11, nf
 
 Known limit of C1: after a power-off shorter than about 25 us the power-on reset's RC node keeps a
 diode drop of charge, and the reset then releases earlier in the next ramp (at about 0.6 V of VDDD at

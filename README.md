@@ -47,58 +47,69 @@ between blocks (the die top's estimates, sized from a floorplan sketch in ip/nip
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of main at commit 6cb3204
-with an empty HOME (2026-12-24, started 18:27:54 UTC, 1306 s wall time on 8 cores; the run prints it
+Every figure below comes from one whole run of `.ci/run` on a clean clone of main at commit 15c630c
+with an empty HOME (2026-12-24, started 23:53:59 UTC, 1741 s wall time on 8 cores; the run prints it
 on its last line). `signoff run signoff/nipmatchlna.toml` ended **SIGNOFF OPEN**, at the four locked
-corners: 28 of its 30 rows met, its nine planted faults caught, its locked rows and generated files
-as committed. The RFIN and RFOUT pads' ESD peaks miss their 10 V rows and stand in signoff/pending
+corners: 35 of its 38 rows met, its ten planted faults caught, its locked rows and generated files as
+committed. The RFIN, RFOUT and TEST pads' ESD peaks miss their 10 V rows and stand in signoff/pending
 with their best figure (doc/datasheet.md, section ESD). The lna, bias, rfpad, clamp and detector are
 their extracted layouts (Magic's extraction, capacitance only, with each device's parallel fingers
-merged for simulation); the testmux, the power-on reset, the controller's supply switch and the
-routes between blocks are schematics with estimated wire loads, which is why the command's table says
-"met on the schematic" for the whole-circuit rows. The board lines are in every RF bench. The worst
-corner is named. doc/datasheet.md gives every corner's figures.
+merged for simulation); the testmux, the power-on reset, the controller's supply switch and the routes
+between blocks are schematics with estimated wire loads, which is why the command's table says "met on
+the schematic" for the whole-circuit rows. The board lines are in every RF bench. The worst corner is
+named. doc/datasheet.md gives every corner's figures.
 
 | Row | Limit | Worst (corner) | Range | Status |
 |---|---|---|---|---|
-| S21 at 2.45 GHz, with the board lines | >= 10 dB | 11.49 dB (slow_hot) | 11.49 to 12.38 | met, drawn core extracted |
-| worst S11, 2.400-2.4835 GHz | <= -8 dB | -16.09 dB (slow_cold) | -18.59 to -16.09 | met, drawn core extracted |
+| S21 at 2.45 GHz, with the board lines | >= 10 dB | 11.50 dB (slow_hot) | 11.50 to 12.39 | met, drawn core extracted |
+| worst S11, 2.400-2.4835 GHz | <= -8 dB | -16.10 dB (slow_cold) | -18.59 to -16.10 | met, drawn core extracted |
 | noise figure at 2.45 GHz, lines' noise added | <= 5 dB | 3.30 dB (fast_hot) | 2.35 to 3.30 | met, drawn core extracted |
 | normal-mode supply power (tt) | <= 10 mW | 6.63 mW | | met, drawn core extracted |
-| power-down current (fast_hot) | <= 2 uA | 0.365 uA (the controller 0.19 nA) | | met, drawn core extracted, the controller's routed netlist |
-| detector step, -25 dBm | >= 5 mV | 6.52 mV (fast_hot) | 6.52 to 9.58 | met, drawn core extracted |
-| detector step under mismatch, 8 samples | >= 5 mV | 6.33 mV (fast_hot) | 6.33 to 9.92 | met, drawn core extracted |
-| detector step, fast_hot at 1.08 V (own row) | >= 5 mV | 5.37 mV | | met, drawn core extracted |
-| S21 under mismatch, 8 samples at slow_hot and fast_hot (own row) | >= 10 dB | 11.40 dB (slow_hot) | 11.40 to 11.99 | met, drawn core extracted |
-| whole circuit, tone gain, tt (function_tt) | >= 10 dB | 12.31 dB | | met, drawn core extracted |
-| whole circuit, tone gain, every corner | >= 10 dB | 11.41 dB (slow_hot) | 11.41 to 12.31 | met, drawn core extracted |
+| power-down current (fast_hot) | <= 2 uA | 0.365 uA (the controller 0.19 nA) | | met, drawn core extracted, the controller's routed netlist with its decap fillers |
+| detector step, -25 dBm | >= 5 mV | 8.54 mV (fast_hot) | 8.54 to 12.08 | met, drawn core extracted |
+| detector step under mismatch, 8 samples | >= 5 mV | 8.31 mV (fast_hot) | 8.31 to 12.57 | met, drawn core extracted |
+| detector step, fast_hot at 1.08 V (own row) | >= 5 mV | 7.04 mV | | met, drawn core extracted |
+| the same under mismatch, 8 samples (own row) | >= 5 mV | 6.87 mV | 6.87 to 7.28 | met, drawn core extracted |
+| S21 under mismatch, 8 samples at slow_hot and fast_hot (own row) | >= 10 dB | 11.41 dB (slow_hot) | 11.41 to 12.00 | met, drawn core extracted |
+| whole circuit, tone gain, tt (function_tt) | >= 10 dB | 12.32 dB | | met, drawn core extracted |
+| whole circuit, tone gain, every corner | >= 10 dB | 11.42 dB (slow_hot) | 11.42 to 12.32 | met, drawn core extracted |
 | test modes: wrong readings | 0 | 0 | 0 at all four corners | met, drawn core extracted |
-| stability, least mu 0.1-20 GHz, 16 points | >= 1 | 1.022 (fast_hot, -20 C, 1.32 V) | 1.022 to 1.035 | met, drawn core extracted; at 0.1 GHz, the AC-coupled ports' lossless limit |
+| stability, least mu 0.1-20 GHz, 16 points | >= 1 | 1.022 (fast_hot, -20 C, 1.32 V) | 1.022 to 1.037 | met, drawn core extracted; at 0.1 GHz, the AC-coupled ports' lossless limit |
 | start-up settling | <= 1000 ns | 337 ns (slow_hot, 1 us ramp) | 46 to 337 | met, drawn core extracted |
 | power-up reset, VDDD dip and PD release (own row) | 0 | 0 | 0 at all four corners | met, drawn core extracted |
+| PD falling to the controller's reset released, 8 samples (own row) | <= 980 ns | 675 ns (slow_cold) | 223 to 675 | met, schematic of the supply switch with the flow's fillers and cells |
 | RFIN pad's ESD peak, 1 A (own row) | <= 10 V | 15.85 V (slow_cold) | 13.96 to 15.85 | **missed**, pending after three attempts |
 | RFOUT pad's ESD peak, 1 A (own row) | <= 10 V | 15.85 V (slow_cold) | 13.96 to 15.85 | **missed**, pending after three attempts |
-| TEST pad's ESD peak, 1 A (own row) | <= 10 V | 9.08 V (slow_hot) | 6.63 to 9.08 | met, drawn core extracted; the test mux's thin-oxide pass gates carry most of the pulse (design review, F26) |
+| TEST pad's ESD peak, 1 A (own row) | <= 10 V | 15.77 V (slow_cold) | 13.91 to 15.77 | **missed**, pending: the same pad cell as RFIN |
+| ESD gate peak under 1 A (own row, gating) | <= 4 V | 2.56 V (slow_hot) | 2.06 to 2.56 | met, drawn core extracted |
+| test mux's inner node under 1 A into TEST (own row) | <= 4 V | 2.93 V (slow_hot) | 2.56 to 2.93 | met, schematic of the mux |
+| LNA's d2 under 1 A into RFOUT (own row) | <= 4 V | 3.74 V (slow_hot) | 3.14 to 3.74 | met, drawn core extracted |
+| LNA's M2 gate to drain under 1 A into RFOUT (own row) | <= 4 V | 3.44 V (slow_hot) | 2.84 to 3.44 | met, drawn core extracted |
+| detector's follower gate under 1 A into RFOUT (own row) | <= 4 V | 2.20 V (slow_cold) | 1.66 to 2.20 | met, drawn core extracted |
 | model S21 against the transistors | <= 0.5 dB | 0.0036 dB (slow_cold) | 0.0010 to 0.0036 | met, model from the extracted blocks |
 | model S21 against the transistors, tight (own row) | <= 0.05 dB | 0.0036 dB (slow_cold) | 0.0010 to 0.0036 | met, model from the extracted blocks |
-| model IP1dB against the whole die's (own row) | <= 0.3 dB | 0.173 dB (slow_hot) | 0.150 to 0.173 | met, model from the extracted blocks |
+| model IP1dB against the whole die's (own row) | <= 0.3 dB | 0.174 dB (slow_hot) | 0.150 to 0.174 | met, model from the extracted blocks |
 | model NF against the noise bench's (own row) | <= 0.2 dB | 0.0004 dB (fast_hot) | 0.0000 to 0.0004 | met, model from the extracted blocks |
-| model detector step against the detector bench's (own row) | <= 5% | 3.34% (slow_cold) | 2.41 to 3.34 | met, model from the extracted blocks |
-| model's own S21 (own row) | >= 10 dB | 11.49 dB (slow_hot) | 11.49 to 12.38 | met, model from the extracted blocks |
-| IP1dB (stretch, model) | >= -20 dBm | -18.10 dBm (slow_cold) | -18.10 to -15.16 | met, model from the extracted blocks |
+| model detector step against the detector bench's (own row) | <= 5% | 3.32% (slow_cold) | 2.21 to 3.32 | met, model from the extracted blocks |
+| model's own S21 (own row) | >= 10 dB | 11.50 dB (slow_hot) | 11.50 to 12.39 | met, model from the extracted blocks |
+| IP1dB (model, own row, gating) | >= -20 dBm | -18.09 dBm (slow_cold) | -18.09 to -15.16 | met, model from the extracted blocks |
 | logic bench around the model: failed checks | 0 | 0 of 1468 | | met (RTL and model) |
 | controller's reset test in Icarus: unknown outputs | 0 | 0 | | met (RTL) |
 | flow: violations after detailed routing | 0 | 0 | | met (stock OpenROAD flow) |
 | flow: the flow's own KLayout DRC on the routed GDS (own row) | 0 | 0 | | met (stock OpenROAD flow) |
 | flow: worst setup / hold slack, slow and fast corners | >= 0 ns | 18.45 / 0.176 ns | | met (routed, OpenRCX parasitics) |
-| ESD gate peak under 1 A (stretch) | <= 4 V | 2.56 V (slow_hot) | 2.06 to 2.56 | met, drawn core extracted |
 
-The nine planted faults of the models configuration were each caught in the run: R_F at half length
-drove the model's own S21 to 9.04 to 9.72 dB; the LNA's y12 left out of the model put it 1.85 to
-2.36 dB off the transistors, and the RFOUT pad left out 0.162 to 0.179 dB; sel_det raised in BIAS
-failed 136 of the logic bench's checks; the power-on reset bypassed and the supply switch's reset
-hold left out each left TEST connected in the power-up bench; det_zero left out of the reset left unknown
-outputs; and the two measurement slips failed their tests.
+The lock keeps two more rows as stretch rows, which it prints and which gate nothing: the ESD gate
+peak (at most 4 V) and IP1dB (at least -20 dBm). The own rows above hold the same figures to the same
+limits, and they gate.
+
+The ten planted faults of the models configuration were each caught in the run: R_F at half length
+drove the model's own S21 to 9.05 to 9.72 dB; the LNA's y12 left out of the model put it 1.85 to
+2.36 dB off the transistors, and the RFOUT pad left out 0.160 to 0.177 dB; the LNA's secondary clamp
+left unstrapped from M1's gate took that gate to 4.18 to 5.76 V under 1 A into RFIN; sel_det raised
+in BIAS failed 136 of the logic bench's checks; the power-on reset bypassed and the supply switch's
+reset hold left out each left TEST connected in the power-up bench; det_zero left out of the reset
+left unknown outputs; and the two measurement slips failed their tests.
 
 The drawn blocks, each signed off by its own configuration in the same run (`signoff run
 signoff/BLOCK.toml`: the kit's DRC with zero errors, LVS matched, Magic's extraction, its row at tt,
@@ -109,13 +120,13 @@ slow_hot and fast_hot, all SIGNOFF PASS):
 | lna | 18200 um^2 | lna_gain (>= 0.5 dB): 1.72 dB |
 | rfpad | 5026 um^2 | pad_cap (<= 150 fF): 148.65 fF |
 | clamp | 23199 um^2 | clamp_leak (<= 150 nA): 23.5 nA |
-| bias | 8538 um^2 | bias_vmon (0.41 to 0.61 V): 0.516 V |
-| detector | 4607 um^2 | detector_step (>= 6 mV): 7.06 mV |
+| bias | 8538 um^2 | bias_vmon (0.41 to 0.61 V): 0.507 to 0.514 V |
+| detector | 3485 um^2 | detector_step (>= 6 mV): 9.02 mV |
 
 layout/rules.py found no violation of LU.b, the wide-metal spacing or TV1.n on any of them in that run
 (worst tie distance 13.42 um, against 20 um), and the kit's antenna deck none. The crossings of the
 specification's ranges are in doc/crossings.md, run on an earlier commit. The detector's zero moves
-with the tone on by 2.8% (fast_hot) to 5.5% (slow_hot) of the step (at most 10%).
+with the tone on by 3.3% (fast_hot) to 5.4% (slow_hot) of the step (at most 10%).
 
 ## Running it
 
@@ -151,7 +162,9 @@ the layout pictures).
 Benches are plain ngspice decks in `benches/`: sparam (S21, S11, S22, S12, mu, and the S-parameters
 where mu is least), noise, power, pdown, detector, top (the whole circuit with the controller in
 d_cosim, a 30 ns tone run), modes (the controller through its states), powerup (with a VDDD dip and
-a PD release), startup and esd (1 A into each pad, both polarities). Four command benches: model and
+a PD release), pd_release (PD falling to the controller's reset released, its rail carrying the
+flow's fillers and cells), startup and esd (1 A into each pad, both polarities, with the current in
+each of the test mux's pass gates and the peaks of the nodes behind each pad). Four command benches: model and
 model_detector (benches/model.py: block simulations at the corner feed the real-number model, which
 is held to the transistors' S21, NF, IP1dB and detector step; doc/model.md), logic (the controller's
 reset test, and its self-checking bench around the model, in Icarus) and flow (flow/run.sh: the
@@ -208,13 +221,14 @@ gives S11 = 1/3, a matched 3 dB pad gives S21 = -3 dB and NF = 3.01 dB at 290 K,
 sign slip fail, worst-of-band in both orders), the network script's tests (the specification's Z1, x1
 and K01; a matched quarter-wave board line loses 0.11 dB in ngspice; a drawn block without its
 extraction stops it), the rule script's tests (small layouts just inside and just past each rule),
-the finger merge's tests, and the controller's Icarus run.
+the finger merge's tests, the rail load generator's tests (a small DEF's counts, and its
+capacitance in ngspice), and the controller's Icarus run.
 
 Planted faults (`[[fault]]`, patches in tests/faults/): in the LNA's layout script, R_F's upper end
 dropped on the cascode node d1 (signoff/lna.toml: fails LVS); R_F drawn and written half as long
 (fails the model's own gain, model_gain); the LNA's y12 left out of the model's input admittance
 (fails model_s21); the RFOUT pad left out of the model's LNA load (fails model_agreement); the
-power-on reset left out of RSTI, and the supply switch's reset hold left out (each fails the power-up
+LNA's secondary ESD clamp left unstrapped from M1's gate (fails esd_gate_gated); the power-on reset left out of RSTI, and the supply switch's reset hold left out (each fails the power-up
 row); det_zero left out of the controller's reset (fails the reset test); sel_det also raised in BIAS
 (fails the logic bench); and swapped ports and a flipped current sign in the measurement code (fail
 its tests). The R_F slip was

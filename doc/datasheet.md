@@ -4,12 +4,12 @@
 
 Status: every figure here comes from simulation; no silicon exists. Only a sign-off run whose last
 line is `SIGNOFF PASS` is signed off, and the whole IP is not: its run ends `SIGNOFF OPEN`, with the
-RFIN and RFOUT pads' ESD peaks over their 10 V rows (section ESD). The figures come from one whole run
-of `.ci/run` on a clean clone of main at commit 6cb3204 with an empty HOME (2026-12-24, started
-18:27:54 UTC, 1306 s wall time on 8 cores), which ran `make test` and `signoff run` on
+three pads' ESD peaks over their 10 V rows (section ESD). The figures come from one whole run of
+`.ci/run` on a clean clone of main at commit 15c630c with an empty HOME (2026-12-24, started
+23:53:59 UTC, 1741 s wall time on 8 cores), which ran `make test` and `signoff run` on
 signoff/nipmatchlna.toml and on each drawn block's configuration (called "the run" below). Each drawn
-block's configuration ended `SIGNOFF PASS`; signoff/nipmatchlna.toml ended `SIGNOFF OPEN`, 28 of its 30
-rows met and the two pad rows missed, each listed in signoff/pending. This datasheet was written
+block's configuration ended `SIGNOFF PASS`; signoff/nipmatchlna.toml ended `SIGNOFF OPEN`, 35 of its 38
+rows met and the three pad rows missed, each listed in signoff/pending. This datasheet was written
 afterwards from the run's folder.
 
 ## What it is
@@ -67,7 +67,7 @@ protect.
 |---|---|---|---|---|---|
 | Normal | 0 | NORMAL | on | off | isolated |
 | Bias test | 0 | BIAS | on | off | VMON, tracks the LNA current (1/118 of it into about 11 kohm) |
-| Detector zero | 0 | DET_ZERO | on | on, its gate shunted to VREFD | the detector's zero |
+| Detector zero | 0 | DET_ZERO | on | on, the tone on its gate shunted to VSS | the detector's zero |
 | Detector with RF | 0 | DET_RF | on | on, live | the zero plus the step |
 | Power-down | 1 | its rail off, reset on return | off | off | isolated |
 
@@ -104,7 +104,7 @@ simulated.
 | DET_ZERO (from BIAS) | 1.88 us, the tone on for its last 0.25 us (read over 50 ns) | the probe coming down from VMON, then the detector's filter under the tone |
 | DET_RF (from DET_ZERO) | 0.68 us, the tone on for its last 0.25 us (read over 50 ns) | the detector's filter |
 | NORMAL (from DET_RF, or any other frame) | TEST is undriven from 0.13 us on | the probe's charge decays with its own 10 us |
-| the first frame after PD falls | 10 us from PD's release to CSN falling (the bench's wait) | the LNA and bias restart; the controller's rail comes up and its reset is held until the rail is up |
+| the first frame after PD falls | 1 us from PD falling to CSN falling (the bench sends one at 10 us and one at exactly 1 us) | the LNA and bias restart; the controller's rail comes up and its reset is held until the rail is up |
 
 Timing that the host keeps (flow/test_ctrl.sdc, the constraints with which the run's flow bench timed
 the routed controller at the kit's slow and fast corners with 5% derates: setup slack 18.45 ns and
@@ -118,13 +118,13 @@ hold slack 0.176 ns at worst, no routing violation; doc/flow.md):
 | CSN lead: CSN falling to the first SCLK rising edge | 20 ns | the controller recognises a new frame on its first SCLK edge |
 | CSN lag: the last (16th) SCLK rising edge to CSN rising | 20 ns | the verdict is registered on the 16th edge; a frame whose CSN rises with its last edge counts as short |
 | RSTN release before CSN falls | 20 ns | RSTN is released while CSN is high; timed by the flow as recovery |
-| PD release before CSN falls | 10 us | the benches' wait; the controller's rail and its held reset come back first, and shorter waits were not simulated (the flow times PD's release at 20 ns like RSTN's, which leaves the rail out) |
+| PD release before CSN falls | 1 us | the controller's rail comes up and its reset is held for 223 ns (fast_hot) to 675 ns (slow_cold) after PD falls (pd_release_reset, 8 mismatch samples a corner); the flow times PD's release at 20 ns like RSTN's, which leaves the rail out |
 | CSN high between frames | none | the timing needs no least high time; the benches use 60 ns or more |
 
 The whole-circuit benches send SDI set up exactly 50 ns before each SCLK edge at 10 MHz; their
 frames lead by 70 ns and lag by 100 ns, hold SDI 50 ns, and RSTN rises 8 us and PD falls 10 us before
-CSN falls. The shorter least values in the table rest on the flow's static timing of the routed
-controller, not on a simulation.
+CSN falls (1 us in the case that tests the least wait). The shorter least values in the table rest on
+the flow's static timing of the routed controller, not on a simulation.
 
 No clear or set that switches on CSN's edges reaches the state register: CSN's falling edge toggles a
 frame marker, the receiver on SCLK restarts on the first edge that finds the marker changed, and CSN's
@@ -136,7 +136,7 @@ rising edge takes the receiver's registered verdict only if the receiver has see
   obeyed.
 - PD high switches the controller's rail off (ip/ctrlpwr.cir), so its flops lose their state. When PD
   falls the rail comes back, and the controller's reset is held until the rail is up, so the flops wake
-  into NORMAL. The first frame 10 us after PD's release is obeyed (modes bench, every corner).
+  into NORMAL. The first frame 1 us after PD falls is obeyed (modes bench, every corner).
 - A power-on reset on VDDD holds the controller in NORMAL while VDDD ramps (RC of 5 us: it releases
   about 3.5 us after a 10 us ramp ends), whatever state its flops woke in.
 - After VDDD has been off, leave it off for at least 25 us, the benches' off time between power-ups
@@ -165,50 +165,58 @@ is the specification's, or the project's own row where marked.
 
 | Parameter | Conditions | Least | Typical | Greatest | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| S21 | 2.45 GHz, 50 ohm ports, board lines included | 11.49 (slow_hot) | 12.38 | 12.38 (tt) | dB | at least 10 dB | extracted |
-| worst S11 | 2.400 to 2.4835 GHz | -18.59 (tt) | -18.59 | -16.09 (slow_cold) | dB | at most -8 dB | extracted |
-| S22 | 2.45 GHz | -8.18 (slow_cold) | -8.03 | -7.41 (slow_hot) | dB | | extracted |
-| S12 | 2.45 GHz, through the board network | -21.92 (slow_cold) | -21.41 | -21.14 (fast_hot) | dB | | extracted |
-| power-down isolation | S21 at 2.45 GHz with PD high | -25.19 (tt) | -25.19 | -24.36 (fast_hot) | dB | | model |
+| S21 | 2.45 GHz, 50 ohm ports, board lines included | 11.50 (slow_hot) | 12.39 | 12.39 (tt) | dB | at least 10 dB | extracted |
+| worst S11 | 2.400 to 2.4835 GHz | -18.59 (tt) | -18.59 | -16.10 (slow_cold) | dB | at most -8 dB | extracted |
+| S22 | 2.45 GHz | -8.24 (slow_cold) | -8.09 | -7.47 (slow_hot) | dB | | extracted |
+| S12 | 2.45 GHz, through the board network | -21.91 (slow_cold) | -21.40 | -21.14 (fast_hot) | dB | | extracted |
+| power-down isolation | S21 at 2.45 GHz with PD high | -25.17 (tt) | -25.17 | -24.35 (fast_hot) | dB | | model |
 | noise figure | 2.45 GHz, the lines' noise added | 2.35 (slow_cold) | 2.71 | 3.30 (fast_hot) | dB | at most 5 dB | extracted |
-| tone gain, whole circuit | 2.45 GHz, controller in NORMAL, 30 ns transient | 11.41 (slow_hot) | 12.31 | 12.31 (tt) | dB | at least 10 dB | extracted, controller RTL |
-| input 1 dB compression point | at port 1 | -18.10 (slow_cold) | -16.39 | -15.16 (fast_hot) | dBm | at least -20 dBm (stretch) | model |
+| tone gain, whole circuit | 2.45 GHz, controller in NORMAL, 30 ns transient | 11.42 (slow_hot) | 12.32 | 12.32 (tt) | dB | at least 10 dB | extracted, controller RTL |
+| input 1 dB compression point | at port 1 | -18.09 (slow_cold) | -16.38 | -15.16 (fast_hot) | dBm | at least -20 dBm (own row; a stretch row of the lock) | model |
 | input 1 dB compression point | at port 1, whole die through the network's Thevenin equivalent (model bench) | -18.26 (slow_cold) | -16.55 | -15.31 (fast_hot) | dBm | | extracted |
 | supply current, normal mode | VDD, VDDD and the host reference (model bench's supply deck) | 4.59 (slow_cold) | 5.53 | 6.30 (fast_hot) | mA | | extracted |
 | supply power, normal mode | VDD and VDDD, from a transient; at tt only | | 6.63 | | mW | at most 10 mW | extracted |
 | power-down current | VDD, VDDD and the host reference, ESD included; at fast_hot only | | | 0.365 (fast_hot) | uA | at most 2 uA | extracted, the controller's routed netlist |
-| detector step | DET_RF less DET_ZERO, -25 dBm tone, untrimmed | 6.52 (fast_hot) | 8.70 | 9.58 (slow_cold) | mV | at least 5 mV | extracted |
-| detector step under mismatch | 8 seeded samples at each corner | 6.33 (fast_hot, sample 8) | 8.45 to 9.05 | 9.92 (slow_cold) | mV | at least 5 mV | extracted |
-| detector step, low supply | fast transistors, 85 C, 1.08 V | 5.37 | | | mV | at least 5 mV (own row) | extracted |
-| detector zero | TEST in DET_ZERO (modes bench) | 198.8 (slow_cold) | 288.7 | 368.5 (fast_hot) | mV | | extracted, controller RTL |
-| zero's shift with the tone on | share of the step (detector bench) | 2.8 (fast_hot) | 3.0 | 5.5 (slow_hot) | % | at most 10% (design review) | extracted |
-| VMON on TEST | BIAS (modes bench) | 482.1 (slow_cold) | 508.5 | 515.7 (fast_hot) | mV | | extracted, controller RTL |
-| S21 under mismatch | 8 seeded samples at slow_hot and fast_hot | 11.40 (slow_hot, sample 8) | | 11.99 (fast_hot, sample 6) | dB | at least 10 dB (own row) | extracted |
+| detector step | DET_RF less DET_ZERO, -25 dBm tone, untrimmed | 8.54 (fast_hot) | 11.14 | 12.08 (slow_cold) | mV | at least 5 mV | extracted |
+| detector step under mismatch | 8 seeded samples at each corner | 8.31 (fast_hot, sample 8) | 10.87 to 11.62 | 12.57 (slow_cold, sample 6) | mV | at least 5 mV | extracted |
+| detector step, low supply | fast transistors, 85 C, 1.08 V | 7.04 | | | mV | at least 5 mV (own row) | extracted |
+| detector step, low supply, under mismatch | the same, 8 seeded samples | 6.87 (sample 8) | | 7.28 (sample 6) | mV | at least 5 mV (own row) | extracted |
+| detector zero | TEST in DET_ZERO (modes bench) | 198.6 (slow_cold) | 288.3 | 367.9 (fast_hot) | mV | | extracted, controller RTL |
+| zero's shift with the tone on | share of the step (detector bench) | 3.3 (fast_hot) | 3.5 | 5.4 (slow_hot) | % | at most 10% (design review) | extracted |
+| VMON on TEST | BIAS (modes bench) | 481.0 (slow_cold) | 507.4 | 514.2 (fast_hot) | mV | | extracted, controller RTL |
+| S21 under mismatch | 8 seeded samples at slow_hot and fast_hot | 11.41 (slow_hot, sample 8) | | 12.00 (fast_hot, sample 6) | dB | at least 10 dB (own row) | extracted |
 | start-up settling | from PD release or VDD at 98% (1 us and 10 us ramps), to 2% | 45.6 (fast_hot) | 64.6 | 336.9 (slow_hot) | ns | at most 1000 ns | extracted |
-| least mu, 0.1 to 20 GHz | die alone, each corner at -20 and 85 C and 1.08 and 1.32 V (16 points) | 1.022 (fast_hot, -20 C, 1.32 V) | 1.030 (tt, 27 C, 1.2 V) | 1.035 (slow process, -20 C, 1.08 V) | | at least 1 | extracted |
+| controller's reset after PD falls | PD falling to RSTC released, 8 seeded samples at each corner | 222.7 (fast_hot, sample 6) | 381.3 to 405.4 | 675.5 (slow_cold, sample 8) | ns | at most 980 ns (own row) | schematic, the flow's fillers and cells on the rail |
+| least mu, 0.1 to 20 GHz | die alone, each corner at -20 and 85 C and 1.08 and 1.32 V (16 points) | 1.022 (fast_hot, -20 C, 1.32 V) | 1.030 (tt, 27 C, 1.2 V) | 1.037 (slow process, -20 C, 1.08 V) | | at least 1 | extracted |
 | test modes | wrong TEST readings, wrong frames obeyed, test states left on | 0 | 0 | 0 | | 0 | extracted, controller RTL |
 | power-up, VDDD dip and PD release | TEST left connected after each | 0 | 0 | 0 | | 0 (own row) | extracted, controller RTL |
 | ESD: RFIN and RFOUT pads' peak | 1 A, 10 ns rise, die unpowered, larger of both polarities | 13.96 (fast_hot) | 14.73 | 15.85 (slow_cold) | V | at most 10 V (own rows): missed | extracted |
-| ESD: TEST pad's peak | the same | 6.63 (slow_cold) | 7.78 | 9.08 (slow_hot) | V | at most 10 V (own row) | extracted |
-| ESD: unpowered VDD's peak | the same, highest of the six pulses | 2.58 (fast_hot) | 2.75 | 3.06 (slow_hot) | V | | extracted |
-| ESD: LNA gate peak | 1 A into RFIN, both polarities | 2.06 (fast_hot) | 2.28 | 2.56 (slow_hot) | V | at most 4 V (stretch) | extracted |
+| ESD: TEST pad's peak | the same | 13.91 (fast_hot) | 14.67 | 15.77 (slow_cold) | V | at most 10 V (own row): missed | extracted |
+| ESD: unpowered VDD's peak | the same, highest of the six pulses | 2.62 (fast_hot) | 2.78 | 3.10 (slow_hot) | V | | extracted |
+| ESD: LNA gate peak | 1 A into RFIN, both polarities | 2.06 (fast_hot) | 2.28 | 2.56 (slow_hot) | V | at most 4 V (own row; a stretch row of the lock) | extracted |
+| ESD: test mux's inner node | 1 A into TEST, both polarities | 2.56 (fast_hot) | 2.61 | 2.93 (slow_hot) | V | at most 4 V (own row) | extracted |
+| ESD: LNA's d2 | 1 A into RFOUT, both polarities | 3.14 (fast_hot) | 3.39 | 3.74 (slow_hot) | V | at most 4 V (own row) | extracted |
+| ESD: LNA's M2 gate to drain | 1 A into RFOUT, both polarities | 2.84 (fast_hot) | 3.10 | 3.44 (slow_hot) | V | at most 4 V (own row) | extracted |
+| ESD: detector's follower gate | 1 A into RFOUT, both polarities | 1.66 (fast_hot) | 1.95 | 2.20 (slow_cold) | V | at most 4 V (own row) | extracted |
 
-Per corner at tt, slow_cold, slow_hot and fast_hot: S21 12.38, 12.13, 11.49 and 11.86 dB; worst S11
--18.59, -16.09, -16.64 and -17.04 dB; noise figure 2.71, 2.35, 3.16 and 3.30 dB; S22 -8.03, -8.18,
--7.41 and -7.79 dB; S12 -21.41, -21.92, -21.73 and -21.14 dB; power-down isolation -25.19, -25.07,
--24.47 and -24.36 dB; detector step 8.70, 9.58, 6.98 and 6.52 mV. The detector's step under mismatch
-spread 8.45 to 9.05 mV at tt, 9.35 to 9.92 at slow_cold, 6.83 to 7.15 at slow_hot and 6.33 to 6.75 at
-fast_hot; S21 under mismatch 11.40 to 11.58 dB at slow_hot and 11.74 to 11.99 dB at fast_hot.
+Per corner at tt, slow_cold, slow_hot and fast_hot: S21 12.39, 12.14, 11.50 and 11.86 dB; worst S11
+-18.59, -16.10, -16.65 and -17.04 dB; noise figure 2.71, 2.35, 3.16 and 3.30 dB; S22 -8.09, -8.24,
+-7.47 and -7.85 dB; S12 -21.40, -21.91, -21.72 and -21.14 dB; power-down isolation -25.17, -25.06,
+-24.45 and -24.35 dB; detector step 11.14, 12.08, 8.86 and 8.54 mV; the controller's reset released
+381 to 405, 635 to 675, 487 to 519 and 223 to 236 ns after PD falls. The detector's step under
+mismatch spread 10.87 to 11.62 mV at tt, 11.87 to 12.57 at slow_cold, 8.68 to 9.09 at slow_hot and
+8.31 to 8.85 at fast_hot; S21 under mismatch 11.41 to 11.59 dB at slow_hot and 11.74 to 12.00 dB at
+fast_hot.
 
 The least mu lies at 0.1 GHz, the lossless limit of the AC-coupled ports, at the eight points of the
 typical and fast processes, and at 20 GHz, the sweep's top, at the eight points of the slow process
-(1.030 to 1.035).
+(1.031 to 1.037).
 
 Under power-down at fast_hot the LNA's share is 245 nA of the 365 nA, the power-on reset's 31 nA, the
 bias block's 29 nA, the clamp's 23 nA, and the controller's 0.19 nA behind its supply switch (the
 pdown bench's second die on per-block supplies). The controller's routed netlist (66 cells) is the
-flow's, written as the kit's standard cells in SPICE; its decap fillers are left out (section What was
-run and what was not).
+flow's, written as the kit's standard cells in SPICE, with the flow's decap fillers on its rail
+(21.6 pF at tt, from the flow's DEF).
 
 The controller (row logic_bench: 1468 checks of the controller around the model, none failed;
 logic_reset: no unknown output after reset) and its flow (no routing violation, no violation of the
@@ -227,20 +235,20 @@ same run (doc/model.md: the equations, each parameter's block run, the planted f
 
 | Figure | tt | slow_cold | slow_hot | fast_hot | Row (limit) |
 |---|---|---|---|---|---|
-| model S21 | 12.380 dB | 12.122 dB | 11.488 dB | 11.854 dB | model_gain (at least 10 dB) |
-| transistor S21 | 12.382 dB | 12.126 dB | 11.491 dB | 11.855 dB | |
-| difference | 0.0017 dB | 0.0036 dB | 0.0034 dB | 0.0010 dB | model_s21 (0.5 dB), model_agreement (0.05 dB) |
-| model noise figure | 2.707 dB | 2.348 dB | 3.158 dB | 3.301 dB | |
+| model S21 | 12.388 dB | 12.132 dB | 11.497 dB | 11.860 dB | model_gain (at least 10 dB) |
+| transistor S21 | 12.390 dB | 12.135 dB | 11.501 dB | 11.861 dB | |
+| difference | 0.0018 dB | 0.0036 dB | 0.0034 dB | 0.0010 dB | model_s21 (0.5 dB), model_agreement (0.05 dB) |
+| model noise figure | 2.707 dB | 2.347 dB | 3.157 dB | 3.301 dB | |
 | difference from the noise bench | 0.0003 dB | 0.0000 dB | 0.0001 dB | 0.0004 dB | model_nf (0.2 dB) |
-| model input 1 dB point | -16.39 dBm | -18.10 dBm | -17.17 dBm | -15.16 dBm | ip1db (stretch, at least -20 dBm) |
-| difference from the whole die's | 0.162 dB | 0.163 dB | 0.173 dB | 0.150 dB | model_ip1db (0.3 dB) |
-| model step at -25 dBm | 8.94 mV | 9.90 mV | 7.15 mV | 6.69 mV | |
-| difference from the detector bench's | 2.72% | 3.34% | 2.41% | 2.52% | model_det_step (5%) |
+| model input 1 dB point | -16.38 dBm | -18.09 dBm | -17.17 dBm | -15.16 dBm | ip1db_gated (at least -20 dBm) |
+| difference from the whole die's | 0.163 dB | 0.164 dB | 0.174 dB | 0.150 dB | model_ip1db (0.3 dB) |
+| model step at -25 dBm | 11.45 mV | 12.48 mV | 9.09 mV | 8.73 mV | |
+| difference from the detector bench's | 2.78% | 3.32% | 2.58% | 2.21% | model_det_step (5%) |
 
 The three planted slips were each caught at every corner: R_F at half length moved the model and the
-transistors together to 9.04 to 9.72 dB, under model_gain's 10 dB; the LNA's y12 left out of the
+transistors together to 9.05 to 9.72 dB, under model_gain's 10 dB; the LNA's y12 left out of the
 model's input admittance put the model 1.85 to 2.36 dB off the transistors (model_s21); the RFOUT
-pad left out of the LNA's load put it 0.162 to 0.179 dB off (model_agreement).
+pad left out of the LNA's load put it 0.160 to 0.177 dB off (model_agreement).
 
 ## Board network
 
@@ -251,11 +259,11 @@ board/match_values.inc (`make network`), sized for the centre of the four corner
 the extracted die; the run remade the file and found it equal to the committed one.
 
 ```
-                          Z1 = 56.80 ohm, 10.149 mm
+                          Z1 = 56.77 ohm, 10.148 mm
   port 1  o----+--------------------------------------------------o  RFIN pad (die)
   50 ohm       |   (tee at port 1's reference plane)     (far end: the pad; bond wire not modelled)
                |
-               |  stub: Z0 = 50.00 ohm, 4.437 mm
+               |  stub: Z0 = 50.00 ohm, 4.436 mm
                |
               GND  (short: a via to the board's ground plane, 1 mohm in the benches)
 ```
@@ -264,12 +272,12 @@ the extracted die; the run remade the file and found it equal to the committed o
 |---|---|
 | substrate assumed | microstrip on the patch substrate, effective permittivity 2.7 (phase velocity 0.609 c; a quarter wave at 2.44 GHz is 18.693 mm) |
 | line loss assumed | 0.11 dB a matched quarter wave (5.88 dB/m), all in R' = 2 alpha Z (ngspice's LTRA takes no G with L and C) |
-| Z1 line | 56.80 ohm, 10.149 mm: R' 76.97 ohm/m, L' 311.35 nH/m, C' 96.49 pF/m |
-| shorted stub | 50 ohm, 4.437 mm: R' 67.75 ohm/m, L' 274.05 nH/m, C' 109.62 pF/m |
-| prototype (0.5 dB ripple, one pole, 2.44 GHz, 250 MHz) | Z1 56.80 ohm, x1 44.61 ohm, K01 18.08 ohm, dl -5.292 mm |
-| pad admittance it is sized for | 2.0266 mS in parallel with 510.6 fF at 2.44 GHz (centre of the corners: 1.763 to 2.290 mS, 503.7 to 517.5 fF) |
+| Z1 line | 56.77 ohm, 10.148 mm: R' 76.92 ohm/m, L' 311.16 nH/m, C' 96.55 pF/m |
+| shorted stub | 50 ohm, 4.436 mm: R' 67.75 ohm/m, L' 274.05 nH/m, C' 109.62 pF/m |
+| prototype (0.5 dB ripple, one pole, 2.44 GHz, 250 MHz) | Z1 56.77 ohm, x1 44.59 ohm, K01 18.08 ohm, dl -5.292 mm |
+| pad admittance it is sized for | 2.0279 mS in parallel with 510.9 fF at 2.44 GHz (centre of the corners: 1.7645 to 2.2913 mS, 504.0 to 517.8 fF) |
 | available loss from 50 ohm, 2.45 GHz | 0.474 dB |
-| Thevenin equivalent at the pad, 2.45 GHz, port 1's generator behind 50 ohm | 37.77 + j116.7 ohm (37.77 ohm and 7.58 nH), open-circuit voltage 0.8229 of the generator's EMF |
+| Thevenin equivalent at the pad, 2.45 GHz, port 1's generator behind 50 ohm | 37.74 + j116.6 ohm (37.74 ohm and 7.58 nH), open-circuit voltage 0.8227 of the generator's EMF |
 
 S11's sensitivity to the board's tolerance (design/match.py's ABCD model of the lossy lines with each
 corner's simulated pad admittance; worst S11 from 2.400 to 2.4835 GHz over the four corners; limit
@@ -277,14 +285,14 @@ corner's simulated pad admittance; worst S11 from 2.400 to 2.4835 GHz over the f
 
 | Board | Worst in-band S11 |
 |---|---|
-| as designed | -16.09 dB |
-| Z1 line 2% long / short | -12.77 / -13.83 dB |
-| stub 2% long / short | -14.84 / -15.45 dB |
-| Z1 5% high / low | -15.30 / -16.02 dB |
+| as designed | -16.10 dB |
+| Z1 line 2% long / short | -12.77 / -13.84 dB |
+| stub 2% long / short | -14.85 / -15.45 dB |
+| Z1 5% high / low | -15.31 / -16.01 dB |
 | stub's impedance 5% high / low | -13.55 / -13.70 dB |
 
 The line's length matters most: 2% is 0.2 mm. The as-designed figure of the line model equals the
-sparam bench's worst S11 of the run (-16.09 dB at slow_cold).
+sparam bench's worst S11 of the run (-16.10 dB at slow_cold).
 
 ## ESD
 
@@ -295,16 +303,37 @@ The IP protects its three pads and its analog supply; the integrator protects th
 | RFIN, RFOUT, TEST | each pad has a dual-diode stage (ip/rfpad.cir): the drain junctions of a gate-off sg13_hv NMOS (100 um, l = 0.45 um) to VSS and a gate-off sg13_hv PMOS (170 um, l = 0.4 um) to VDD, drawn under the pad with their metal and vias sized for 1 A at 0.3 A/um^2 (layout/rfpad.py prints each strip's and via's share) |
 | VDD to VSS | an RC-triggered rail clamp, a 3200 um sg13_hv NMOS (ip/clamp.cir), which takes a pad's positive pulse after the PMOS diode |
 | M1's gate | a secondary clamp of two diode-connected NMOS behind Cblk (ip/lna.cir) |
+| TEST's inner node | the test mux sits behind a 2 kohm rppd, and on its inner node a secondary clamp: two diode-connected sg13_hv NMOS of 100 um in series to VSS and a 40 um gate-off sg13_hv NMOS (ip/testmux.cir) |
 | VDDD, IREF, PD, RSTN, SCLK, SDI, CSN | none: the integrator's pads and protection (the kit's IO cells need a 3.3 V IOVDD, which this IP does not have); VDDD has no clamp of its own |
 
 The run's esd bench pulses each pad with 1 A, a 10 ns rise, held 100 ns, die alone and unpowered, both
-polarities (the electrical table gives the peaks). The RFIN and RFOUT pads peak at 13.96 to 15.85 V,
-over the project's 10 V rows (the drop of the kit's characterised 2 kV diode at 1 A): meeting them
-takes about 260 um of NMOS and 450 um of PMOS diodes, some 200 fF, past the pad's 150 fF row, so both
-rows stay open after three recorded attempts (design failures, item 51). The TEST pad's 9.08 V is not
-the pad devices' figure alone: the design review (section "Review of the repairs", F26) found the test
-mux's thin-oxide pass gates carrying most of a pulse into TEST, which no row judges; that was not run
-here, and the mux has no series resistor or clamp of its own yet.
+polarities. Its peaks per pad and per corner, in V:
+
+| Pulse | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| +1 A into RFIN | 13.40 | 14.87 | 15.42 | 13.01 |
+| -1 A into RFIN | -14.73 | -15.85 | -15.11 | -13.96 |
+| +1 A into RFOUT | 13.39 | 14.86 | 15.40 | 13.01 |
+| -1 A into RFOUT | -14.73 | -15.85 | -15.11 | -13.96 |
+| +1 A into TEST | 13.37 | 14.84 | 15.39 | 12.99 |
+| -1 A into TEST | -14.67 | -15.77 | -15.06 | -13.91 |
+| unpowered VDD, highest of the six | 2.78 | 2.97 | 3.10 | 2.62 |
+| M1's gate, larger of the RFIN pulses | 2.28 | 2.50 | 2.56 | 2.06 |
+| the test mux's inner node, larger of the TEST pulses | 2.61 | 2.76 | 2.93 | 2.56 |
+| the LNA's d2, larger of the RFOUT pulses | 3.39 | 3.63 | 3.74 | 3.14 |
+| M2's gate to drain, the same | 3.10 | 3.34 | 3.44 | 2.84 |
+| the detector's follower gate, the same | 1.95 | 2.20 | 2.13 | 1.66 |
+
+Every pad peaks at 13.9 to 15.9 V, over the project's 10 V rows (the drop of the kit's characterised
+2 kV diode at 1 A): meeting them takes about 260 um of NMOS and 450 um of PMOS diodes, some 200 fF,
+past the pad's 150 fF row, so the three rows stay open after three recorded attempts (design
+failures, item 51). The nodes behind the pads stay within the 4 V of their own rows.
+
+Under a pulse into TEST the pad's own devices carry 994 mA of +1 A and 993 mA of -1 A at every
+corner. The 2 kohm series resistor passes 5.5 to 5.8 mA (+1 A) and 6.5 to 7.3 mA (-1 A), of which the
+mux's thin-oxide pass gates take, at most at any corner, 0.47 mA (XMmn), 0.69 mA (XMmp), 2.09 mA
+(XMdn) and 0.74 mA (XMdp) under +1 A, and 2.60 mA (XMmn) and 2.61 mA (XMdn) under -1 A, their PMOS
+then under 2 uA; the clamp on the inner node takes the rest.
 
 The pulse is an estimate of a charged discharge's current, not an HBM class: no HBM or CDM rating is
 claimed. The figures are simulations of the kit's PSP models, whose junctions run linear above about
@@ -323,8 +352,8 @@ checks nor of the kit's antenna rules:
 | lna | layout/lna.py | 172.0 x 105.8 um | 18200 um^2 | lna_gain, at least 0.5 dB: 1.72 dB (slow_hot) |
 | rfpad | layout/rfpad.py | 60.0 x 83.8 um | 5026 um^2 | pad_cap, at most 150 fF: 148.65 fF (slow_hot) |
 | clamp | layout/clamp.py | 111.0 x 209.0 um | 23199 um^2 | clamp_leak, at most 150 nA: 23.5 nA (fast_hot) |
-| bias | layout/bias.py | 177.5 x 48.1 um | 8538 um^2 | bias_vmon, 0.41 to 0.61 V: 0.508 to 0.516 V |
-| detector | layout/detector.py | 106.2 x 43.4 um | 4607 um^2 | detector_step, at least 6 mV: 7.06 mV (fast_hot) |
+| bias | layout/bias.py | 177.5 x 48.1 um | 8538 um^2 | bias_vmon, 0.41 to 0.61 V: 0.507 to 0.514 V |
+| detector | layout/detector.py | 89.5 x 39.0 um | 3485 um^2 | detector_step, at least 6 mV: 9.02 mV (fast_hot) |
 
 The test mux, the power-on reset, the controller's supply switch and the die top are not drawn. The
 controller was routed by the kit's stock OpenROAD flow in the run's flow bench (66 cells, 1092 um^2 of
@@ -369,26 +398,26 @@ supply ramps:
 
 ## What was run and what was not
 
-Run, in the run: the project's tests (`make test`, 357 passed); the layouts, the project's own LU.b,
+Run, in the run: the project's tests (`make test`, 365 passed); the layouts, the project's own LU.b,
 wide-metal and TV1.n checks and the kit's antenna deck on every drawn block; each drawn block's
 configuration (the kit's DRC, LVS against the schematic, Magic's extraction, its own row at tt,
 slow_hot and fast_hot); the models configuration, every row at the four locked corners (stability on
-a grid of temperature and supply, the detector's step at each corner and S21 at slow_hot and fast_hot
-with 8 mismatch samples, the low-supply step at fast_hot), its five generated files remade and
-compared, and its nine planted faults, each caught: the power-on reset bypassed and the controller's
-reset not held by its supply switch (powerup_reset), det_zero left out of the controller's reset
-(logic_reset), sel_det also raised in BIAS (logic_bench, 136 checks failed), R_F at half length
-(model_gain), the LNA's y12 left out of the model (model_s21), the RFOUT pad left out of the model
-(model_agreement), and two slips in the measurement code (their tests); and the lna configuration's
-layout fault (R_F's end on the cascode node, caught by LVS). Besides the run, M1's and M2's V_DS
+a grid of temperature and supply; with 8 mismatch samples, the detector's step at each corner, the
+controller's reset after PD falls at each corner, S21 at slow_hot and fast_hot, and the low-supply
+step at fast_hot), its five generated files remade and compared, and its ten planted faults, each
+caught: the power-on reset bypassed and the controller's reset not held by its supply switch
+(powerup_reset), det_zero left out of the controller's reset (logic_reset), sel_det also raised in
+BIAS (logic_bench, 136 checks failed), the LNA's secondary clamp left unstrapped from M1's gate
+(esd_gate_gated), R_F at half length (model_gain), the LNA's y12 left out of the model (model_s21),
+the RFOUT pad left out of the model (model_agreement), and two slips in the measurement code (their
+tests); and the lna configuration's layout fault (R_F's end on the cascode node, caught by LVS). Besides the run, M1's and M2's V_DS
 margins under mismatch were read on the schematic (look-only deck devices_op, 8 samples, commit
 6cb3204, 2026-12-24 19:02 UTC): 59.2 to 68.6 mV and 247 to 260 mV at slow_hot, 84.0 to 98.1 mV and
 78.1 to 99.1 mV at fast_hot, each over the 50 mV the design keeps.
 
 Not run or not modelled:
 
-- The RFIN and RFOUT pads' ESD rows are missed (section ESD); the test mux's pass gates under a pulse
-  into TEST, and the LNA's cascode node under a pulse into RFOUT, are judged by no row.
+- The three pads' ESD rows are missed (section ESD).
 - IIP3 was not run.
 - The test mux, the power-on reset, the controller's supply switch and the routes between blocks are
   schematics with estimated wire loads; the die top is not laid out, so nothing checks the whole die's
@@ -397,11 +426,14 @@ Not run or not modelled:
 - Bond wires, the package, the stub's via to ground and the board's parasitics beyond its lines are
   in no bench.
 - The controller's routed layout had the flow's DRC and no LVS; in the power-down bench it is its
-  routed netlist without the flow's decap fillers (about 22 pF on its rail); in the whole-circuit
-  benches it is its RTL.
-- A PD release less than 10 us before the first frame was not simulated, nor with the fillers on the
-  controller's rail.
-- Mismatch is run on the detector's step, on S21 and on the cascode's headroom; the other rows are at
-  the nominal device. The low-supply step was not run under mismatch.
+  routed netlist with the flow's decap fillers (21.6 pF on its rail); in the whole-circuit benches it
+  is its RTL, with the fillers and its cells (inputs at VSS) loading its rail.
+- Of the waits between PD falling and the first frame, only 1 us and 10 us were simulated.
+- Mismatch is run on the detector's step (at each corner and at low supply), on S21, on the
+  controller's reset after PD falls and on the cascode's headroom; the other rows are at the nominal
+  device.
+- The detector bench reads its step about 1% low or more: at tt it read 11.14 mV with the run's
+  10 ps time step, and 11.23 mV with 5 ps (the same deck of commit 40dbba1 with its step edited, run
+  once outside CI on 2026-12-24 at about 23:13 UTC, core extracted; design failures, item 67).
 - The crossings of the supply, temperature and process ranges are run outside CI (doc/crossings.md,
   from an earlier commit); power-offs shorter than 25 us were not simulated.

@@ -88,6 +88,11 @@ the clock at the pins, where the host's timing holds. The hold of opened into th
 the time CSN stays high between frames (60 ns in this model; with its 0.3 ns of path the check
 holds for any high time).
 
+On the die PD's release reaches the controller as a power-up of its rail (ip/ctrlpwr.cir): the reset
+is held 223 ns (fast_hot) to 675 ns (slow_cold) after PD falls (the pd_release bench below), so the
+20 ns of recovery above holds for RSTN alone, and the host waits 1 us from PD falling to its first
+frame (the modes bench's last case sends one at exactly 1 us).
+
 ## Figures
 
 Run: `signoff sim signoff/nipmatchlna.toml flow` on 2026-12-24, about 09:33 UTC (the flow's own
@@ -160,8 +165,39 @@ extractions, testmux, por, ctrlpwr and the controller's cells as schematics):
 |---|---|---|
 | the routed netlist on VDDD, no switch (07:36 UTC) | controller 543 nA, supply_ua 0.891 | |
 | behind the switch (08:25 UTC) | controller 0.19 nA, supply_ua 0.348 | controller 0.0009 nA, supply_ua 0.0056 |
+| behind the switch, the decap fillers on its rail (the whole run below, commit 15c630c) | controller 0.19 nA, supply_ua 0.365 | |
 
 With the switch at fast_hot: the rail at 0.3 uV, the outputs at most 1.1 mV, the host's drivers
 3.9 nA (3.2 nA before: gate leakage of the unpowered cells' inputs), blocks_ua = dieb_ua = supply_ua.
 The controller's share was 339 nA with the Yosys-only netlist (46 cells) before (Design failures,
 item 46); the architecture's budget is 200 nA.
+
+## The rail's load in the whole-circuit decks
+
+The decap fillers are physical-only cells: they stand in the flow's DEF
+(build/gates/orfs/results/ihp-sg13g2/test_ctrl/base/6_final.def), not in its routed netlist. `make
+gates` runs flow/rail_load.py on that DEF, which writes build/gates/ctrl_rail_load.spice with three
+subcircuits on (VDD, VSS): ctrl_fillers, the 602
+sg13g2_decap_8 and 15 sg13g2_decap_4 as the kit's SPICE of each type with its count as m (21.6 pF at
+tt and 1.2 V); ctrl_cells, the 66 logic cells the same way, inputs at VSS and outputs open, for the
+decks whose controller is its RTL; and ctrl_rail_load, both. The modes, powerup, top, startup and
+pd_release decks put ctrl_rail_load on VDDC; pdown and the model's power-down deck put ctrl_fillers
+beside the routed netlist. The generator refuses a DEF that it cannot read, whose component count is
+off, that holds a cell the kit lacks, or that holds no decap; tests/test_rail_load.py checks a small
+made-up DEF (tests/cases/rail_small.def) for its counts and its capacitance in ngspice.
+
+The pd_release bench (benches/pd_release.cir: the power-on reset and the supply switch on the host's
+VDDD, PD falling at 2 us) reads the rail and the reset, in ns after PD falls, with 8 mismatch samples
+at each corner. From one whole run of `.ci/run` on a clean clone of main at commit 15c630c with an
+empty HOME (2026-12-24, started 23:53:59 UTC; por and ctrlpwr schematics, the rail's load from the
+run's own flow), the least and greatest of the 8 samples:
+
+| | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| VDDC at 0.55 V | 28.4 to 29.5 | 57.1 to 59.5 | 52.1 to 54.0 | 19.3 to 19.9 |
+| VDDC at 90% | 88.5 to 91.5 | 160.9 to 167.5 | 138.4 to 143.4 | 64.0 to 66.1 |
+| RSTC released | 381.3 to 405.4 | 635.2 to 675.5 | 487.4 to 518.5 | 222.7 to 236.1 |
+| peak current from VDDD, mA | 0.176 to 0.179 | 0.092 to 0.095 | 0.108 to 0.111 | 0.256 to 0.259 |
+
+The own row pd_release_reset holds RSTC's release within 980 ns. The host's least wait, 1 us, leaves
+325 ns at slow_cold.

@@ -85,23 +85,23 @@ model_agreement.
 ## Results
 
 The model and model_detector benches of one whole run of `.ci/run` on a clean clone of main at commit
-6cb3204 with an empty HOME (2026-12-24, started 18:27:54 UTC), at the four locked corners (lna, bias,
+15c630c with an empty HOME (2026-12-24, started 23:53:59 UTC), at the four locked corners (lna, bias,
 rfpad, clamp and detector extracted; testmux, por and ctrlpwr schematics; the controller's routed
 netlist in the power-down decks).
 
 | corner | model S21 | transistor S21 | error | model NF | transistor NF | error | model IP1dB | transistor IP1dB | error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 12.380 dB | 12.382 dB | 0.0017 dB | 2.707 dB | 2.707 dB | 0.0003 dB | -16.39 dBm | -16.55 dBm | 0.162 dB |
-| slow_cold | 12.122 dB | 12.126 dB | 0.0036 dB | 2.348 dB | 2.348 dB | 0.0000 dB | -18.10 dBm | -18.26 dBm | 0.163 dB |
-| slow_hot | 11.488 dB | 11.491 dB | 0.0034 dB | 3.158 dB | 3.158 dB | 0.0001 dB | -17.17 dBm | -17.35 dBm | 0.173 dB |
-| fast_hot | 11.854 dB | 11.855 dB | 0.0010 dB | 3.301 dB | 3.302 dB | 0.0004 dB | -15.16 dBm | -15.31 dBm | 0.150 dB |
+| tt | 12.388 dB | 12.390 dB | 0.0018 dB | 2.707 dB | 2.707 dB | 0.0003 dB | -16.38 dBm | -16.55 dBm | 0.163 dB |
+| slow_cold | 12.132 dB | 12.135 dB | 0.0036 dB | 2.347 dB | 2.347 dB | 0.0000 dB | -18.09 dBm | -18.26 dBm | 0.164 dB |
+| slow_hot | 11.497 dB | 11.501 dB | 0.0034 dB | 3.157 dB | 3.157 dB | 0.0001 dB | -17.17 dBm | -17.34 dBm | 0.174 dB |
+| fast_hot | 11.860 dB | 11.861 dB | 0.0010 dB | 3.301 dB | 3.301 dB | 0.0004 dB | -15.16 dBm | -15.31 dBm | 0.150 dB |
 
 | corner | LNA NF_min | R_n | Y_opt | model step, -25 dBm | detector bench's step | error | zero law's gain (step's) | TEST in BIAS | supply | under PD | controller's share | power-down S21 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.07 dB | 58.8 ohm | 3.95 - j5.80 mS | 8.94 mV | 8.70 mV | 2.72% | 0.057 (0.331) | 0.509 V | 5.527 mA | 0.0056 uA | 0.0009 nA | -25.19 dB |
-| slow_cold | 1.80 dB | 52.2 ohm | 3.74 - j5.77 mS | 9.90 mV | 9.58 mV | 3.34% | 0.069 (0.334) | 0.483 V | 4.593 mA | 0.0002 uA | under 0.0001 nA | -25.07 dB |
-| slow_hot | 2.51 dB | 82.1 ohm | 3.58 - j5.61 mS | 7.15 mV | 6.98 mV | 2.41% | 0.091 (0.383) | 0.509 V | 4.873 mA | 0.0155 uA | 0.019 nA | -24.47 dB |
-| fast_hot | 2.57 dB | 73.4 ohm | 4.11 - j5.86 mS | 6.69 mV | 6.52 mV | 2.52% | 0.055 (0.328) | 0.516 V | 6.299 mA | 0.365 uA | 0.19 nA | -24.36 dB |
+| tt | 2.07 dB | 58.8 ohm | 3.95 - j5.80 mS | 11.45 mV | 11.14 mV | 2.78% | 0.072 (0.390) | 0.508 V | 5.527 mA | 0.0056 uA | 0.0009 nA | -25.17 dB |
+| slow_cold | 1.80 dB | 52.2 ohm | 3.74 - j5.77 mS | 12.48 mV | 12.08 mV | 3.32% | 0.082 (0.392) | 0.482 V | 4.593 mA | 0.0002 uA | under 0.0001 nA | -25.06 dB |
+| slow_hot | 2.51 dB | 82.1 ohm | 3.58 - j5.61 mS | 9.09 mV | 8.86 mV | 2.58% | 0.104 (0.446) | 0.508 V | 4.873 mA | 0.0155 uA | 0.019 nA | -24.45 dB |
+| fast_hot | 2.57 dB | 73.4 ohm | 4.11 - j5.86 mS | 8.73 mV | 8.54 mV | 2.21% | 0.070 (0.390) | 0.515 V | 6.299 mA | 0.365 uA | 0.19 nA | -24.35 dB |
 
 The small-signal equations are exact for linear blocks, so S21 agrees within a few mdB. The five
 noise runs of each corner fall within 0.1% of one set of noise parameters (the fit's own check): the
@@ -109,16 +109,18 @@ LNA behaves as one linear noisy two-port, so its noise figure from another sourc
 from the same parameters. The composed NF then agrees with the noise bench's within 0.0005 dB on the
 committed network; no other network was simulated here. The model's input 1 dB point lies 0.15 to
 0.17 dB above the transistor chain's, as it follows only the tone's fundamental and holds y11 and the
-pads linear. The model's step, with its zero taken with the tone on, lies 2.4 to 3.3% above the
-detector bench's; the rest was not traced (the law is fitted to the detector alone, driven by an
-ideal tone at RFOUT with the detector's own bias, not through the die top). The power-down current
-holds the controller behind its supply switch, as the pdown bench counts it.
+pads linear. The model's step, with its zero taken with the tone on, lies 2.2 to 3.3% above the
+detector bench's. Part of that is the bench's own: its transient reads the step about 1% low or more
+at its 10 ps time step (design failures, item 67); the rest was not traced (the law is fitted to the
+detector alone, driven by an ideal tone at RFOUT with the detector's own bias, not through the die
+top). The power-down current holds the controller behind its supply switch, as the pdown bench counts
+it.
 
 Faults, in the same run, each on a patched copy of the tree: model_y12_left_out put the model 2.29
 (tt), 2.00 (slow_cold), 1.85 (slow_hot) and 2.36 dB (fast_hot) off the transistors, failing model_s21
-at every corner; model_rfout_pad_left_out put it 0.167, 0.162, 0.179 and 0.174 dB off, failing
+at every corner; model_rfout_pad_left_out put it 0.165, 0.160, 0.177 and 0.173 dB off, failing
 model_agreement at every corner; model_rf_half moved the model and the transistors together to 9.69,
-9.72, 9.12 and 9.04 dB, failing model_gain at every corner.
+9.72, 9.13 and 9.05 dB, failing model_gain at every corner.
 
 ## The logic bench
 
@@ -142,6 +144,6 @@ promises:
 Run: `signoff sim signoff/nipmatchlna.toml logic`, 2026-12-24 07:59 UTC: 1468 checks, none failed;
 unknown_outputs 0. On a copy patched with the fault logic_sel_det_in_bias (sel_det also raised in
 BIAS), 136 of the 1468 checks failed (the outputs against the state table and sel_error in BIAS); the
-clean-clone run of commit 6cb3204 (18:27:54 UTC) printed the same two counts. On a
-copy whose receiver ignored bit 7 of the frame (not planted; tried once by hand), 15 failed (the
+clean-clone run of commit 15c630c (23:53:59 UTC) printed the same two counts. On a
+copy whose receiver ignored bit 7 of the frame (not planted; tried once outside CI), 15 failed (the
 frames with bit 8 of the word changed, the key's bit 4, obeyed).
