@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""The controller rail's load from the routed design's DEF, as kit cells in SPICE.
-
-    rail_load.py DEF OUT        e.g. build/gates/orfs/results/.../6_final.def build/gates/ctrl_rail_load.spice
-"""
+"""The controller rail's load from the routed design's DEF, as kit cells in SPICE."""
 import argparse
 import os
 import re
