@@ -10,7 +10,7 @@ benches/model/:
     blocks    the RF pad's admittance, the LNA's Y-parameters (normal and power-down), the detector's
               input admittance (AC), the LNA's two-port noise at its own terminals across five
               source admittances (.noise)
-    tone      the LNA's output against its input amplitude, ten 9 ns tone runs (compression)
+    tone      the LNA's output against its input amplitude, ten 9 ns tone runs (its compression law)
     detector  the detector's step against the tone's amplitude at its input, and the zero's shift in
               DET_ZERO, two 360 ns runs
     supply    the die's supply current and test-pad voltage in NORMAL, BIAS and DET_ZERO
@@ -39,6 +39,14 @@ with the tone on): det_step_transistors_mv and det_step_error_pct = 100 |model -
 transistors; the chain's runs are left out. That run is about 100 s at a corner, so it is a bench of
 its own, and the model's faults rerun only the shorter one.
 
+With --twotone (the bench model_twotone) the transistor side is the whole die under two tones at 2.44
+and 2.46 GHz through the network's Thevenin equivalent, one 60 ns run a level (chain_twotone), and the
+equivalent against the lines at 2.42 to 2.48 GHz (chain_thevenin). meas/twotone.py takes the tones and
+products of each run and the input intercept from -40 and -30 dBm a tone, as it does from the model's
+own two-tone: iip3_transistors_dbm, iip3_dbm and iip3_error_db, each side's slopes, the equivalent's
+error at the pad (thevenin_error_FFFFmhz_db, thevenin_phase_spread_deg), and twotone.txt, every level
+of both, for the datasheet.
+
 Any failed simulation, missing file or figure ends the bench with exit status 2.
 """
 import argparse
@@ -53,10 +61,12 @@ import time
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas import MeasError, rnm  # noqa: E402
+from meas import MeasError, rnm, twotone  # noqa: E402
 from meas.post import two_port_files  # noqa: E402
 from meas.sparam import db20, two_port  # noqa: E402
 from meas.waves import read_wrdata  # noqa: E402
@@ -73,6 +83,10 @@ DET_READ = 24 / F_RF       # s, the detector's reading window: whole periods of 
 STATE_WINDOWS = {"normal": (50e-9, 100e-9), "bias": (50e-9, 100e-9), "detzero": (50e-9, 100e-9)}
 PDOWN_WINDOW = (2e-6, 3e-6)  # s, as the pdown bench reads it
 NOISE_RUNS = 5              # source admittances of blocks.cir's noise fixture
+F_LOW, F_HIGH = 2.44e9, 2.46e9
+TWO_TONE_DBM = (-50, -40, -30, -20, -15, -10)    # a tone, available at port 1; as tb_model.sv runs them
+INTERCEPT_DBM = (-40, -30)
+TWO_TONE_SETTLE = 10e-9     # s, before the beat period that the FFT takes
 MODEL_FIGURES = ("s21_db", "nf_db", "ip1db_dbm", "net_loss_db", "die_nf_db", "gain_small_db",
                  "compression_at_ip1db_db", "idd_ma", "vmon_v", "det_zero_v", "idd_det_ma", "det_step_mv",
                  "idd_pd_ua", "pd_gain_db")
@@ -219,7 +233,7 @@ def parameters(folder, caps, temp_c):
          f"Y_opt {1e3 * noise['gopt_s']:.3f} {1e3 * noise['bopt_s']:+.3f}j mS")
     comp = rnm.compression([rnm.tone_amplitudes(p, TONE_WINDOW) for p in tone_files(tone)])
     note(f"LNA small-signal gain into its load {20 * math.log10(comp['gain']):.3f} dB (tone), 1 dB at "
-         f"{comp['a1db'] * 1e3:.2f} mV at IN, Rapp p {comp['p']:.3f} (worst misfit {comp['fit_err_db']:.3f} dB)")
+         f"{comp['a1db'] * 1e3:.2f} mV at IN, knee q {comp['q']:.3f} (worst misfit {comp['fit_err_db']:.3f} dB)")
     w = read_wrdata(det / "det_sweep.txt", scale="time", need=("v(vdet)", "v(amp)"))
     _, steps = rnm.detector_steps(w.scale, w["v(vdet)"], w["v(amp)"], read=DET_READ)
     u_t = rnm.thermal_voltage(temp_c)
@@ -250,7 +264,7 @@ def parameters(folder, caps, temp_c):
             values[f"{stem}_y{i + 1}{j + 1}_re_ms"] = 1e3 * m[i, j].real
             values[f"{stem}_y{i + 1}{j + 1}_im_ms"] = 1e3 * m[i, j].imag
     values.update({"det_g_ms": 1e3 * y_det.real, "det_b_ms": 1e3 * y_det.imag,
-                   "lna_a1db_mv": 1e3 * comp["a1db"], "lna_rapp_p": comp["p"],
+                   "lna_a1db_mv": 1e3 * comp["a1db"], "lna_knee_q": comp["q"],
                    "lna_fmin": noise["fmin"], "lna_rn_ohm": noise["rn_ohm"],
                    "lna_gopt_ms": 1e3 * noise["gopt_s"], "lna_bopt_ms": 1e3 * noise["bopt_s"],
                    "det_law_scale": scale, "det_law_gain": gain, "det_zero_gain": zero_gain,
@@ -268,8 +282,8 @@ def transistor_s21(folder, name="chain"):
 def transistor_ip1db(folder):
     """The chain's input 1 dB point (dBm) from the chain_tone runs: the generator's EMF V_s at -1 dB,
     an available power V_s^2 / (8 Z0)."""
-    comp = rnm.compression([rnm.tone_amplitudes(p, TONE_WINDOW) for p in tone_files(folder / "chain_tone")])
-    return 10 * math.log10(comp["a1db"] ** 2 / (8 * Z0)) + 30
+    sweep = rnm.one_db_point([rnm.tone_amplitudes(p, TONE_WINDOW) for p in tone_files(folder / "chain_tone")])
+    return 10 * math.log10(sweep["a1db"] ** 2 / (8 * Z0)) + 30
 
 
 def detector_table(steps, s21, corner):
@@ -283,6 +297,52 @@ def detector_table(steps, s21, corner):
     for amp, step in steps:
         v_s = 2 * amp / abs(s21)
         lines.append(f"{1e3 * amp:.4f} {1e3 * step:.5f} {10 * math.log10(v_s ** 2 / (8 * Z0)) + 30:.3f}")
+    return "\n".join(lines) + "\n"
+
+
+def transistor_two_tone(folder):
+    """{level: {line: dBm}} of the chain_twotone runs, RFOUT's 50 ohm."""
+    levels = {}
+    for level in TWO_TONE_DBM:
+        w = read_wrdata(folder / f"twotone_m{-level}" / "twotone.txt", scale="time", need=("v(out)",))
+        twotone.check_settled(w.scale, w["v(out)"], F_LOW, F_HIGH, TWO_TONE_SETTLE, TWO_TONE_SETTLE / 2)
+        amps = twotone.lines(w.scale, w["v(out)"], F_LOW, F_HIGH, TWO_TONE_SETTLE)
+        levels[level] = {name: float(twotone.dbm(a)) for name, a in amps.items()}
+    return levels
+
+
+def model_two_tone(figures):
+    """{level: {line: dBm}} of the model's two-tone, whose sides are equal."""
+    levels = {}
+    for level in TWO_TONE_DBM:
+        tone, im3 = (figures.get(f"two_tone_m{-level}_{kind}_dbm") for kind in ("tone", "im3"))
+        if tone is None or im3 is None:
+            raise BenchError(f"the model printed no two-tone at {level} dBm")
+        levels[level] = {"tone_low": tone, "tone_high": tone, "im3_low": im3, "im3_high": im3}
+    return levels
+
+
+def thevenin_error(folder):
+    """The equivalent's pad voltage over the lines' at each frequency of thevenin.txt: {MHz: dB}, and
+    the largest turn of its phase from that at 2.45 GHz (degrees)."""
+    w = read_wrdata(folder / "thevenin.txt", scale="frequency", need=("lines", "equivalent"), min_points=4)
+    centre = read_wrdata(folder / "thevenin_centre.txt", scale="frequency", need=("lines", "equivalent"),
+                         min_points=1)
+    ratio = w["equivalent"] / w["lines"]
+    turn = np.degrees(np.angle(ratio / (centre["equivalent"][0] / centre["lines"][0])))
+    return {round(f / 1e6): float(20 * np.log10(abs(r))) for f, r in zip(w.scale, ratio)}, \
+        float(np.max(np.abs(turn)))
+
+
+def two_tone_table(transistors, model, corner):
+    lines = [f"# two-tone at corner {corner}, tones at 2.44 and 2.46 GHz, each of pin_dbm available at port 1; "
+             "each output tone and third-order product into RFOUT's 50 ohm, dBm: the whole die through the "
+             "network's Thevenin equivalent (transistors, drawn blocks extracted) and the real-number model",
+             "# pin_dbm tone_low_dbm tone_high_dbm im3_low_dbm im3_high_dbm model_tone_dbm model_im3_dbm"]
+    for level in TWO_TONE_DBM:
+        t, m = transistors[level], model[level]
+        lines.append(f"{level} {t['tone_low']:.4f} {t['tone_high']:.4f} {t['im3_low']:.4f} {t['im3_high']:.4f} "
+                     f"{m['tone_low']:.4f} {m['im3_low']:.4f}")
     return "\n".join(lines) + "\n"
 
 
@@ -306,8 +366,11 @@ def run_model(folder, params, log="tb_model.log"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    parser.add_argument("--detector", action="store_true",
-                        help="hold the model's detector step to the detector bench's, in place of the chain")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--detector", action="store_true",
+                      help="hold the model's detector step to the detector bench's, in place of the chain")
+    mode.add_argument("--twotone", action="store_true",
+                      help="hold the model's input intercept to the whole die's two-tone, in place of the chain")
     args = parser.parse_args(argv)
     try:
         folder = Path(env("SIGNOFF_DIR"))
@@ -320,18 +383,27 @@ def main(argv=None):
             raise BenchError(f"$SIGNOFF_TEMP '{os.environ['SIGNOFF_TEMP']}' is not a number") from None
         found = rnm.route_caps(ROOT / "ip" / "nipmatchlna.cir", ("Cwrfin", "Cwrfout", "Cwvdet"))
         caps = {"cw_rfin": found["Cwrfin"], "cw_rfout": found["Cwrfout"], "cw_vdet": found["Cwvdet"]}
-        # the transistor side: another bench's deck and post, or the chain's decks
-        other = bench_entry("detector" if args.detector else "noise")
-        other_name = "bench_detector" if args.detector else "bench_noise"
+
+        # the transistor side: another bench's deck and post, the two-tone's runs, or the chain's decks
+        # (the longest first)
+        decks = [(name, caps, None) for name in MODEL_DECKS]
+        other = None
+        if args.twotone:
+            decks = [(f"twotone_m{-level}", {**caps, "pin_dbm": level}, "chain_twotone") for level in TWO_TONE_DBM] \
+                + decks + [("chain_thevenin", caps, None)]
+        else:
+            other = bench_entry("detector" if args.detector else "noise")
+            other_name = "bench_detector" if args.detector else "bench_noise"
+            if not args.detector:
+                decks[1:1] = [(name, {**caps, "network": NETWORK[name]} if name in NETWORK else caps,
+                               "chain" if name in NETWORK else None) for name in CHAIN_DECKS]
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = [pool.submit(run_deck, other_name, folder, header, netlist, caps, other[0])]
-            jobs += [pool.submit(run_deck, name, folder, header, netlist,
-                                 {**caps, "network": NETWORK[name]} if name in NETWORK else caps,
-                                 source="chain" if name in NETWORK else None)
-                     for name in MODEL_DECKS[:1] + (() if args.detector else CHAIN_DECKS) + MODEL_DECKS[1:]]
+            jobs = [pool.submit(run_deck, other_name, folder, header, netlist, caps, other[0])] if other else []
+            jobs += [pool.submit(run_deck, name, folder, header, netlist, deck_caps, source=source)
+                     for name, deck_caps, source in decks]
             for job in jobs:
                 job.result()
-        measured = run_post(other[1], folder / other_name)
+        measured = run_post(other[1], folder / other_name) if other else None
         values, steps, i_ctrl = parameters(folder, caps, temp_c)
         params = folder / "model.params"
         params.write_text(rnm.params_text(values, [
@@ -340,7 +412,26 @@ def main(argv=None):
         figures = run_model(folder, params)
         out = {name: figures[name] for name in MODEL_FIGURES}
         out["idd_pd_ctrl_na"] = 1e9 * i_ctrl
-        if args.detector:
+        if args.twotone:
+            transistors = transistor_two_tone(folder)
+            model = model_two_tone(figures)
+            (folder / "twotone.txt").write_text(two_tone_table(transistors, model, corner))
+            measured = twotone.intercept([(level, transistors[level]) for level in INTERCEPT_DBM])
+            own = twotone.intercept([(level, model[level]) for level in INTERCEPT_DBM])
+            out["iip3_transistors_dbm"] = measured["iip3_dbm"]
+            out["tone_slope_transistors"] = measured["tone_slope"]
+            out["im3_slope_transistors"] = measured["im3_slope"]
+            out["iip3_dbm"] = own["iip3_dbm"]
+            out["tone_slope"] = own["tone_slope"]
+            out["im3_slope"] = own["im3_slope"]
+            out["iip3_error_db"] = abs(own["iip3_dbm"] - measured["iip3_dbm"])
+            note(f"two-tone, transistors: lower side {measured['sides']['low']['iip3_dbm']:.3f} dBm, upper side "
+                 f"{measured['sides']['high']['iip3_dbm']:.3f} dBm")
+            errors, turn = thevenin_error(folder / "chain_thevenin")
+            for mhz, error in errors.items():
+                out[f"thevenin_error_{mhz}mhz_db"] = error
+            out["thevenin_phase_spread_deg"] = turn
+        elif args.detector:
             step = bench_figure(measured, "step_mv", other[1])
             if not step > 0:
                 raise BenchError(f"the detector bench's step is not positive ({step:g} mV)")

@@ -66,38 +66,50 @@ def run_temperature(path):
 
 
 DETECTOR_COLUMNS = ("amplitude_mv", "step_mv", "pin_dbm")
+TWO_TONE_COLUMNS = ("pin_dbm", "tone_low_dbm", "tone_high_dbm", "im3_low_dbm", "im3_high_dbm", "model_tone_dbm",
+                    "model_im3_dbm")
 
 
-def read_detector_step(path):
-    """The detector's step against input power from a file that opens with lines starting with #, one
-    of them `# amplitude_mv step_mv pin_dbm` (the names in any order) and the others comments, then
-    one line of three numbers a point; later lines starting with # are comments too. Returns a dict of
-    arrays by name, sorted by pin_dbm."""
-    lines = text_lines(path, "the model bench")
+def commented_table(path, columns, writer):
+    """A file that opens with lines starting with #, one of them `# NAME ...` naming `columns` (in any
+    order) and the others comments, then one line of numbers a point; later lines starting with # are
+    comments too. Returns a dict of arrays by name, sorted by pin_dbm, which no two points share."""
+    lines = text_lines(path, writer)
     header = None
     for line in lines:
         words = line.split()
         if not words or words[0] != "#":
             break
-        if sorted(words[1:]) == sorted(DETECTOR_COLUMNS):
+        if sorted(words[1:]) == sorted(columns):
             header = words
             break
     if header is None:
-        raise MeasError(f"{path}: no line '# {' '.join(DETECTOR_COLUMNS)}' among the comments before "
-                        f"the first point")
+        raise MeasError(f"{path}: no line '# {' '.join(columns)}' among the comments before the first point")
     names = header[1:]
     rows = number_rows(lines, path, len(names), comments=True)
     if len(rows) < 2:
         raise MeasError(f"{path}: {len(rows)} points, at least 2 needed for a curve")
     data = np.array(rows)
     cols = {name: data[:, k] for k, name in enumerate(names)}
-    if np.any(cols["amplitude_mv"] <= 0):
-        raise MeasError(f"{path}: an amplitude that is not positive")
     order = np.argsort(cols["pin_dbm"], kind="stable")
     cols = {name: x[order] for name, x in cols.items()}
     if np.any(np.diff(cols["pin_dbm"]) == 0):
         raise MeasError(f"{path}: one input power given twice")
     return cols
+
+
+def read_detector_step(path):
+    """The detector's step against input power (the model bench's detector_step.txt)."""
+    cols = commented_table(path, DETECTOR_COLUMNS, "the model bench")
+    if np.any(cols["amplitude_mv"] <= 0):
+        raise MeasError(f"{path}: an amplitude that is not positive")
+    return cols
+
+
+def read_two_tone(path):
+    """Each output tone and third-order product against the power of each tone, of the transistors and
+    of the model (the model_twotone bench's twotone.txt)."""
+    return commented_table(path, TWO_TONE_COLUMNS, "the model_twotone bench")
 
 
 def startup_post_args(path):

@@ -8,7 +8,7 @@ functions on their files; each figure is taken at a block's own terminals, never
     network         the board network's ABCD at 2.45 GHz from design/match.py and its committed values
     multipole_network   the same for the multi-pole network
     route_caps      the die top's route estimates on RFIN and RFOUT
-    tone_amplitudes, compression   the LNA's 1 dB point and Rapp law from a tone sweep
+    tone_amplitudes, compression   the LNA's compression law from a tone sweep
     detector_steps, fit_detector_law   the detector's step against the tone's amplitude, and its
                     law's two constants (det_law)
     fit_zero_law    the zero's shift with the tone in DET_ZERO: the same law, its own gain
@@ -210,11 +210,10 @@ def tone_amplitudes(path, window, f=F_RF):
     return amps[0], amps[1]
 
 
-def rapp_db(a, a1db, p):
-    """Rapp's law in dB at input amplitude a: c = (1 + (a / A_sat)^(2p))^(-1/(2p)), A_sat set so
-    that c(a1db) = -1 dB."""
-    a_sat = a1db / (10 ** (p / 10) - 1) ** (1 / (2 * p))
-    return -10 / p * np.log10(1 + (np.asarray(a) / a_sat) ** (2 * p))
+def knee_db(a, a1db, q):
+    """The LNA's compression in dB at input amplitude a: c = (1 + (10^(q/10) - 1) (a / a1db)^2)^(-1/(2q)),
+    so that c(a1db) = -1 dB. Small amplitudes lose gain as a^2, a third-order term, and q shapes the knee."""
+    return -10 / q * np.log10(1 + (10 ** (q / 10) - 1) * (np.asarray(a) / a1db) ** 2)
 
 
 def crossing(x, y, k, level):
@@ -232,10 +231,14 @@ def crossing(x, y, k, level):
     return float(inside[0]) if len(inside) == 1 else float(linear)
 
 
-def compression(points):
-    """From [(A_in, A_out)] of a tone sweep, the smallest amplitude first: the small-signal gain (of
-    the smallest), the input amplitude at -1 dB (linear in dB between the two points about it), and
-    the Rapp smoothness p fitted to every point down to -6 dB."""
+KNEE_Q = (0.05, 10.0)
+KNEE_FIT_TOL_DB = 0.1
+
+
+def one_db_point(points):
+    """From [(A_in, A_out)] of a tone sweep, the smallest amplitude first: the input amplitude at which
+    the gain has fallen 1 dB from the smallest one's (parabolic between the points about it), with
+    each point's gain and compression in dB."""
     if len(points) < 3:
         raise MeasError(f"a compression sweep needs 3 amplitudes at least, got {len(points)}")
     a_in = np.array([p[0] for p in points], float)
@@ -252,15 +255,38 @@ def compression(points):
     k = below[0]
     if k == 0:
         raise MeasError("the smallest amplitude is compressed already")
-    a1db = crossing(a_in, c_db, k, -1.0)
+    return {"a1db": crossing(a_in, c_db, k, -1.0), "a_in": a_in, "gain": gain, "c_db": c_db}
+
+
+def compression(points):
+    """The law knee_db fitted by least squares in dB to a tone sweep's every point down to -6 dB (as
+    one_db_point takes it), each gain taken against the smallest one's as the law itself compresses
+    it. Returns the small-signal gain, the fitted a1db and q, and the worst misfit."""
+    sweep = one_db_point(points)
+    a_in, gain, c_db = sweep["a_in"], sweep["gain"], sweep["c_db"]
     use = c_db >= -6.0
-    ps = np.exp(np.linspace(np.log(0.3), np.log(10.0), 400))
-    err = [np.sum((rapp_db(a_in[use], a1db, p) - c_db[use]) ** 2) for p in ps]
-    j = int(np.argmin(err))
-    if j in (0, len(ps) - 1):
-        raise MeasError(f"the Rapp law's smoothness runs to the end of its range ({ps[j]:.3g})")
-    fit_err = float(np.max(np.abs(rapp_db(a_in[use], a1db, ps[j]) - c_db[use])))
-    return {"gain": float(gain[0]), "a1db": float(a1db), "p": float(ps[j]), "fit_err_db": fit_err,
+
+    # a coarse grid about the sweep's own 1 dB crossing, then a finer one between the best point's
+    # neighbours
+    a1 = sweep["a1db"] * np.linspace(0.9, 1.1, 81)
+    q = np.exp(np.linspace(np.log(KNEE_Q[0]), np.log(KNEE_Q[1]), 161))
+    for coarse in (True, False):
+        law = knee_db(a_in[None, None, :], a1[:, None, None], q[None, :, None])
+        misfit = (law - law[:, :, :1]) - c_db[None, None, :]
+        i, j = np.unravel_index(np.argmin(np.sum(misfit[:, :, use] ** 2, axis=2)), misfit.shape[:2])
+        if coarse and (i in (0, len(a1) - 1) or j in (0, len(q) - 1)):
+            raise MeasError(f"the compression law's fit runs to the end of its range (a1db {a1[i]:.4g} V, "
+                            f"q {q[j]:.3g})")
+        best_a1, best_q = a1[i], q[j]
+        if coarse:
+            a1 = np.linspace(a1[i - 1], a1[i + 1], 81)
+            q = np.exp(np.linspace(np.log(q[j - 1]), np.log(q[j + 1]), 81))
+    fit_err = float(np.max(np.abs(misfit[i, j, use])))
+    if fit_err > KNEE_FIT_TOL_DB:
+        raise MeasError(f"the compression law misses a point of its sweep by {fit_err:.3f} dB "
+                        f"({KNEE_FIT_TOL_DB:g} dB allowed)")
+    small = gain[0] / 10 ** (knee_db(a_in[0], best_a1, best_q) / 20)
+    return {"gain": float(small), "a1db": float(best_a1), "q": float(best_q), "fit_err_db": fit_err,
             "c_db": c_db}
 
 

@@ -21,8 +21,8 @@
 //   lnapd_y11_re_ms ... lnapd_y22_im_ms mS the same under power-down
 //   det_g_ms, det_b_ms     mS    the detector's input admittance at RFOUT, off (EN and ZERO low)
 //   lna_a1db_mv            mV    the tone's amplitude at IN at which the LNA's gain into its RFOUT load
-//                                (pad, route, detector, 50 ohm) has fallen by 1 dB (a tone sweep)
-//   lna_rapp_p                   smoothness of the Rapp law fitted to that sweep
+//                                (pad, route, detector, 50 ohm) has fallen by 1 dB, and the knee of
+//   lna_knee_q                   its compression law, both fitted to a tone sweep
 //   lna_fmin                     the LNA's two-port noise parameters at its own terminals (IN, OUT),
 //   lna_rn_ohm             ohm   biased by the bias block as the die top wires it, PD low: least
 //   lna_gopt_ms, lna_bopt_ms mS  noise factor, noise resistance and optimum source admittance,
@@ -87,7 +87,7 @@ module nipmatchlna_rnm (
     name_of[25] = "lnapd_y21_re_ms"; name_of[26] = "lnapd_y21_im_ms";
     name_of[27] = "lnapd_y22_re_ms"; name_of[28] = "lnapd_y22_im_ms";
     name_of[29] = "det_g_ms";        name_of[30] = "det_b_ms";
-    name_of[31] = "lna_a1db_mv";     name_of[32] = "lna_rapp_p";
+    name_of[31] = "lna_a1db_mv";     name_of[32] = "lna_knee_q";
     name_of[33] = "lna_fmin";        name_of[34] = "lna_rn_ohm";
     name_of[35] = "lna_gopt_ms";     name_of[36] = "lna_bopt_ms";
     name_of[37] = "det_law_scale";   name_of[38] = "det_law_gain";
@@ -249,39 +249,69 @@ module nipmatchlna_rnm (
   endtask
 
   // ---- figures of the chain, fixed once the parameters are read ----
-  real s21_mag, s21pd_mag, a_sat, rapp_p, u_t;
+  real s21_mag, s21pd_mag, knee_k, knee_q, a_peak, u_t;
 
-  // Rapp's compression of the LNA against the tone's amplitude a at IN (V), from the tone sweep into
-  // the LNA's RFOUT load with IN driven hard:
-  //   |V_out| = |A_v| a c(a),   c(a) = (1 + (a / A_sat)^(2p))^(-1/(2p)),
-  //   A_sat = A_1dB / (10^(p/10) - 1)^(1/(2p)), so that c(A_1dB) = -1 dB.
+  // The LNA's compression against the tone's amplitude a at IN (V), from the tone sweep into its
+  // RFOUT load with IN driven hard:
+  //   |V_out| = |A_v| a c(a),   c(a) = (1 + k a^2)^(-1/(2q)),   k = (10^(q/10) - 1) / A_1dB^2,
+  // so that c(A_1dB) = -1 dB. Small tones lose gain as k a^2 / (2q), a third-order term, so two tones
+  // beat into products of slope 3; q shapes the knee. With q < 1 the law's output peaks where
+  // k a_peak^2 = q / (1 - q), about the sweep's last amplitude, and would fall beyond it; there the
+  // output holds its peak.
   function automatic real compression(input real a);
-    return $pow(1.0 + $pow(a / a_sat, 2.0 * rapp_p), -1.0 / (2.0 * rapp_p));
+    if (a > a_peak) return $pow(1.0 + knee_k * a_peak * a_peak, -1.0 / (2.0 * knee_q)) * a_peak / a;
+    return $pow(1.0 + knee_k * a * a, -1.0 / (2.0 * knee_q));
   endfunction
 
   // The chain for a tone whose generator EMF has amplitude v_s: the amplitude at IN solves
   //   A_in = |H_in(c(A_in))| v_s,
   // by bisection between 0 (where the right side is larger) and a bound doubled from the
-  // small-signal |H_in| v_s until it exceeds the right side; the chain's gain is then |S21(c(A_in))|.
-  task automatic large_signal(input real v_s, output real s21_ls, a_out);
-    real s21r, s21i, avr, avi, hinr, hini, hthr, hthi, lo, hi, mid;
-    chain(0, 1.0, s21r, s21i, avr, avi, hinr, hini, hthr, hthi);
+  // small-signal |H_in| v_s until it exceeds the right side; the chain's gain is then S21(c(A_in)).
+  task automatic large_signal(input real v_s, output real s21_re, s21_im, a_out);
+    real avr, avi, hinr, hini, hthr, hthi, lo, hi, mid;
+    chain(0, 1.0, s21_re, s21_im, avr, avi, hinr, hini, hthr, hthi);
     lo = 0.0;
     hi = cabs(hinr, hini) * v_s;
     for (int k = 0; k < 60; k++) begin
-      chain(0, compression(hi), s21r, s21i, avr, avi, hinr, hini, hthr, hthi);
+      chain(0, compression(hi), s21_re, s21_im, avr, avi, hinr, hini, hthr, hthi);
       if (hi > cabs(hinr, hini) * v_s) break;
       hi = 2.0 * hi;
     end
     for (int k = 0; k < 80; k++) begin
       mid = 0.5 * (lo + hi);
-      chain(0, compression(mid), s21r, s21i, avr, avi, hinr, hini, hthr, hthi);
+      chain(0, compression(mid), s21_re, s21_im, avr, avi, hinr, hini, hthr, hthi);
       if (mid < cabs(hinr, hini) * v_s) lo = mid;
       else hi = mid;
     end
-    chain(0, compression(lo), s21r, s21i, avr, avi, hinr, hini, hthr, hthi);
-    s21_ls = cabs(s21r, s21i);
-    a_out = s21_ls / 2.0 * v_s;
+    chain(0, compression(lo), s21_re, s21_im, avr, avi, hinr, hini, hthr, hthi);
+    a_out = cabs(s21_re, s21_im) / 2.0 * v_s;
+  endtask
+
+  // Two tones of equal available power at port 1, 20 MHz apart about 2.45 GHz. Nothing in the chain
+  // holds memory over their spacing, so its output follows their beat point by point: over one beat
+  // period the generator's envelope is e(theta) = 2 V_s cos(theta), the chain's output at RFOUT
+  // b(theta) = S21(|e|) e / 2 (complex: the input's step-up turns as the LNA compresses), and b's
+  // coefficients at theta and 3 theta are each output tone and the third-order product beside it,
+  // delivered into RFOUT's 50 ohm.
+  localparam int BEAT_POINTS = 64;
+  task automatic two_tone(input real pin_dbm, output real tone_dbm, im3_dbm);
+    real v_s, theta, e, s21r, s21i, a_rfout, t1r, t1i, t3r, t3i;
+    v_s = $sqrt(8.0 * Z0 * $pow(10.0, (pin_dbm - 30.0) / 10.0));
+    t1r = 0.0;
+    t1i = 0.0;
+    t3r = 0.0;
+    t3i = 0.0;
+    for (int k = 0; k < BEAT_POINTS; k++) begin
+      theta = 2.0 * 3.14159265358979 * (k + 0.5) / BEAT_POINTS;
+      e = 2.0 * v_s * $cos(theta);
+      large_signal(e < 0.0 ? -e : e, s21r, s21i, a_rfout);
+      t1r = t1r + 0.5 * e * (s21r * $cos(theta) + s21i * $sin(theta)) / BEAT_POINTS;
+      t1i = t1i + 0.5 * e * (s21i * $cos(theta) - s21r * $sin(theta)) / BEAT_POINTS;
+      t3r = t3r + 0.5 * e * (s21r * $cos(3.0 * theta) + s21i * $sin(3.0 * theta)) / BEAT_POINTS;
+      t3i = t3i + 0.5 * e * (s21i * $cos(3.0 * theta) - s21r * $sin(3.0 * theta)) / BEAT_POINTS;
+    end
+    tone_dbm = 10.0 * $log10((t1r * t1r + t1i * t1i) / (2.0 * Z0)) + 30.0;
+    im3_dbm = 10.0 * $log10((t3r * t3r + t3i * t3i) / (2.0 * Z0)) + 30.0;
   endtask
 
   // ln I0(x), I0 the modified Bessel function of the first kind: its series for x < 20, the
@@ -318,7 +348,7 @@ module nipmatchlna_rnm (
   initial begin
     real s21r, s21i, avr, avi, hinr, hini, hthr, hthi, dr, di, t_board, l_a, f_net, f_die, ga;
     real ysr, ysi, g_th, s_noise;
-    real pr, pi_, qr, qi;
+    real pr, pi_, qr, ls_re, ls_im, ls_out;
     name_parameters;
     read_parameters;
     // V_th / V_s = 1 / (A + Z0 C),  Z_th = (B + Z0 D) / (A + Z0 C)
@@ -380,16 +410,17 @@ module nipmatchlna_rnm (
 
     // Compression: the generator's EMF V_s at which |S21| has fallen by 1 dB (bisection on log V_s
     // between 1 uV and 10 V), an available power V_s^2 / (8 Z0) at port 1.
-    rapp_p = p("lna_rapp_p");
-    if (rapp_p <= 0.0 || p("lna_a1db_mv") <= 0.0)
-      $fatal(1, "nipmatchlna_rnm: the compression law needs a positive lna_a1db_mv and lna_rapp_p");
-    a_sat = p("lna_a1db_mv") * 1e-3 / $pow($pow(10.0, rapp_p / 10.0) - 1.0, 1.0 / (2.0 * rapp_p));
+    knee_q = p("lna_knee_q");
+    if (knee_q <= 0.0 || p("lna_a1db_mv") <= 0.0)
+      $fatal(1, "nipmatchlna_rnm: the compression law needs a positive lna_a1db_mv and lna_knee_q");
+    knee_k = ($pow(10.0, knee_q / 10.0) - 1.0) / (p("lna_a1db_mv") * 1e-3) / (p("lna_a1db_mv") * 1e-3);
+    a_peak = knee_q < 1.0 ? $sqrt(knee_q / (1.0 - knee_q) / knee_k) : 1.0e300;
     pr = -6.0;
     pi_ = 1.0;
     for (int k = 0; k < 60; k++) begin
       qr = 0.5 * (pr + pi_);
-      large_signal($pow(10.0, qr), qi, dr);
-      if (db20(qi) > s21_db - 1.0) pr = qr;
+      large_signal($pow(10.0, qr), ls_re, ls_im, ls_out);
+      if (db20(cabs(ls_re, ls_im)) > s21_db - 1.0) pr = qr;
       else pi_ = qr;
     end
     ip1db_dbm = 10.0 * $log10($pow(10.0, 2.0 * pr) / (8.0 * Z0)) + 30.0;
@@ -405,7 +436,7 @@ module nipmatchlna_rnm (
   // ---- behaviour at the ports ----
   real a_out;     // tone amplitude at RFOUT, V
   always @* begin
-    real v_s, s21_ls;
+    real v_s, s21_re, s21_im;
     if (!ready) begin
       rfout_dbm = -300.0;
       a_out = 0.0;
@@ -416,8 +447,8 @@ module nipmatchlna_rnm (
     end else begin
       // V_s: the generator's EMF for rfin_dbm available from Z0
       v_s = $sqrt(8.0 * Z0 * $pow(10.0, (rfin_dbm - 30.0) / 10.0));
-      large_signal(v_s, s21_ls, a_out);
-      rfout_dbm = rfin_dbm + db20(s21_ls);
+      large_signal(v_s, s21_re, s21_im, a_out);
+      rfout_dbm = rfin_dbm + db20(cabs(s21_re, s21_im));
     end
   end
 

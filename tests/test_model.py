@@ -16,7 +16,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, os.path.dirname(__file__))
 
-from meas import MeasError, curves, post, rnm  # noqa: E402
+from meas import MeasError, curves, post, rnm, twotone  # noqa: E402
 from meas.waves import read_wrdata  # noqa: E402
 from test_meas_support import ngspice  # noqa: E402
 
@@ -141,13 +141,15 @@ def test_unphysical_noise_parameters_fail(sims, tmp_path, old, new):
     assert done.returncode != 0 and "noise parameters need" in done.stdout + done.stderr
 
 
-def pad3db_detector_step(rfin_dbm, scale=1.0, gain=0.5, a1db=0.1, p=1.0, temp_c=16.85):
+def pad3db_detector_step(rfin_dbm, scale=1.0, gain=0.5, a1db=0.1, q=1.0, temp_c=16.85):
     """The known case's step in closed form: unilateral, so A_in = |H_in| V_s with H_in = 0.7071 / 2, and
-    A_out = 10 A_in c(A_in)."""
+    A_out = 10 A_in c(A_in), held at its peak for q < 1."""
     v_s = math.sqrt(8 * 50 * 10 ** ((rfin_dbm - 30) / 10))
     a_in = v_s / (2 * math.sqrt(2))
-    a_sat = a1db / (10 ** (p / 10) - 1) ** (1 / (2 * p))
-    c = (1 + (a_in / a_sat) ** (2 * p)) ** (-1 / (2 * p))
+    k = (10 ** (q / 10) - 1) / a1db ** 2
+    if q < 1:
+        a_in = min(a_in, math.sqrt(q / (1 - q) / k))
+    c = (1 + k * a_in ** 2) ** (-1 / (2 * q))
     u_t = K_B * (temp_c + 273.15) / Q_E
     return float(rnm.det_law(10 * a_in * c, scale, gain, u_t))
 
@@ -183,6 +185,34 @@ def test_detector_step_of_a_large_tone(sims):
     step = float(c["det_rf"]["test_v"]) - 0.3
     assert step == pytest.approx(pad3db_detector_step(10), rel=1e-6)
     assert 0.5 * 1.9 / (K_B * 290 / Q_E) > 20
+
+
+def test_compression_holds_its_peak_past_the_knee(sims, tmp_path):
+    """With q = 0.5 the law's output peaks at 286 mV at the stage's input, which +5 dBm passes: +5 and
+    +10 dBm give one output and one step."""
+    params = edited(tmp_path, "model_pad3db.params", [("lna_knee_q = 1", "lna_knee_q = 0.5")])
+    at_5, at_10 = (modes(sims["modes"], params, f"+rfin={dbm}") for dbm in (5, 10))
+    assert float(at_10["det_rf"]["gain_db"]) == pytest.approx(float(at_5["det_rf"]["gain_db"]) - 5, abs=1e-6)
+    for case, dbm in ((at_5, 5), (at_10, 10)):
+        step = float(case["det_rf"]["test_v"]) - 0.3
+        assert step == pytest.approx(pad3db_detector_step(dbm, q=0.5), rel=1e-6)
+    assert pad3db_detector_step(0, q=0.5) < pad3db_detector_step(5, q=0.5)
+
+
+def test_two_tone_of_the_known_case(sims):
+    """The model's own two-tone at -40 and -30 dBm meets its slope-1 and slope-3 lines at the chain's
+    intercept in closed form, 1.889 dBm; each tone leaves with the small-signal S21."""
+    f = figures(sims["figures"], CASES / "model_pad3db.params")
+    levels = []
+    for dbm in (-40, -30):
+        tone, im3 = f[f"two_tone_m{-dbm}_tone_dbm"], f[f"two_tone_m{-dbm}_im3_dbm"]
+        assert tone == pytest.approx(dbm + f["s21_db"], abs=0.03)
+        levels.append((dbm, {"tone_low": tone, "tone_high": tone, "im3_low": im3, "im3_high": im3}))
+    found = twotone.intercept(levels)
+    assert found["iip3_dbm"] == pytest.approx(1.889, abs=0.02)
+    assert found["im3_slope"] == pytest.approx(3.0, abs=0.01)
+    # deep in compression the products rise more slowly than slope 3
+    assert f["two_tone_m10_im3_dbm"] - f["two_tone_m20_im3_dbm"] < 30
 
 
 @pytest.mark.parametrize("edits, says", [
@@ -451,28 +481,53 @@ def test_route_caps_refuses(tmp_path, text):
 
 # ---- compression ----
 
-def rapp_points(a1db, p, gain=1.4, amps=(0.01, 0.05, 0.08, 0.11, 0.14, 0.17, 0.2, 0.25, 0.3, 0.4)):
-    c = 10 ** (rnm.rapp_db(np.array(amps), a1db, p) / 20)
+def knee_points(a1db, q, gain=1.4, amps=(0.01, 0.05, 0.08, 0.11, 0.14, 0.17, 0.2, 0.25, 0.3, 0.4)):
+    c = 10 ** (rnm.knee_db(np.array(amps), a1db, q) / 20)
     return [(a, gain * a * k) for a, k in zip(amps, c)]
 
 
-@pytest.mark.parametrize("a1db, p", [(0.12, 1.1), (0.24, 1.1), (0.12, 2.5)])
-def test_compression_of_a_rapp_stage(a1db, p):
-    comp = rnm.compression(rapp_points(a1db, p))
-    assert comp["a1db"] == pytest.approx(a1db, rel=0.01)
-    assert comp["p"] == pytest.approx(p, rel=0.03)
-    assert comp["gain"] == pytest.approx(1.4, rel=1e-3)
+def test_knee_law_known_values():
+    assert rnm.knee_db(0.12, 0.12, 0.6) == pytest.approx(-1.0)
+    # small tones: c = 1 - (10^(q/10) - 1) / (2q) (a / a1db)^2, in dB
+    assert rnm.knee_db(0.001, 0.1, 1.0) == pytest.approx(20 * math.log10(1 - 0.12946 * 1e-4), rel=1e-3)
+
+
+@pytest.mark.parametrize("a1db, q", [(0.12, 0.6), (0.24, 0.6), (0.12, 1.5)])
+def test_compression_of_a_known_stage(a1db, q):
+    comp = rnm.compression(knee_points(a1db, q))
+    assert comp["a1db"] == pytest.approx(a1db, rel=0.002)
+    assert comp["q"] == pytest.approx(q, rel=0.01)
+    assert comp["gain"] == pytest.approx(1.4, rel=1e-4)
+    assert comp["fit_err_db"] < 0.005
+    # the sweep's own crossing, against the gain of its smallest point
+    assert rnm.one_db_point(knee_points(a1db, q))["a1db"] == pytest.approx(a1db, rel=0.02)
+
+
+def test_compression_refuses_a_sweep_it_cannot_follow():
+    """A point 0.3 dB off the law is missed by more than 0.1 dB; Rapp's hard knee (p = 2.5) drives q to
+    the end of its range."""
+    points = knee_points(0.12, 0.6)
+    points[5] = (points[5][0], points[5][1] * 10 ** (0.3 / 20))
+    with pytest.raises(MeasError, match="misses a point"):
+        rnm.compression(points)
+    amps = np.array((0.01, 0.05, 0.08, 0.11, 0.14, 0.17, 0.2, 0.25, 0.3, 0.4))
+    a_sat = 0.12 / (10 ** 0.25 - 1) ** (1 / 5)
+    c = (1 + (amps / a_sat) ** 5) ** (-1 / 5)
+    with pytest.raises(MeasError, match="end of its range"):
+        rnm.compression([(a, 1.4 * a * k) for a, k in zip(amps, c)])
 
 
 def test_compression_bad_sweeps():
     with pytest.raises(MeasError):
-        rnm.compression(rapp_points(2.0, 1.0))                        # never 1 dB down
+        rnm.compression(knee_points(2.0, 1.0))                        # never 1 dB down
     with pytest.raises(MeasError):
-        rnm.compression(rapp_points(0.12, 1.0)[::-1])                 # amplitudes falling
+        rnm.compression(knee_points(0.12, 1.0)[::-1])                 # amplitudes falling
     with pytest.raises(MeasError):
-        rnm.compression(rapp_points(0.12, 1.0)[:2])                   # too few
+        rnm.compression(knee_points(0.12, 1.0)[:2])                   # too few
     with pytest.raises(MeasError):
-        rnm.compression(rapp_points(0.004, 1.0))                      # compressed from the start
+        rnm.compression(knee_points(0.004, 1.0))                      # compressed from the start
+    with pytest.raises(MeasError, match="end of its range"):
+        rnm.compression(knee_points(0.12, 20.0))                      # a knee past the fit's range
 
 
 def tone_file(path, a_in, a_out, grow=0.0, t_end=9e-9):
@@ -827,3 +882,72 @@ def test_bench_post_figures_and_failures(tmp_path, monkeypatch):
     script.write_text("import sys\nsys.exit(2)\n")
     with pytest.raises(bench.BenchError):
         bench.run_post(f"{sys.executable} {script}", tmp_path)
+
+
+# ---- the bench's two-tone side ----
+
+def test_model_two_tone_figures_and_a_missing_level():
+    bench = model_bench()
+    figures = {f"two_tone_m{-dbm}_{kind}_dbm": dbm + (12.0 if kind == "tone" else 3 * dbm + 14.0)
+               for dbm in bench.TWO_TONE_DBM for kind in ("tone", "im3")}
+    levels = bench.model_two_tone(figures)
+    assert levels[-40] == {"tone_low": -28.0, "tone_high": -28.0, "im3_low": -146.0, "im3_high": -146.0}
+    del figures["two_tone_m30_im3_dbm"]
+    with pytest.raises(bench.BenchError, match="-30 dBm"):
+        bench.model_two_tone(figures)
+
+
+def thevenin_files(folder, lines, equivalent, centre=(1.0, 1.0)):
+    rows = [f"{f:e} {a.real:e} {a.imag:e} {b.real:e} {b.imag:e}"
+            for f, a, b in zip((2.42e9, 2.44e9, 2.46e9, 2.48e9), lines, equivalent)]
+    (folder / "thevenin.txt").write_text("frequency lines lines equivalent equivalent\n" + "\n".join(rows) + "\n")
+    a, b = centre
+    (folder / "thevenin_centre.txt").write_text("frequency lines lines equivalent equivalent\n"
+                                                f"2.45e9 {a.real:e} {a.imag:e} {b.real:e} {b.imag:e}\n")
+
+
+def test_thevenin_error_known_ratios(tmp_path):
+    """The equivalent 1 dB high at 2.42 GHz and 2 degrees ahead at 2.48 GHz, about a centre that is
+    turned by 55 degrees."""
+    bench = model_bench()
+    turn = np.exp(1j * np.radians(55))
+    lines = [complex(0.8, 0.1)] * 4
+    equivalent = [lines[0] * turn * 10 ** (1 / 20), lines[1] * turn, lines[2] * turn,
+                  lines[3] * turn * np.exp(1j * np.radians(2))]
+    thevenin_files(tmp_path, lines, equivalent, (complex(0.8, 0.1), complex(0.8, 0.1) * turn))
+    errors, spread = bench.thevenin_error(tmp_path)
+    assert errors == pytest.approx({2420: 1.0, 2440: 0.0, 2460: 0.0, 2480: 0.0}, abs=1e-5)
+    assert spread == pytest.approx(2.0, abs=1e-4)
+
+
+def test_thevenin_error_refuses_missing_points(tmp_path):
+    bench = model_bench()
+    thevenin_files(tmp_path, [complex(1, 0)] * 4, [complex(1, 0)] * 4)
+    text = (tmp_path / "thevenin.txt").read_text().splitlines()
+    (tmp_path / "thevenin.txt").write_text("\n".join(text[:3]) + "\n")
+    with pytest.raises(MeasError):
+        bench.thevenin_error(tmp_path)
+    thevenin_files(tmp_path, [complex(1, 0)] * 4, [complex(1, 0)] * 4)
+    (tmp_path / "thevenin_centre.txt").unlink()
+    with pytest.raises(MeasError, match="missing"):
+        bench.thevenin_error(tmp_path)
+
+
+def test_transistor_two_tone_refuses_a_missing_run(tmp_path):
+    bench = model_bench()
+    with pytest.raises(MeasError, match="missing"):
+        bench.transistor_two_tone(tmp_path)
+
+
+def test_two_tone_table_reads_back_for_the_plot(tmp_path):
+    bench = model_bench()
+    transistors = {dbm: {"tone_low": dbm + 12.0, "tone_high": dbm + 11.9, "im3_low": 3 * dbm + 33.0,
+                         "im3_high": 3 * dbm + 33.5} for dbm in bench.TWO_TONE_DBM}
+    model = {dbm: {"tone_low": dbm + 12.1, "tone_high": dbm + 12.1, "im3_low": 3 * dbm + 32.0,
+                   "im3_high": 3 * dbm + 32.0} for dbm in bench.TWO_TONE_DBM}
+    path = tmp_path / "twotone.txt"
+    path.write_text(bench.two_tone_table(transistors, model, "tt"))
+    cols = curves.read_two_tone(path)
+    assert list(cols["pin_dbm"]) == sorted(bench.TWO_TONE_DBM)
+    k = list(cols["pin_dbm"]).index(-40)
+    assert (cols["tone_low_dbm"][k], cols["im3_high_dbm"][k], cols["model_im3_dbm"][k]) == (-28.0, -86.5, -88.0)

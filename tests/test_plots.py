@@ -11,7 +11,8 @@ sys.path.insert(0, os.path.dirname(__file__))
 from test_meas_support import CASES, ROOT  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
-PNGS = ["s_params.png", "networks.png", "noise_figure.png", "stability.png", "detector.png", "startup.png"]
+PNGS = ["s_params.png", "networks.png", "noise_figure.png", "stability.png", "detector.png", "two_tone.png",
+        "startup.png"]
 
 
 def plots(run, out):
@@ -85,3 +86,40 @@ def test_detector_file_garbled_fails(tmp_path, text):
     res = plots(run, tmp_path / "img")
     assert res.returncode == 1
     assert "detector.png not made" in res.stderr and "detector_step.txt" in res.stderr
+
+
+def two_tone_run(tmp_path, text=None):
+    """A run folder holding only the model_twotone bench: tests/cases/two_tone.txt at every corner, or
+    `text` in its place at slow_hot."""
+    run = tmp_path / "run"
+    for c in CORNERS:
+        d = run / "spec" / "model_twotone" / c
+        d.mkdir(parents=True)
+        shutil.copy(CASES / "cells_sample.spice", d / "cells.spice")
+        if text is not None and c == "slow_hot":
+            (d / "twotone.txt").write_text(text)
+        else:
+            shutil.copy(CASES / "two_tone.txt", d / "twotone.txt")
+    return run
+
+
+def test_two_tone_plot_from_the_bench_file(tmp_path):
+    out = tmp_path / "img"
+    res = plots(two_tone_run(tmp_path), out)
+    assert res.returncode == 1  # the other benches are not in this run
+    png = out / "two_tone.png"
+    assert png.exists() and 1000 < png.stat().st_size < 100_000
+    line = [k for k in (out / "plots.txt").read_text().splitlines() if k.startswith("two_tone.png:")]
+    assert line == ["two_tone.png: " + " ".join(f"spec/model_twotone/{c}/twotone.txt" for c in CORNERS)]
+
+
+@pytest.mark.parametrize("text, says", [
+    ("# pin_dbm tone_low_dbm tone_high_dbm im3_low_dbm im3_high_dbm model_tone_dbm model_im3_dbm\n"
+     "-40 -27.6 -27.6 -93.4 -93.4 -27.6 -93.5\n-30 -17.7 -17.8 -63.x -63.3 -17.7 -63.6\n", "garbled"),
+    ("# pin_dbm tone_low_dbm tone_high_dbm im3_low_dbm im3_high_dbm model_tone_dbm model_im3_dbm\n"
+     "-40 -27.6 -27.6 -93.4 -93.4 -27.6 -93.5\n-20 -9.0 -9.0 -34.2 -34.2 -8.9 -34.8\n", "no point at"),
+])
+def test_two_tone_file_garbled_or_short_fails(tmp_path, text, says):
+    res = plots(two_tone_run(tmp_path, text), tmp_path / "img")
+    assert res.returncode == 1
+    assert "two_tone.png not made" in res.stderr and says in res.stderr

@@ -10,6 +10,8 @@ run's deck, log and data files). Writes into --out:
     noise_figure.png noise figure with the network, 2.2 to 2.7 GHz (bench noise)
     stability.png    Edwards-Sinsky mu of the die alone, 0.1 to 20 GHz (bench sparam)
     detector.png     the detector's step against input power (bench model, detector_step.txt)
+    two_tone.png     each output tone and third-order product against the power of each tone, the
+                     transistors beside the model, with the lines of slope 1 and 3 (bench model_twotone)
     startup.png      the die's supply current after power-down release and supply ramps (bench startup)
     plots.txt        which run folder and which files each PNG came from
 at the corners of the specification, with the limits of its rows, both read from the locked limits
@@ -37,7 +39,7 @@ import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 from PIL import Image  # noqa: E402  (comes with matplotlib)
 
-from meas import MeasError, curves, noise, sparam  # noqa: E402
+from meas import MeasError, curves, noise, sparam, twotone  # noqa: E402
 from meas.post import BAND, F_RF, WIDE  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "nipmatchlna.limits.toml"
@@ -50,6 +52,7 @@ NETWORK_SPAN = (1.5e9, 8e9)  # Hz, the two networks' plot
 REJECTION_AT = (2.0e9, 2.9e9)
 NOISE_SPAN = (2.2e9, 2.7e9)  # Hz, the noise bench's sweeps
 DETECTOR_PIN_DBM = -25.0     # the specification's tone for the detector step
+INTERCEPT_DBM = (-40.0, -30.0)  # the two-tone's levels that the intercept is taken from
 # the startup bench's cases (benches/startup.cir), by the names its post command gives them
 CASE_TITLES = {"pd": "pd: PD released", "ramp1": "ramp1: VDD in 1 us", "ramp10": "ramp10: VDD in 10 us"}
 LIMIT_STYLE = {"color": "tab:purple", "lw": 2.0}
@@ -340,6 +343,46 @@ def plot_detector(run, corners, rows, out):
     return save(fig, out, "detector.png"), files
 
 
+def plot_two_tone(run, corners, rows, out):
+    data, found = {}, {}
+    for c in corners:
+        cols = curves.read_two_tone(run.dir("model_twotone", c) / "twotone.txt")
+        pins = list(cols["pin_dbm"])
+        if any(level not in pins for level in INTERCEPT_DBM):
+            raise PlotError(f"{run.dir('model_twotone', c) / 'twotone.txt'}: no point at {INTERCEPT_DBM} dBm")
+        levels = [(level, {name: cols[f"{name}_dbm"][pins.index(level)]
+                           for name in ("tone_low", "tone_high", "im3_low", "im3_high")}) for level in INTERCEPT_DBM]
+        data[c], found[c] = cols, twotone.intercept(levels)
+    fig = figure("Two tones at 2.44 and 2.46 GHz: output tone and third-order product",
+                 f"run {run.name}, bench model_twotone (twotone.txt); {same_source(run, 'model_twotone', corners)}. "
+                 "Circles the tones and squares the products of the transistors, the worse side; dashed: the model; "
+                 "thin: the lines of slope 1 and 3 "
+                 f"through {INTERCEPT_DBM[0]:g} and {INTERCEPT_DBM[1]:g} dBm, meeting at the input intercept.")
+    ax = fig.add_axes([0.1, 0.21, 0.87, 0.70])
+    for c in corners:
+        cols, side = data[c], found[c]["side"]
+        colour = COLOURS.get(c)
+        iip3 = found[c]["iip3_dbm"]
+        pins = cols["pin_dbm"]
+        gain = np.mean([cols[f"tone_{side}_dbm"][list(pins).index(level)] - level for level in INTERCEPT_DBM])
+        ax.plot(pins, cols[f"tone_{side}_dbm"], ls="none", marker="o", ms=3.5, color=colour,
+                label=f"{c}: IIP3 {iip3:.1f} dBm")
+        ax.plot(pins, cols[f"im3_{side}_dbm"], ls="none", marker="s", ms=3.5, color=colour)
+        ax.plot(pins, cols["model_tone_dbm"], ls="--", lw=0.9, color=colour)
+        ax.plot(pins, cols["model_im3_dbm"], ls="--", lw=0.9, color=colour)
+        span = np.array([pins[0], iip3])
+        ax.plot(span, span + gain, lw=0.5, color=colour)
+        ax.plot(span, 3 * (span - iip3) + iip3 + gain, lw=0.5, color=colour)
+        ax.plot([iip3], [iip3 + gain], marker="x", ms=6, color=colour)
+    ax.set_xlabel("power of each tone at port 1 (dBm)", fontsize=8)
+    ax.set_ylabel("power into RFOUT's 50 ohm (dBm)", fontsize=8)
+    ax.tick_params(labelsize=8)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, loc="upper left")
+    files = [run.dir("model_twotone", c) / "twotone.txt" for c in corners]
+    return save(fig, out, "two_tone.png"), files
+
+
 def plot_startup(run, corners, rows, out):
     settle_max = limit(rows, "startup", "max")
     files = []
@@ -393,7 +436,7 @@ def plot_startup(run, corners, rows, out):
 
 PLOTS = [("s_params.png", plot_s_params), ("networks.png", plot_networks), ("noise_figure.png", plot_noise),
          ("stability.png", plot_mu),
-         ("detector.png", plot_detector), ("startup.png", plot_startup)]
+         ("detector.png", plot_detector), ("two_tone.png", plot_two_tone), ("startup.png", plot_startup)]
 
 
 def rel(path):

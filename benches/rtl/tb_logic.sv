@@ -134,7 +134,7 @@ module tb_logic;
       end
     endcase
     // the RF path works in every state: small-signal gain as the model states it, at a tone 40 dB
-    // below the input 1 dB point, where the compression is a few 1e-5 dB (0.01 dB allowed)
+    // below the input 1 dB point, where the compression is about 1e-4 dB (0.01 dB allowed)
     tone(ip1db_dbm - 40.0);
     idle_gain = rfout_dbm - rfin_dbm;
     expect_true(idle_gain - s21_db < 0.01 && s21_db - idle_gain < 0.01 && s21_db > 0.0,

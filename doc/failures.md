@@ -377,3 +377,15 @@ simulations (ngspice, the kit's models) at the corner named.
     upward. A pad line sized for its real slope parameter halved the sag, but cost 0.45 dB of the
     thin rejection at 2.9 GHz. Fix: none. The pad line keeps the formula's impedance, the tests hold
     the prototype in the specification's band, and the trade table is computed on the lines.
+
+## The third-order intercept
+
+72. **The model's products did not rise with slope 3.** Symptom: the model's own two-tone at tt put
+    its products 3.26 times as steep as its input between -40 and -30 dBm a tone, and its input
+    intercept at -5.81 dBm against the transistors' -7.15 dBm. Cause: Rapp's law, fitted to the
+    LNA's tone sweep with p = 1.14, loses gain as a^(2p); it has no a^2 term, so it has no third-order
+    intercept at small tones at all. Fix: a law that loses gain as a^2 with the knee in its outer
+    exponent, c = (1 + (10^(q/10) - 1) (a / A_1dB)^2)^(-1/(2q)), fitted with A_1dB to every point down
+    to -6 dB. At tt it follows the sweep within 0.013 dB where Rapp's missed by 0.054 dB, and the
+    model's intercept came to -7.04 dBm. Its output peaks near the sweep's last amplitude (q < 1) and
+    is held there beyond.

@@ -25,10 +25,19 @@ code.
   through the LNA's chain matrix, |(y11 + Y_s)/y21|^2. Their sum over the source's 4 k T0 Re Y_th is
   the die's noise factor (die_nf_db), and Friis gives the whole: F = F_net + (F_die - 1) L_a. A
   changed network changes Y_th and L_a, and the same equations give its noise figure.
-- Compression. The LNA's gain follows a Rapp law in the tone's amplitude at IN, fitted to a tone
-  sweep of the LNA into its RFOUT load; y12 returns the compressed gain to the input, so the input
-  step-up rises as the LNA compresses. The amplitude at IN solves A_in = |H_in(c(A_in))| V_s
-  (bisection), and the input 1 dB point is found by bisection on V_s.
+- Compression. The LNA's gain falls with the tone's amplitude a at IN as
+  c(a) = (1 + (10^(q/10) - 1) (a/A_1dB)^2)^(-1/(2q)), with A_1dB and q fitted to a tone sweep of the
+  LNA into its RFOUT load. Small tones lose gain as a^2, a third-order term, and q shapes the knee;
+  past its peak, near the sweep's last amplitude, the law's output is held. y12 returns the
+  compressed gain to the input, so the input step-up rises as the LNA compresses. The amplitude at
+  IN solves A_in = |H_in(c(A_in))| V_s (bisection), and the input 1 dB point is found by bisection
+  on V_s.
+- Two tones. Nothing in the chain holds memory over 20 MHz, so two tones of equal power follow
+  their beat point by point: over one beat period the generator's envelope 2 V_s cos(theta) meets
+  the large-signal chain, and the output's Fourier coefficients at theta and 3 theta are each tone
+  and the third-order product beside it (64 points a period, S21 complex, so that the input's
+  step-up turns as the LNA compresses). The testbench runs it at -50 to -10 dBm a tone, and the
+  bench takes the input intercept from -40 and -30 dBm by the same code as the transistors'.
 - Detector. step(A) = s U_T ln I0(g A / U_T), A the amplitude at RFOUT, s and g fitted to a sweep of
   the detector alone. In DET_ZERO the shunt on the follower's gate leaves it a share of the tone, so
   the zero moves with the tone by the same law with a gain of its own, s U_T ln I0(g_z A / U_T),
@@ -53,7 +62,7 @@ folder (meas/rnm.py); no parameter is taken from the chain's own S21 or from a d
 | lna_y.., lnapd_y.. | the LNA's two-port on the bias block, normal and power-down, a source on each port in turn (blocks.cir) |
 | det_g_ms, det_b_ms | the detector's input, off (blocks.cir) |
 | lna_fmin, lna_rn_ohm, lna_gopt_ms, lna_bopt_ms | five .noise runs of the LNA on its bias block, IN across a noiseless source admittance (20, 5, 20 + j20, 20 - j20, 2.5 - j8 mS) fed by a current source, OUT on a noiseless 50 ohm (blocks.cir); meas/rnm.py's noise_parameters fits the chain form's S_v, S_i and correlation to them, each run within 0.1% of the fit |
-| lna_a1db_mv, lna_rapp_p | ten 9 ns tone runs of the LNA into its RFOUT load (tone.cir) |
+| lna_a1db_mv, lna_knee_q | ten 9 ns tone runs of the LNA into its RFOUT load (tone.cir), the law fitted within 0.1 dB of every point down to -6 dB |
 | det_law_scale, det_law_gain, det_zero_gain | two 360 ns runs of the detector alone, eight amplitudes each, in DET_RF and in DET_ZERO (detector.cir) |
 | det_zero_v, vmon_v, idd_normal_ua, det_on_ua | the die top in each state, transients (supply.cir) |
 | idd_pd_ua | the die top under PD with the controller's gate netlist (`make gates`, build/gates/test_ctrl.spice) in the kit's standard cells, both included, a 3 us transient (pdown.cir) |
@@ -75,6 +84,18 @@ same parameters with that network's ABCD, and runs the model on it a second time
 s21_multipole_db, s21_multipole_transistors_db and s21_multipole_error_db (the project row
 model_multipole_agreement, at most 0.05 dB). Only the network changes between the two model runs, so
 the model's equations need nothing for the multi-pole beyond its ABCD.
+
+The bench model_twotone (`python3 benches/model.py --twotone`) runs the same decks and, as its
+transistor side, the whole die under two tones at 2.44 and 2.46 GHz through the network's Thevenin
+equivalent (chain_twotone.cir, one 60 ns run at a 5 ps step a level, -50 to -10 dBm a tone). The
+measurement (meas/twotone.py) resamples the beat period after 10 ns onto a uniform grid and takes an
+FFT with a rectangular window: the tones and the products at 2.42 and 2.48 GHz fall on its bins.
+The input intercept comes from -40 and -30 dBm, where lines of slope 1 and 3 through both levels
+meet (the mean of P_in + (P_tone - P_im3)/2), on each side, the worse kept; both slopes are printed
+and must lie within 10% of 1 and 3. The model's own two-tone goes through the same code. The bench
+prints iip3_transistors_dbm (own row iip3, at least -10 dBm), iip3_dbm, iip3_error_db (own row
+model_iip3, at most 0.3 dB), the slopes, and the equivalent's error at the pad against the lines at
+2.42 to 2.48 GHz, from two copies of the die in one AC run (chain_thevenin.cir).
 
 The bench model_detector (`python3 benches/model.py --detector`) runs the same decks of
 benches/model/ and, in place of the chain, the detector bench's own deck and post (benches/detector.cir,
