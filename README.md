@@ -50,11 +50,11 @@ between blocks (the die top's estimates, sized from a floorplan sketch in ip/nip
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of main at commit ed7163d
-with an empty HOME (2026-12-25, started 02:06:45 UTC, 1669 s wall time on 8 cores; the run prints it
+Every figure below comes from one whole run of `.ci/run` on a clean clone of main at commit b16e5bc
+with an empty HOME (2026-12-25, started 06:26:10 UTC, 1562 s wall time on 8 cores; the run prints it
 on its last line). `signoff run signoff/nipmatchlna.toml` ended **SIGNOFF OPEN**, at the four locked
-corners: 46 of its 49 rows met, its twelve planted faults caught, its locked rows and generated
-files as committed. The RFIN, RFOUT and TEST pads' ESD peaks miss their 10 V rows and stand in signoff/pending
+corners: 48 of its 51 rows met, its twelve planted faults caught, its generated files as
+committed. The RFIN, RFOUT and TEST pads' ESD peaks miss their 10 V rows and stand in signoff/pending
 with their best figure (doc/datasheet.md, section ESD). The lna, bias, rfpad, clamp and detector are
 their extracted layouts (Magic's extraction, capacitance only, with each device's parallel fingers
 merged for simulation); the testmux, the power-on reset, the controller's supply switch and the routes
@@ -91,11 +91,13 @@ The worst corner is named. doc/datasheet.md gives every corner's figures.
 | detector's follower gate under 1 A into RFOUT (own row) | <= 4 V | 2.20 V (slow_cold) | 1.66 to 2.20 | met, drawn core extracted |
 | model S21 against the transistors | <= 0.5 dB | 0.0043 dB (slow_cold) | 0.0017 to 0.0043 | met, model from the extracted blocks |
 | model S21 against the transistors, tight (own row) | <= 0.05 dB | 0.0043 dB (slow_cold) | 0.0017 to 0.0043 | met, model from the extracted blocks |
-| model IP1dB against the whole die's (own row) | <= 0.3 dB | 0.173 dB (slow_hot) | 0.150 to 0.173 | met, model from the extracted blocks |
+| model IP1dB against the whole die's (own row) | <= 0.3 dB | 0.161 dB (tt) | 0.098 to 0.161 | met, model from the extracted blocks |
 | model NF against the noise bench's (own row) | <= 0.2 dB | 0.0009 dB (slow_hot) | 0.0005 to 0.0009 | met, model from the extracted blocks |
-| model detector step against the detector bench's (own row) | <= 5% | 3.34% (slow_cold) | 2.23 to 3.34 | met, model from the extracted blocks |
+| model detector step against the detector bench's (own row) | <= 5% | 2.79% (slow_cold) | 1.51 to 2.79 | met, model from the extracted blocks |
+| input third-order intercept, whole die through the network's Thevenin equivalent (own row) | >= -10 dBm | -9.08 dBm (slow_cold) | -9.08 to -5.82 | met, drawn core extracted |
+| model IIP3 against the whole die's (own row) | <= 0.3 dB | 0.205 dB (slow_hot) | 0.008 to 0.205 | met, model from the extracted blocks |
 | model's own S21 (own row) | >= 10 dB | 11.51 dB (slow_hot) | 11.51 to 12.40 | met, model from the extracted blocks |
-| IP1dB (model, own row, gating) | >= -20 dBm | -18.11 dBm (slow_cold) | -18.11 to -15.17 | met, model from the extracted blocks |
+| IP1dB (model, own row, gating) | >= -20 dBm | -18.17 dBm (slow_cold) | -18.17 to -15.18 | met, model from the extracted blocks |
 | logic bench around the model: failed checks | 0 | 0 of 1468 | | met (RTL and model) |
 | controller's reset test in Icarus: unknown outputs | 0 | 0 | | met (RTL) |
 | flow: violations after detailed routing | 0 | 0 | | met (stock OpenROAD flow) |
@@ -184,10 +186,11 @@ to 12 GHz), noise, power, pdown, detector, top (the whole circuit with the contr
 d_cosim, a 30 ns tone run), modes (the controller through its states), powerup (with a VDDD dip and
 a PD release), pd_release (PD falling to the controller's reset released, its rail carrying the
 flow's fillers and cells), startup and esd (1 A into each pad, both polarities, with the current in
-each of the test mux's pass gates and the peaks of the nodes behind each pad). Four command benches: model and
-model_detector (benches/model.py: block simulations at the corner feed the real-number model, which
-is held to the transistors' S21, NF, IP1dB and detector step; doc/model.md), logic (the controller's
-reset test, and its self-checking bench around the model, in Icarus) and flow (flow/run.sh: the
+each of the test mux's pass gates and the peaks of the nodes behind each pad). Five command benches:
+model, model_detector and model_twotone (benches/model.py: block simulations at the corner feed the
+real-number model, which is held to the transistors' S21, NF, IP1dB, detector step and input
+third-order intercept, the last from the whole die's two-tone at a 5 ps step; doc/model.md), logic
+(the controller's reset test, and its self-checking bench around the model, in Icarus) and flow (flow/run.sh: the
 controller through the kit's stock OpenROAD flow, timed at the slow and fast corners, with the flow's
 own DRC; doc/flow.md). They feed signals through real source impedances with real edges and load
 each block with its next stage. The sparam and noise decks take the network under test from a
@@ -195,8 +198,8 @@ parameter (`multipole`, 0 for the one-pole): signoff sets it to 1 for the multi-
 sim signoff/nipmatchlna.toml sparam --corner tt --at multipole=1`), and each deck prints the pole
 count that its network carries, which a row holds to the network the row names. The model bench also
 runs the chain behind the multi-pole network and the model on that network's ABCD.
-The long transient benches (detector, modes, powerup) drive RFIN through the board network's exact
-Thevenin equivalent at 2.45 GHz (board/match.cir), since ngspice's lossy-line convolution grows with the
+The long transient benches (detector, modes, powerup, the two-tone) drive RFIN through the board
+network's exact Thevenin equivalent at 2.45 GHz (board/match.cir), since ngspice's lossy-line convolution grows with the
 square of a run's length; the AC benches and top keep the lines. Row decks read nets and sources only
 (an extracted block's devices are renumbered); the device prints are in the look-only decks of
 benches/look, run on the schematic by `make look` (configs/look.toml, outside signoff/).
@@ -239,11 +242,18 @@ stderr, on any missing, empty, truncated, garbled or non-finite input.
   inrush peak.
 - modes: each window's TEST reading held to its state; an undriven pad must decay with the probe's
   own time constant.
+- two-tone: the tones and both third-order products by an FFT with a rectangular window over one
+  beat period, resampled onto a uniform grid; the input intercept where lines of slope 1 and 3
+  through two levels 10 dB apart meet, each side's, the worse kept, its slopes held within 10% of 1
+  and 3.
 
 `make test` runs known-answer tests on real ngspice runs of the decks in `tests/cases/` (a 100 ohm load
 gives S11 = 1/3, a matched 3 dB pad gives S21 = -3 dB and NF = 3.01 dB at 290 K, swapped ports and a
-sign slip fail, worst-of-band in both orders), the network script's tests (the specification's Z1, x1
-and K01; a matched quarter-wave board line loses 0.11 dB in ngspice; a drawn block without its
+sign slip fail, worst-of-band in both orders, a cubic v - v^3/30 gives its input intercept of
+26.02 dBm within 0.2 dB from two tones, swapped tones, a missing tone and a coarse time step fail,
+the worse side of unequal products in both orders), the model's own known cases (its two-tone
+behind a matched 3 dB pad meets the intercept in closed form), the network script's tests (the
+specification's Z1, x1 and K01; a matched quarter-wave board line loses 0.11 dB in ngspice; a drawn block without its
 extraction stops it; the via's inductance; the Chebyshev g values of 0.1 and 0.5 dB ripple for one to
 three poles; the lossless multi-pole network against its prototype in band; an even order or one
 above five refused), the rule script's tests (small layouts just inside and just past each rule),

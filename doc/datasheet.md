@@ -5,10 +5,10 @@
 Status: every figure here comes from simulation; no silicon exists. Only a sign-off run whose last
 line is `SIGNOFF PASS` is signed off, and the whole IP is not: its run ends `SIGNOFF OPEN`, with the
 three pads' ESD peaks over their 10 V rows (section ESD). The figures come from one whole run of
-`.ci/run` on a clean clone of main at commit ed7163d with an empty HOME (2026-12-25, started
-02:06:45 UTC, 1669 s wall time on 8 cores), which ran `make test` and `signoff run` on
+`.ci/run` on a clean clone of main at commit b16e5bc with an empty HOME (2026-12-25, started
+06:26:10 UTC, 1562 s wall time on 8 cores), which ran `make test` and `signoff run` on
 signoff/nipmatchlna.toml and on each drawn block's configuration (called "the run" below). Each drawn
-block's configuration ended `SIGNOFF PASS`; signoff/nipmatchlna.toml ended `SIGNOFF OPEN`, 46 of its 49
+block's configuration ended `SIGNOFF PASS`; signoff/nipmatchlna.toml ended `SIGNOFF OPEN`, 48 of its 51
 rows met and the three pad rows missed, each listed in signoff/pending. This datasheet was written
 afterwards from the run's folder.
 
@@ -175,8 +175,10 @@ is the specification's, or the project's own row where marked.
 | power-down isolation | S21 at 2.45 GHz with PD high | -25.17 (tt) | -25.17 | -24.35 (fast_hot) | dB | | model |
 | noise figure | 2.45 GHz, the lines' noise added | 2.34 (slow_cold) | 2.70 | 3.29 (fast_hot) | dB | at most 5 dB | extracted |
 | tone gain, whole circuit | 2.45 GHz, controller in NORMAL, 30 ns transient | 11.44 (slow_hot) | 12.35 | 12.35 (tt) | dB | at least 10 dB | extracted, controller RTL |
-| input 1 dB compression point | at port 1 | -18.11 (slow_cold) | -16.39 | -15.17 (fast_hot) | dBm | at least -20 dBm (own row; a stretch row of the lock) | model |
+| input 1 dB compression point | at port 1 | -18.17 (slow_cold) | -16.40 | -15.18 (fast_hot) | dBm | at least -20 dBm (own row; a stretch row of the lock) | model |
 | input 1 dB compression point | at port 1, whole die through the network's Thevenin equivalent (model bench) | -18.27 (slow_cold) | -16.56 | -15.32 (fast_hot) | dBm | | extracted |
+| input third-order intercept | at port 1, tones at 2.44 and 2.46 GHz, from -40 and -30 dBm a tone, the worse side, whole die through the network's Thevenin equivalent | -9.08 (slow_cold) | -7.16 | -5.82 (fast_hot) | dBm | at least -10 dBm (own row) | extracted |
+| input third-order intercept | the same, the model's own two-tone | -8.95 (slow_cold) | -7.04 | -5.83 (fast_hot) | dBm | within 0.3 dB of the whole die's (own row) | model |
 | supply current, normal mode | VDD, VDDD and the host reference (model bench's supply deck) | 4.59 (slow_cold) | 5.53 | 6.30 (fast_hot) | mA | | extracted |
 | supply power, normal mode | VDD and VDDD, from a transient; at tt only | | 6.63 | | mW | at most 10 mW | extracted |
 | power-down current | VDD, VDDD and the host reference, ESD included; at fast_hot only | | | 0.365 (fast_hot) | uA | at most 2 uA | extracted, the controller's routed netlist |
@@ -232,16 +234,46 @@ The controller (row logic_bench: 1468 checks of the controller around the model,
 logic_reset: no unknown output after reset) and its flow (no routing violation, no violation of the
 flow's own DRC, setup slack 18.45 ns, hold slack 0.176 ns) run once, with no corner.
 
+### Third-order intercept
+
+Two tones of equal power at 2.44 and 2.46 GHz meet the whole die through the one-pole network's
+Thevenin equivalent at 2.45 GHz, the same equivalent as the detector bench's (bench model_twotone: one
+60 ns transient at a 5 ps step for each level from -50 to -10 dBm a tone). After 10 ns to settle, an
+FFT over one 50 ns beat period gives each output tone and the third-order products at 2.42 and
+2.48 GHz into RFOUT's 50 ohm. The intercept is taken from -40 and -30 dBm a tone, where lines of
+slope 1 and 3 through both levels meet, on each side of the pair; the worse side is the figure. The
+model's own two-tone goes through the same code. From the run:
+
+| Figure | tt | slow_cold | slow_hot | fast_hot | Row (limit) |
+|---|---|---|---|---|---|
+| input intercept, whole die, worse side | -7.16 dBm | -9.08 dBm | -8.17 dBm | -5.82 dBm | iip3 (at least -10 dBm) |
+| lower side / upper side | -7.15 / -7.16 dBm | -9.08 / -9.08 dBm | -8.17 / -8.15 dBm | -5.82 / -5.81 dBm | |
+| slope of the tone / of the product, -40 to -30 dBm | 0.988 / 3.006 | 0.981 / 2.985 | 0.985 / 2.987 | 0.991 / 3.018 | |
+| input intercept less the input 1 dB point, whole die | 9.40 dB | 9.19 dB | 9.18 dB | 9.50 dB | |
+| model's input intercept | -7.04 dBm | -8.95 dBm | -7.97 dBm | -5.83 dBm | |
+| model's slopes | 0.988 / 2.990 | 0.982 / 2.974 | 0.985 / 2.980 | 0.991 / 2.992 | |
+| model less the whole die | 0.115 dB | 0.129 dB | 0.205 dB | -0.008 dB | model_iip3 (at most 0.3 dB apart) |
+| the equivalent's error at the pad against the lines, 2.42 / 2.44 / 2.46 / 2.48 GHz | 0.018 / 0.001 / 0.005 / 0.028 dB | 0.000 / -0.006 / 0.011 / 0.050 dB | 0.006 / -0.004 / 0.010 / 0.046 dB | 0.029 / 0.005 / 0.000 / 0.013 dB | |
+| the equivalent's phase about 2.45 GHz, largest turn | 2.66 deg | 2.77 deg | 2.82 deg | 2.53 deg | |
+
+A pure third-order law puts the intercept 9.64 dB above the 1 dB point; the die sits 0.14 to 0.46 dB
+under that. For example, two interferers of -40 dBm each whose product falls in the channel put it
+at 3 x (-40) - 2 x (-9.08) = -101.8 dBm, referred to port 1, at slow_cold. The equivalent's error
+is the ratio of the pad voltages behind it and behind the lines, each into its own copy of the die.
+The equivalent keeps only the magnitude of the network's open-circuit ratio, so its phase is off by a
+constant that no tone run sees. What two tones see is the turn about that constant. The plot is in
+section Plots.
+
 ## The model
 
-A real-number SystemVerilog model (model/nipmatchlna_rnm.sv) covers gain, noise figure, compression,
-the detector's transfer, power-down and the test modes. Its parameters come from block simulations at
-the blocks' terminals, made at the same corner in the same run (the model bench), never from the chain's
-own S21. Its noise comes from the LNA's two-port noise parameters at its own terminals, so that another
+A real-number SystemVerilog model (model/nipmatchlna_rnm.sv) covers gain, noise figure, compression
+and the third-order intercept, the detector's transfer, power-down and the test modes. Its
+parameters come from block simulations at the blocks' terminals, made at the same corner in the same
+run (the model bench), never from the chain's own S21. Its noise comes from the LNA's two-port noise parameters at its own terminals, so that another
 board network gives its own noise figure.
 
-The run's model and model_detector benches at each corner, each figure against the transistors of the
-same run (doc/model.md: the equations, each parameter's block run, the planted faults):
+The run's model, model_detector and model_twotone benches at each corner, each figure against the
+transistors of the same run (doc/model.md: the equations, each parameter's block run, the planted faults):
 
 | Figure | tt | slow_cold | slow_hot | fast_hot | Row (limit) |
 |---|---|---|---|---|---|
@@ -253,10 +285,12 @@ same run (doc/model.md: the equations, each parameter's block run, the planted f
 | difference | 0.0024 dB | 0.0043 dB | 0.0041 dB | 0.0017 dB | model_multipole_agreement (0.05 dB) |
 | model noise figure | 2.698 dB | 2.340 dB | 3.148 dB | 3.292 dB | |
 | difference from the noise bench | 0.0006 dB | 0.0008 dB | 0.0009 dB | 0.0005 dB | model_nf (0.2 dB) |
-| model input 1 dB point | -16.39 dBm | -18.11 dBm | -17.18 dBm | -15.17 dBm | ip1db_gated (at least -20 dBm) |
-| difference from the whole die's | 0.162 dB | 0.163 dB | 0.173 dB | 0.150 dB | model_ip1db (0.3 dB) |
-| model step at -25 dBm | 11.48 mV | 12.52 mV | 9.12 mV | 8.75 mV | |
-| difference from the detector bench's | 2.80% | 3.34% | 2.60% | 2.23% | model_det_step (5%) |
+| model input 1 dB point | -16.40 dBm | -18.17 dBm | -17.20 dBm | -15.18 dBm | ip1db_gated (at least -20 dBm) |
+| difference from the whole die's | 0.161 dB | 0.098 dB | 0.157 dB | 0.136 dB | model_ip1db (0.3 dB) |
+| model input third-order intercept | -7.04 dBm | -8.95 dBm | -7.97 dBm | -5.83 dBm | |
+| difference from the whole die's | 0.115 dB | 0.129 dB | 0.205 dB | 0.008 dB | model_iip3 (0.3 dB) |
+| model step at -25 dBm | 11.41 mV | 12.45 mV | 9.08 mV | 8.69 mV | |
+| difference from the detector bench's | 2.21% | 2.79% | 2.15% | 1.51% | model_det_step (5%) |
 
 The four planted slips were each caught at every corner: R_F at half length moved the model and the
 transistors together to 9.06 to 9.73 dB, under model_gain's 10 dB; the LNA's y12 left out of the
@@ -553,6 +587,13 @@ compression):
 
 ![detector step](img/detector.png)
 
+Two tones at 2.44 and 2.46 GHz: each output tone (circles) and third-order product (squares) of the
+whole die, the worse side, against the power of each tone at port 1, with the model's (dashed) and
+the lines of slope 1 and 3 through -40 and -30 dBm meeting at the input intercept (section
+Third-order intercept):
+
+![two tones](img/two_tone.png)
+
 Start-up: the die's supply current at its VDD pin from power-down release and from 1 us and 10 us
 supply ramps:
 
@@ -560,7 +601,7 @@ supply ramps:
 
 ## What was run and what was not
 
-Run, in the run: the project's tests (`make test`, 454 passed and 1 listed miss, which signoff/pending
+Run, in the run: the project's tests (`make test`, 483 passed and 1 listed miss, which signoff/pending
 names); the layouts, the project's own LU.b,
 wide-metal and TV1.n checks and the kit's antenna deck on every drawn block; each drawn block's
 configuration (the kit's DRC, LVS against the schematic, Magic's extraction, its own row at tt,
@@ -585,7 +626,11 @@ margins under mismatch were read on the schematic (look-only deck devices_op, 8 
 Not run or not modelled:
 
 - The three pads' ESD rows are missed (section ESD).
-- IIP3 was not run.
+- The third-order intercept was run behind the one-pole network's equivalent with 20 MHz between the
+  tones, at the nominal devices of each corner. It was not run behind the multi-pole network or the
+  lines themselves, at other spacings (the model takes the chain as memoryless over the tones'
+  spacing), under mismatch, at the crossings, or for interferer pairs outside the band whose product
+  falls inside it; the second-order intercept was not run.
 - The test mux, the power-on reset, the controller's supply switch and the routes between blocks are
   schematics with estimated wire loads; the die top is not laid out, so nothing checks the whole die's
   DRC, LVS or its wiring.

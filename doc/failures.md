@@ -386,6 +386,7 @@ simulations (ngspice, the kit's models) at the corner named.
     LNA's tone sweep with p = 1.14, loses gain as a^(2p); it has no a^2 term, so it has no third-order
     intercept at small tones at all. Fix: a law that loses gain as a^2 with the knee in its outer
     exponent, c = (1 + (10^(q/10) - 1) (a / A_1dB)^2)^(-1/(2q)), fitted with A_1dB to every point down
-    to -6 dB. At tt it follows the sweep within 0.013 dB where Rapp's missed by 0.054 dB, and the
-    model's intercept came to -7.04 dBm. Its output peaks near the sweep's last amplitude (q < 1) and
-    is held there beyond.
+    to -6 dB. At tt it follows the sweep within 0.013 dB where Rapp's missed by 0.054 dB. In the run
+    of b16e5bc the model's intercept lies 0.008 dB below to 0.205 dB above the whole die's at the four
+    corners (row model_iip3). Its output peaks near the sweep's last amplitude (q < 1) and is held
+    there beyond.

@@ -114,17 +114,27 @@ model_multipole_agreement.
 
 ## Results
 
-The model and model_detector benches of one whole run of `.ci/run` on a clean clone of main at commit
-ed7163d with an empty HOME (2026-12-25, started 02:06:45 UTC), at the four locked corners (lna, bias,
-rfpad, clamp and detector extracted; testmux, por and ctrlpwr schematics; the controller's routed
+The model, model_detector and model_twotone benches of one whole run of `.ci/run` on a clean clone of
+main at commit b16e5bc with an empty HOME (2026-12-25, started 06:26:10 UTC), at the four locked
+corners (lna, bias, rfpad, clamp and detector extracted; testmux, por and ctrlpwr schematics; the controller's routed
 netlist in the power-down decks).
 
 | corner | model S21 | transistor S21 | error | model NF | transistor NF | error | model IP1dB | transistor IP1dB | error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 12.401 dB | 12.404 dB | 0.0024 dB | 2.698 dB | 2.698 dB | 0.0006 dB | -16.39 dBm | -16.56 dBm | 0.162 dB |
-| slow_cold | 12.145 dB | 12.149 dB | 0.0043 dB | 2.340 dB | 2.339 dB | 0.0008 dB | -18.11 dBm | -18.27 dBm | 0.163 dB |
-| slow_hot | 11.512 dB | 11.516 dB | 0.0041 dB | 3.148 dB | 3.147 dB | 0.0009 dB | -17.18 dBm | -17.36 dBm | 0.173 dB |
-| fast_hot | 11.872 dB | 11.874 dB | 0.0017 dB | 3.292 dB | 3.292 dB | 0.0005 dB | -15.17 dBm | -15.32 dBm | 0.150 dB |
+| tt | 12.401 dB | 12.404 dB | 0.0024 dB | 2.698 dB | 2.698 dB | 0.0006 dB | -16.40 dBm | -16.56 dBm | 0.161 dB |
+| slow_cold | 12.145 dB | 12.149 dB | 0.0043 dB | 2.340 dB | 2.339 dB | 0.0008 dB | -18.17 dBm | -18.27 dBm | 0.098 dB |
+| slow_hot | 11.512 dB | 11.516 dB | 0.0041 dB | 3.148 dB | 3.147 dB | 0.0009 dB | -17.20 dBm | -17.36 dBm | 0.157 dB |
+| fast_hot | 11.872 dB | 11.874 dB | 0.0017 dB | 3.292 dB | 3.292 dB | 0.0005 dB | -15.18 dBm | -15.32 dBm | 0.136 dB |
+
+The compression law fitted to each corner's tone sweep, and the input third-order intercept from
+-40 and -30 dBm a tone (bench model_twotone), the whole die's the worse of its two sides:
+
+| corner | A_1dB at IN | q | worst misfit | model IIP3 | its slopes | whole die's IIP3 | its slopes | model less the die |
+|---|---|---|---|---|---|---|---|---|
+| tt | 127.44 mV | 0.591 | 0.013 dB | -7.04 dBm | 0.988 / 2.990 | -7.16 dBm | 0.988 / 3.006 | 0.115 dB |
+| slow_cold | 110.09 mV | 0.782 | 0.022 dB | -8.95 dBm | 0.982 / 2.974 | -9.08 dBm | 0.981 / 2.985 | 0.129 dB |
+| slow_hot | 126.06 mV | 0.727 | 0.009 dB | -7.97 dBm | 0.985 / 2.980 | -8.17 dBm | 0.985 / 2.987 | 0.205 dB |
+| fast_hot | 138.76 mV | 0.599 | 0.037 dB | -5.83 dBm | 0.991 / 2.992 | -5.82 dBm | 0.991 / 3.018 | -0.008 dB |
 
 Behind the multi-pole network:
 
@@ -137,19 +147,20 @@ Behind the multi-pole network:
 
 | corner | LNA NF_min | R_n | Y_opt | model step, -25 dBm | detector bench's step | error | zero law's gain (step's) | TEST in BIAS | supply | under PD | controller's share | power-down S21 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.07 dB | 58.8 ohm | 3.95 - j5.80 mS | 11.48 mV | 11.17 mV | 2.80% | 0.072 (0.390) | 0.508 V | 5.527 mA | 0.0056 uA | 0.0009 nA | -25.17 dB |
-| slow_cold | 1.80 dB | 52.2 ohm | 3.74 - j5.77 mS | 12.52 mV | 12.11 mV | 3.34% | 0.082 (0.392) | 0.482 V | 4.593 mA | 0.0002 uA | under 0.0001 nA | -25.05 dB |
-| slow_hot | 2.51 dB | 82.1 ohm | 3.58 - j5.61 mS | 9.12 mV | 8.89 mV | 2.60% | 0.104 (0.446) | 0.508 V | 4.873 mA | 0.0155 uA | 0.019 nA | -24.45 dB |
-| fast_hot | 2.57 dB | 73.4 ohm | 4.11 - j5.86 mS | 8.75 mV | 8.56 mV | 2.23% | 0.070 (0.390) | 0.515 V | 6.299 mA | 0.365 uA | 0.19 nA | -24.35 dB |
+| tt | 2.07 dB | 58.8 ohm | 3.95 - j5.80 mS | 11.41 mV | 11.17 mV | 2.21% | 0.072 (0.390) | 0.508 V | 5.527 mA | 0.0056 uA | 0.0009 nA | -25.17 dB |
+| slow_cold | 1.80 dB | 52.2 ohm | 3.74 - j5.77 mS | 12.45 mV | 12.11 mV | 2.79% | 0.082 (0.392) | 0.482 V | 4.593 mA | 0.0002 uA | under 0.0001 nA | -25.05 dB |
+| slow_hot | 2.51 dB | 82.1 ohm | 3.58 - j5.61 mS | 9.08 mV | 8.89 mV | 2.15% | 0.104 (0.446) | 0.508 V | 4.873 mA | 0.0155 uA | 0.019 nA | -24.45 dB |
+| fast_hot | 2.57 dB | 73.4 ohm | 4.11 - j5.86 mS | 8.69 mV | 8.56 mV | 1.51% | 0.070 (0.390) | 0.515 V | 6.299 mA | 0.365 uA | 0.19 nA | -24.35 dB |
 
 The small-signal equations are exact for linear blocks, so S21 agrees within a few mdB. The five
 noise runs of each corner fall within 0.1% of one set of noise parameters (the fit's own check): the
 LNA behaves as one linear noisy two-port, so its noise figure from another source admittance follows
 from the same parameters. The composed NF then agrees with the noise bench's within 0.001 dB on the
 one-pole network; the model's NF behind the multi-pole network was not compared with the noise
-bench's. The model's input 1 dB point lies 0.15 to
-0.17 dB above the transistor chain's, as it follows only the tone's fundamental and holds y11 and the
-pads linear. The model's step, with its zero taken with the tone on, lies 2.2 to 3.4% above the
+bench's. The model's input 1 dB point lies 0.10 to 0.16 dB above the transistor chain's, as it follows only the tone's fundamental and holds y11 and the
+pads linear. Its input third-order intercept lies 0.01 dB below to 0.20 dB above the whole die's: the
+law's a^2 term comes from the LNA alone, driven hard at IN, and the chain composes it with the input's
+feedback. The model's step, with its zero taken with the tone on, lies 1.5 to 2.8% above the
 detector bench's. Part of that is the bench's own: its transient reads the step about 1% low or more
 at its 10 ps time step (design failures, item 67); the rest was not traced (the law is fitted to the
 detector alone, driven by an ideal tone at RFOUT with the detector's own bias, not through the die
