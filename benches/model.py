@@ -85,7 +85,6 @@ PDOWN_WINDOW = (2e-6, 3e-6)  # s, as the pdown bench reads it
 NOISE_RUNS = 5              # source admittances of blocks.cir's noise fixture
 F_LOW, F_HIGH = 2.44e9, 2.46e9
 TWO_TONE_DBM = (-50, -40, -30, -20, -15, -10)    # a tone, available at port 1; as tb_model.sv runs them
-INTERCEPT_DBM = (-40, -30)
 TWO_TONE_SETTLE = 10e-9     # s, before the beat period that the FFT takes
 MODEL_FIGURES = ("s21_db", "nf_db", "ip1db_dbm", "net_loss_db", "die_nf_db", "gain_small_db",
                  "compression_at_ip1db_db", "idd_ma", "vmon_v", "det_zero_v", "idd_det_ma", "det_step_mv",
@@ -416,8 +415,8 @@ def main(argv=None):
             transistors = transistor_two_tone(folder)
             model = model_two_tone(figures)
             (folder / "twotone.txt").write_text(two_tone_table(transistors, model, corner))
-            measured = twotone.intercept([(level, transistors[level]) for level in INTERCEPT_DBM])
-            own = twotone.intercept([(level, model[level]) for level in INTERCEPT_DBM])
+            measured = twotone.intercept([(level, transistors[level]) for level in twotone.INTERCEPT_DBM])
+            own = twotone.intercept([(level, model[level]) for level in twotone.INTERCEPT_DBM])
             out["iip3_transistors_dbm"] = measured["iip3_dbm"]
             out["tone_slope_transistors"] = measured["tone_slope"]
             out["im3_slope_transistors"] = measured["im3_slope"]

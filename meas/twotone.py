@@ -11,6 +11,7 @@ BIN_TOL = 1e-6
 TONE_BALANCE_DB = 6.0
 SETTLE_TOL = 0.01
 MIN_APART_DB = 10.0
+INTERCEPT_DBM = (-40.0, -30.0)      # a tone, the levels the benches take the intercept from
 TONE_SLOPE = (0.9, 1.1)
 IM3_SLOPE = (2.7, 3.3)
 

@@ -52,7 +52,6 @@ NETWORK_SPAN = (1.5e9, 8e9)  # Hz, the two networks' plot
 REJECTION_AT = (2.0e9, 2.9e9)
 NOISE_SPAN = (2.2e9, 2.7e9)  # Hz, the noise bench's sweeps
 DETECTOR_PIN_DBM = -25.0     # the specification's tone for the detector step
-INTERCEPT_DBM = (-40.0, -30.0)  # the two-tone's levels that the intercept is taken from
 # the startup bench's cases (benches/startup.cir), by the names its post command gives them
 CASE_TITLES = {"pd": "pd: PD released", "ramp1": "ramp1: VDD in 1 us", "ramp10": "ramp10: VDD in 10 us"}
 LIMIT_STYLE = {"color": "tab:purple", "lw": 2.0}
@@ -348,23 +347,27 @@ def plot_two_tone(run, corners, rows, out):
     for c in corners:
         cols = curves.read_two_tone(run.dir("model_twotone", c) / "twotone.txt")
         pins = list(cols["pin_dbm"])
-        if any(level not in pins for level in INTERCEPT_DBM):
-            raise PlotError(f"{run.dir('model_twotone', c) / 'twotone.txt'}: no point at {INTERCEPT_DBM} dBm")
+        if any(level not in pins for level in twotone.INTERCEPT_DBM):
+            raise PlotError(f"{run.dir('model_twotone', c) / 'twotone.txt'}: no point at "
+                            f"{twotone.INTERCEPT_DBM} dBm")
         levels = [(level, {name: cols[f"{name}_dbm"][pins.index(level)]
-                           for name in ("tone_low", "tone_high", "im3_low", "im3_high")}) for level in INTERCEPT_DBM]
+                           for name in ("tone_low", "tone_high", "im3_low", "im3_high")})
+                  for level in twotone.INTERCEPT_DBM]
         data[c], found[c] = cols, twotone.intercept(levels)
     fig = figure("Two tones at 2.44 and 2.46 GHz: output tone and third-order product",
                  f"run {run.name}, bench model_twotone (twotone.txt); {same_source(run, 'model_twotone', corners)}. "
                  "Circles the tones and squares the products of the transistors, the worse side; dashed: the model; "
                  "thin: the lines of slope 1 and 3 "
-                 f"through {INTERCEPT_DBM[0]:g} and {INTERCEPT_DBM[1]:g} dBm, meeting at the input intercept.")
+                 f"through {twotone.INTERCEPT_DBM[0]:g} and {twotone.INTERCEPT_DBM[1]:g} dBm, meeting at the input "
+                 "intercept.")
     ax = fig.add_axes([0.1, 0.21, 0.87, 0.70])
     for c in corners:
         cols, side = data[c], found[c]["side"]
         colour = COLOURS.get(c)
         iip3 = found[c]["iip3_dbm"]
         pins = cols["pin_dbm"]
-        gain = np.mean([cols[f"tone_{side}_dbm"][list(pins).index(level)] - level for level in INTERCEPT_DBM])
+        gain = np.mean([cols[f"tone_{side}_dbm"][list(pins).index(level)] - level
+                        for level in twotone.INTERCEPT_DBM])
         ax.plot(pins, cols[f"tone_{side}_dbm"], ls="none", marker="o", ms=3.5, color=colour,
                 label=f"{c}: IIP3 {iip3:.1f} dBm")
         ax.plot(pins, cols[f"im3_{side}_dbm"], ls="none", marker="s", ms=3.5, color=colour)
