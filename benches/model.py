@@ -304,8 +304,7 @@ def transistor_two_tone(folder):
     levels = {}
     for level in TWO_TONE_DBM:
         w = read_wrdata(folder / f"twotone_m{-level}" / "twotone.txt", scale="time", need=("v(out)",))
-        twotone.check_settled(w.scale, w["v(out)"], F_LOW, F_HIGH, TWO_TONE_SETTLE, TWO_TONE_SETTLE / 2)
-        amps = twotone.lines(w.scale, w["v(out)"], F_LOW, F_HIGH, TWO_TONE_SETTLE)
+        amps = twotone.settled_lines(w.scale, w["v(out)"], F_LOW, F_HIGH, TWO_TONE_SETTLE, TWO_TONE_SETTLE / 2)
         levels[level] = {name: float(twotone.dbm(a)) for name, a in amps.items()}
     return levels
 

@@ -67,15 +67,16 @@ def lines(t, y, f_low, f_high, t1, beats=1):
     return out
 
 
-def check_settled(t, y, f_low, f_high, t1, lead, beats=1):
-    """Both tones over the beat periods from t1 - lead hold the amplitudes of those from t1 within
-    SETTLE_TOL: whole beat periods see the same envelope, so only a drift tells them apart."""
+def settled_lines(t, y, f_low, f_high, t1, lead, beats=1):
+    """The lines from t1, once both tones over the beat periods from t1 - lead hold those amplitudes
+    within SETTLE_TOL: whole beat periods see the same envelope, so only a drift tells them apart."""
     late = lines(t, y, f_low, f_high, t1, beats)
     early = lines(t, y, f_low, f_high, t1 - lead, beats)
     for name, f in (("tone_low", f_low), ("tone_high", f_high)):
         if abs(late[name] - early[name]) > SETTLE_TOL * late[name]:
             raise MeasError(f"the tone at {f:g} Hz moves from {early[name]:.6g} to {late[name]:.6g} V between "
                             f"windows {lead:g} s apart: not settled")
+    return late
 
 
 def intercept(levels):

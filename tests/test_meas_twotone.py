@@ -68,8 +68,8 @@ def test_cubic_in_ngspice(tmp_path):
         ngspice(folder, "twotone_cubic.cir", [("sin(0 0.1 2.44e9 0)", f"sin(0 {amplitude} 2.44e9 0)"),
                                               ("sin(0 0.1 2.46e9 0)", f"sin(0 {amplitude} 2.46e9 0)")])
         w = read_wrdata(folder / "twotone.txt", scale="time", need=("v(out)",))
-        twotone.check_settled(w.scale, w["v(out)"], F_LOW, F_HIGH, SETTLE, SETTLE / 2)
-        lines = twotone.lines(w.scale, w["v(out)"], F_LOW, F_HIGH, SETTLE)
+        lines = twotone.settled_lines(w.scale, w["v(out)"], F_LOW, F_HIGH, SETTLE, SETTLE / 2)
+        assert lines == twotone.lines(w.scale, w["v(out)"], F_LOW, F_HIGH, SETTLE)
         levels.append((float(twotone.dbm(float(amplitude))), powers(lines)))
     found = twotone.intercept(levels)
     assert found["iip3_dbm"] == pytest.approx(26.0206, abs=0.2)
@@ -145,10 +145,10 @@ def test_window_past_the_record_fails():
 
 def test_drifting_tone_is_not_settled():
     t, y = planted()
-    twotone.check_settled(t, y, F_LOW, F_HIGH, SETTLE, SETTLE / 2)
+    twotone.settled_lines(t, y, F_LOW, F_HIGH, SETTLE, SETTLE / 2)
     drift = y + 0.05 * np.exp(-t / 10e-9) * np.cos(W_HIGH * t)
     with pytest.raises(MeasError, match="not settled"):
-        twotone.check_settled(t, drift, F_LOW, F_HIGH, SETTLE, SETTLE / 2)
+        twotone.settled_lines(t, drift, F_LOW, F_HIGH, SETTLE, SETTLE / 2)
 
 
 @pytest.mark.parametrize("levels, says", [
