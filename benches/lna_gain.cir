@@ -3,7 +3,7 @@
 * architecture), with the RFIN pad and its ESD diodes (rfpad) and the die's RFIN route estimate
 * (10 fF) on IN. OUT drives its next stage: the RFOUT pad with its ESD diodes, the die's RFOUT route
 * estimate (17 fF) and the 50 ohm port. VBP and VCAS come from a bench mirror of kit devices fed by
-* a 45 uA reference current: one load finger as the VBP diode, and the bias block's VCAS replica (one
+* a 50 uA reference current: one load finger as the VBP diode, and the bias block's VCAS replica (one
 * load finger into one M2 finger over a narrow self-cascode bottom device), each line decoupled by
 * the LNA's own Ccas and Cbp. PD is held low through 1 kohm.
 .include ip/rfpad.cir
@@ -20,9 +20,9 @@ Cwin in 0 10f
 Xpout out vdd 0 rfpad
 Cwout out 0 17f
 Rport out 0 50
-* bench mirror: 45 uA reference into a load-finger PMOS diode (VBP); a load-finger copy into the
+* bench mirror: 50 uA reference into a load-finger PMOS diode (VBP); a load-finger copy into the
 * VCAS replica
-Iref vbp 0 dc 45u
+Iref vbp 0 dc 50u
 XMp0 vbp vbp vdd vdd sg13_lv_pmos w=2.5u l=0.2u ng=1
 XMp1 vcas vbp vdd vdd sg13_lv_pmos w=2.5u l=0.2u ng=1
 XM2r vcas vcas xr 0 sg13_lv_nmos w=2u l=0.13u ng=1

@@ -2,12 +2,12 @@
 * IN is the RFIN pad node, OUT the RFOUT pad node. M1 is self-biased through R_F (and R_B), the
 * PMOS load (gate on VBP) sets the current, M2's gate sits on VCAS from the bias block's replica (R4).
 * PD high pulls M1's gate, and through R_F the drain, to VSS; the bias block rails VBP and VCAS.
-* Design point at tt, 1.2 V: 5.3 mA, gate with Miller ~380 fF, Y_L at the pad 2.1 mS || 440 fF.
+* Design point at tt, 1.2 V: 5.8 mA, gate with Miller ~380 fF, Y_L at the pad 2.1 mS || 440 fF.
 .subckt lna IN OUT VDD VSS VBP VCAS PD
 * input DC block: 2.2 pF (38.3 um square) is 30 ohm at 2.45 GHz, small beside the input; bottom
 * plate (MINUS) on the pad side, where it counts in the pad's share
 XCblk  g1 IN cap_cmim w=38.3u l=38.3u
-* M1: 215 um (43 x 5 um fingers) at minimum length, 24.7 uA/um. 180 um at 4.4 mA kept the gate with
+* M1: 215 um (43 x 5 um fingers) at minimum length, 27 uA/um. 180 um at 4.4 mA kept the gate with
 * Miller at ~313 fF (the 330 fF share) but left S21 only 1.0 dB over its limit at slow_hot on the
 * schematic and 0.6 dB at ff, 1.08 V, 85 C; M1, M2 and the load scaled together by 1.2 at the same
 * current density (so the same headroom and the same VCAS replica) gain 0.8 dB at every corner and
@@ -15,11 +15,11 @@ XCblk  g1 IN cap_cmim w=38.3u l=38.3u
 * More current at 180 um gained 0.27 dB and ate M1's headroom. L = 0.13 um also gives the highest
 * V_GS (this kit's threshold falls with length), which is the cascode's headroom
 XM1    d1 g1 VSS VSS sg13_lv_nmos w=215u l=0.13u ng=43
-* M2: cascode, 240 um (48 x 5 um), 22 uA/um like the bias block's replica: V_dsat ~0.19 V
+* M2: cascode, 240 um (48 x 5 um), 24 uA/um like the bias block's replica: V_dsat ~0.19 V
 XM2    d2 VCAS d1 VSS sg13_lv_nmos w=240u l=0.13u ng=48
 * PMOS current-source load: 118 fingers of 2.5 um x 0.2 um, each a copy of the bias block's VBP diode
-* finger (45 uA): 5.3 mA; L = 0.2 um keeps the drain capacitance low;
-* V_dsat ~0.27 V against 0.34 V of V_SD at 1.08 V (L = 0.3 um, 400 um was tried: no gain, more current)
+* finger (50 uA): 5.8 mA; L = 0.2 um keeps the drain capacitance low;
+* V_dsat ~0.31 V against 0.35 V of V_SD at slow_hot (L = 0.3 um, 400 um was tried: no gain, more current)
 XMP    d2 VBP VDD VDD sg13_lv_pmos w=295u l=0.2u ng=118
 * R_F: ~1.1 kohm (rppd 2 um x 8.2 um) sets R_in at IN ~505 ohm with OUT on a 50 ohm port
 XRF    d2 g1 VSS rppd w=2u l=8.2u

@@ -15,11 +15,11 @@ from channels import (CH, L, PITCH, begin, channel, db, drop, join_and_track, ly
 
 # ---- sizes (the schematic's, one place each) ----
 UNIT = ("4u", "2u")          # NMOS mirror unit, 4 um x 2 um = 5 uA
-MIRROR = "DBABBABCBBABBABD"  # A = Mn0 (4 units, diode), B = Mn1 (9), C = Mn2 (1), D = dummy: A and C
-                             # centred on the row's middle, B spread around them, a dummy at each end
+MIRROR = "DBABBABBCBBABBABD"  # A = Mn0 (4 units, diode), B = Mn1 (10), C = Mn2 (1), D = dummy: A and C
+                              # centred on the row's middle, B spread around them, a dummy at each end
 LOAD = ("2.5u", "0.2u")      # Mp0, Mp1, Mp4: one finger of the LNA load each
 RREF = ("0.5u", "124.5u")    # ~65 kohm of rppd on VREFD
-RMON = ("1u", "42u")         # ~11 kohm of rppd on VMON
+RMON = ("1u", "38u")         # ~10 kohm of rppd on VMON
 CREF = "38.5u"               # 2.2 pF MIM on VREFD
 TW = 0.3                     # Metal2 track width
 
