@@ -9,6 +9,10 @@
 * and OUT over the last 3 ns, and checks it against the 3 ns before (settled within 1%).
 * Amplitudes at IN: 10 mV (the small-signal gain), then 50 to 400 mV; tone_K.txt holds run K.
 .include $ROOT/benches/instruments.cir
+* Every node gets 1 Tohm to ground. The detector is off here, so its output and gate network hang
+* on off-state leakage alone, and at slow_cold the operating point's first Newton step found VREFD's
+* row singular.
+.options rshunt=1e12
 Vsup sup 0 {vdd}
 Rsup sup vdd 0.1
 Cdec vdd 0 100n
