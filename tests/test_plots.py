@@ -1,5 +1,6 @@
 """tools/plots.py on made-up run folders: a plot whose input is missing or garbled is not made, names the
 file and fails the script; a complete input makes a small PNG and says where it came from."""
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -123,3 +124,22 @@ def test_two_tone_file_garbled_or_short_fails(tmp_path, text, says):
     res = plots(two_tone_run(tmp_path, text), tmp_path / "img")
     assert res.returncode == 1
     assert "two_tone.png not made" in res.stderr and says in res.stderr
+
+
+def plots_module():
+    spec = importlib.util.spec_from_file_location("plots_tool", ROOT / "tools" / "plots.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_multipole_run_is_the_corner_alone(tmp_path):
+    tool = plots_module()
+    sparam = tmp_path / "spec" / "sparam"
+    for name in ["fast_hot", "fast_hot_multipole_1_vdd_1.08_vddd_1.08", "fast_hot_multipole_1",
+                 "fast_hot_multipole_1_sample_3", "slow_hot_multipole_1_sample_1"]:
+        (sparam / name).mkdir(parents=True)
+    run = tool.Run(tmp_path)
+    assert tool.multipole_dir(run, "fast_hot") == sparam / "fast_hot_multipole_1"
+    with pytest.raises(tool.PlotError, match="slow_hot_multipole_1: missing"):
+        tool.multipole_dir(run, "slow_hot")

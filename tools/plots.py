@@ -208,13 +208,12 @@ def plot_s_params(run, corners, rows, out):
 
 
 def multipole_dir(run, corner):
-    """The sparam bench's run at a corner with multipole = 1: one folder CORNER_multipole_*."""
-    found = sorted((run.folder / "spec" / "sparam").glob(f"{corner}_multipole_*"))
-    found = [d for d in found if d.is_dir() and "sample" not in d.name]
-    if len(found) != 1:
-        raise PlotError(f"{run.folder / 'spec' / 'sparam'}: {len(found)} runs of the multi-pole network at {corner}, "
-                        "one expected")
-    return found[0]
+    """The sparam bench's run at a corner with multipole = 1 and nothing else set: CORNER_multipole_1.
+    The rows that also set the supply, and the mismatch samples, run in folders with longer names."""
+    d = run.folder / "spec" / "sparam" / f"{corner}_multipole_1"
+    if not d.is_dir():
+        raise PlotError(f"{d}: missing, the multi-pole network's run at {corner}")
+    return d
 
 
 def plot_networks(run, corners, rows, out):
