@@ -36,7 +36,7 @@ between blocks (the die top's estimates, sized from a floorplan sketch in ip/nip
 |---|---|---|
 | rfpad | ip/rfpad.cir, layout/rfpad.py | 60 um bond pad on TopMetal2 over gate-off sg13_hv NMOS (100 um) and PMOS (170 um) drain diodes at least lengths, their metal sized for 1 A (143 to 149 fF extracted) |
 | clamp | ip/clamp.cir, layout/clamp.py | RC-triggered (0.5 us) 3200 um sg13_hv NMOS rail clamp, sized for 1 A |
-| lna | ip/lna.cir, layout/lna.py | cascode common source, 215 um M1, R_F 1.1 kohm, 5.3 mA; a secondary ESD clamp at M1's gate |
+| lna | ip/lna.cir, layout/lna.py | cascode common source, 215 um M1, R_F 1.1 kohm, 5.8 mA; a secondary ESD clamp at M1's gate |
 | bias | ip/bias.cir, layout/bias.py | mirrors of the host's 20 uA; wide-swing VCAS; detector references; VMON |
 | detector | ip/detector.cir, layout/detector.py | 100 fF into a weak-inversion source follower, gate on VREFD through rhigh |
 | testmux | ip/testmux.cir | two transmission gates, off under PD |
@@ -50,10 +50,10 @@ between blocks (the die top's estimates, sized from a floorplan sketch in ip/nip
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of main at commit b16e5bc
-with an empty HOME (2026-12-25, started 06:26:10 UTC, 1562 s wall time on 8 cores; the run prints it
+Every figure below comes from one whole run of `.ci/run` on a clean clone of main at commit ed3a383
+with an empty HOME (2026-12-25, started 16:22:39 UTC, 1751 s wall time on 8 cores; the run prints it
 on its last line). `signoff run signoff/nipmatchlna.toml` ended **SIGNOFF OPEN**, at the four locked
-corners: 48 of its 51 rows met, its twelve planted faults caught, its generated files as
+corners: 50 of its 53 rows met, its twelve planted faults caught, its generated files as
 committed. The RFIN, RFOUT and TEST pads' ESD peaks miss their 10 V rows and stand in signoff/pending
 with their best figure (doc/datasheet.md, section ESD). The lna, bias, rfpad, clamp and detector are
 their extracted layouts (Magic's extraction, capacitance only, with each device's parallel fingers
@@ -64,72 +64,78 @@ The worst corner is named. doc/datasheet.md gives every corner's figures.
 
 | Row | Limit | Worst (corner) | Range | Status |
 |---|---|---|---|---|
-| S21 at 2.45 GHz, with the board lines | >= 10 dB | 11.52 dB (slow_hot) | 11.52 to 12.40 | met, drawn core extracted |
-| worst S11, 2.400-2.4835 GHz | <= -8 dB | -16.08 dB (slow_cold) | -18.56 to -16.08 | met, drawn core extracted |
-| noise figure at 2.45 GHz, lines' noise added | <= 5 dB | 3.29 dB (fast_hot) | 2.34 to 3.29 | met, drawn core extracted |
-| normal-mode supply power (tt) | <= 10 mW | 6.63 mW | | met, drawn core extracted |
+| S21 at 2.45 GHz, with the board lines | >= 10 dB | 11.71 dB (slow_hot) | 11.71 to 12.72 | met, drawn core extracted |
+| worst S11, 2.400-2.4835 GHz | <= -8 dB | -16.01 dB (slow_cold) | -18.51 to -16.01 | met, drawn core extracted |
+| noise figure at 2.45 GHz, lines' noise added | <= 5 dB | 3.22 dB (fast_hot) | 2.28 to 3.22 | met, drawn core extracted |
+| normal-mode supply power (tt) | <= 10 mW | 7.27 mW | | met, drawn core extracted |
 | power-down current (fast_hot) | <= 2 uA | 0.365 uA (the controller 0.19 nA) | | met, drawn core extracted, the controller's routed netlist with its decap fillers |
-| detector step, -25 dBm | >= 5 mV | 8.56 mV (fast_hot) | 8.56 to 12.11 | met, drawn core extracted |
-| detector step under mismatch, 8 samples | >= 5 mV | 8.33 mV (fast_hot) | 8.33 to 12.60 | met, drawn core extracted |
-| detector step, fast_hot at 1.08 V (own row) | >= 5 mV | 7.05 mV | | met, drawn core extracted |
-| the same under mismatch, 8 samples (own row) | >= 5 mV | 6.89 mV | 6.89 to 7.30 | met, drawn core extracted |
-| S21 under mismatch, 8 samples at slow_hot and fast_hot (own row) | >= 10 dB | 11.43 dB (slow_hot) | 11.43 to 12.01 | met, drawn core extracted |
-| whole circuit, tone gain, tt (function_tt) | >= 10 dB | 12.35 dB | | met, drawn core extracted |
-| whole circuit, tone gain, every corner | >= 10 dB | 11.44 dB (slow_hot) | 11.44 to 12.35 | met, drawn core extracted |
+| detector step, -25 dBm | >= 5 mV | 9.19 mV (fast_hot) | 9.19 to 12.67 | met, drawn core extracted |
+| detector step under mismatch, 8 samples | >= 5 mV | 8.84 mV (fast_hot) | 8.84 to 13.11 | met, drawn core extracted |
+| detector step, fast_hot at 1.08 V (own row) | >= 5 mV | 7.50 mV | | met, drawn core extracted |
+| the same under mismatch, 8 samples (own row) | >= 5 mV | 7.23 mV | 7.23 to 7.73 | met, drawn core extracted |
+| S21 under mismatch, 8 samples at slow_hot and fast_hot (own row) | >= 10 dB | 11.62 dB (slow_hot) | 11.62 to 12.32 | met, drawn core extracted |
+| whole circuit, tone gain, tt (function_tt) | >= 10 dB | 12.66 dB | | met, drawn core extracted |
+| whole circuit, tone gain, every corner | >= 10 dB | 11.64 dB (slow_hot) | 11.64 to 12.66 | met, drawn core extracted |
 | test modes: wrong readings | 0 | 0 | 0 at all four corners | met, drawn core extracted |
-| stability, least mu 0.1-20 GHz, 16 points | >= 1 | 1.022 (fast_hot, -20 C, 1.32 V) | 1.022 to 1.037 | met, drawn core extracted; at 0.1 GHz, the AC-coupled ports' lossless limit |
-| start-up settling | <= 1000 ns | 337 ns (slow_hot, 1 us ramp) | 46 to 337 | met, drawn core extracted |
+| stability, least mu 0.1-20 GHz, 16 points | >= 1 | 1.021 (fast_hot, -20 C, 1.32 V) | 1.021 to 1.039 | met, drawn core extracted; at 0.1 GHz, the AC-coupled ports' lossless limit |
+| start-up settling | <= 1000 ns | 335 ns (slow_hot, 1 us ramp) | 47 to 335 | met, drawn core extracted |
 | power-up reset, VDDD dip and PD release (own row) | 0 | 0 | 0 at all four corners | met, drawn core extracted |
 | PD falling to the controller's reset released, 8 samples (own row) | <= 980 ns | 675 ns (slow_cold) | 223 to 675 | met, schematic of the supply switch with the flow's fillers and cells |
 | RFIN pad's ESD peak, 1 A (own row) | <= 10 V | 15.85 V (slow_cold) | 13.96 to 15.85 | **missed**, pending after three attempts |
 | RFOUT pad's ESD peak, 1 A (own row) | <= 10 V | 15.85 V (slow_cold) | 13.96 to 15.85 | **missed**, pending after three attempts |
 | TEST pad's ESD peak, 1 A (own row) | <= 10 V | 15.77 V (slow_cold) | 13.91 to 15.77 | **missed**, pending: the same pad cell as RFIN |
 | ESD gate peak under 1 A (own row, gating) | <= 4 V | 2.56 V (slow_hot) | 2.06 to 2.56 | met, drawn core extracted |
-| test mux's inner node under 1 A into TEST (own row) | <= 4 V | 2.93 V (slow_hot) | 2.56 to 2.93 | met, schematic of the mux |
-| LNA's d2 under 1 A into RFOUT (own row) | <= 4 V | 3.74 V (slow_hot) | 3.14 to 3.74 | met, drawn core extracted |
+| test mux's inner node under 1 A into TEST (own row) | <= 4 V | 2.92 V (slow_hot) | 2.56 to 2.92 | met, schematic of the mux |
+| LNA's d2 under 1 A into RFOUT (own row) | <= 4 V | 3.74 V (slow_hot) | 3.13 to 3.74 | met, drawn core extracted |
 | LNA's M2 gate to drain under 1 A into RFOUT (own row) | <= 4 V | 3.44 V (slow_hot) | 2.84 to 3.44 | met, drawn core extracted |
 | detector's follower gate under 1 A into RFOUT (own row) | <= 4 V | 2.20 V (slow_cold) | 1.66 to 2.20 | met, drawn core extracted |
-| model S21 against the transistors | <= 0.5 dB | 0.0043 dB (slow_cold) | 0.0017 to 0.0043 | met, model from the extracted blocks |
-| model S21 against the transistors, tight (own row) | <= 0.05 dB | 0.0043 dB (slow_cold) | 0.0017 to 0.0043 | met, model from the extracted blocks |
-| model IP1dB against the whole die's (own row) | <= 0.3 dB | 0.161 dB (tt) | 0.098 to 0.161 | met, model from the extracted blocks |
-| model NF against the noise bench's (own row) | <= 0.2 dB | 0.0009 dB (slow_hot) | 0.0005 to 0.0009 | met, model from the extracted blocks |
-| model detector step against the detector bench's (own row) | <= 5% | 2.79% (slow_cold) | 1.51 to 2.79 | met, model from the extracted blocks |
-| input third-order intercept, whole die through the network's Thevenin equivalent (own row) | >= -10 dBm | -9.08 dBm (slow_cold) | -9.08 to -5.82 | met, drawn core extracted |
-| model IIP3 against the whole die's (own row) | <= 0.3 dB | 0.205 dB (slow_hot) | 0.008 to 0.205 | met, model from the extracted blocks |
-| model's own S21 (own row) | >= 10 dB | 11.51 dB (slow_hot) | 11.51 to 12.40 | met, model from the extracted blocks |
-| IP1dB (model, own row, gating) | >= -20 dBm | -18.17 dBm (slow_cold) | -18.17 to -15.18 | met, model from the extracted blocks |
+| model S21 against the transistors | <= 0.5 dB | 0.0052 dB (slow_cold) | 0.0018 to 0.0052 | met, model from the extracted blocks |
+| model S21 against the transistors, tight (own row) | <= 0.05 dB | 0.0052 dB (slow_cold) | 0.0018 to 0.0052 | met, model from the extracted blocks |
+| model IP1dB against the whole die's (own row) | <= 0.3 dB | 0.151 dB (tt) | 0.092 to 0.151 | met, model from the extracted blocks |
+| model NF against the noise bench's (own row) | <= 0.2 dB | 0.0010 dB (slow_hot) | 0.0005 to 0.0010 | met, model from the extracted blocks |
+| model detector step against the detector bench's (own row) | <= 5% | 2.82% (slow_cold) | 1.48 to 2.82 | met, model from the extracted blocks |
+| input third-order intercept, whole die through the network's Thevenin equivalent (own row) | >= -10 dBm | -8.96 dBm (slow_cold) | -8.96 to -5.47 | met, drawn core extracted |
+| model IIP3 against the whole die's (own row) | <= 0.3 dB | 0.149 dB (slow_cold) | 0.022 to 0.149 | met, model from the extracted blocks |
+| model's own S21 (own row) | >= 10 dB | 11.71 dB (slow_hot) | 11.71 to 12.71 | met, model from the extracted blocks |
+| IP1dB (model, own row, gating) | >= -20 dBm | -18.00 dBm (slow_cold) | -18.00 to -14.85 | met, model from the extracted blocks |
 | logic bench around the model: failed checks | 0 | 0 of 1468 | | met (RTL and model) |
 | controller's reset test in Icarus: unknown outputs | 0 | 0 | | met (RTL) |
 | flow: violations after detailed routing | 0 | 0 | | met (stock OpenROAD flow) |
 | flow: the flow's own KLayout DRC on the routed GDS (own row) | 0 | 0 | | met (stock OpenROAD flow) |
 | flow: worst setup / hold slack, slow and fast corners | >= 0 ns | 18.45 / 0.176 ns | | met (routed, OpenRCX parasitics) |
-| multi-pole: S21 at 2.45 GHz (own row) | >= 10 dB | 10.28 dB (slow_hot) | 10.28 to 11.17 | met, drawn core extracted |
-| multi-pole: S21 under mismatch, 8 samples at slow_hot (own row) | >= 10 dB | 10.19 dB | 10.19 to 10.37 | met, drawn core extracted |
-| multi-pole: worst S11, 2.400-2.4835 GHz (own row) | <= -8 dB | -16.85 dB (slow_cold) | -19.78 to -16.85 | met, drawn core extracted |
-| multi-pole: noise figure, lines' noise added (own row) | <= 5 dB | 4.64 dB (fast_hot) | 3.49 to 4.64 | met, drawn core extracted |
-| multi-pole: S21 at 2.45 less S21 at 2.0 GHz (own row) | >= 15 dB | 23.85 dB (fast_hot) | 23.85 to 24.51 | met, drawn core extracted |
-| multi-pole: S21 at 2.45 less S21 at 2.9 GHz (own row) | >= 15 dB | 15.81 dB (fast_hot) | 15.81 to 16.75 | met, drawn core extracted |
-| multi-pole: model S21 against the transistors (own row) | <= 0.05 dB | 0.0043 dB (slow_cold) | 0.0017 to 0.0043 | met, model from the extracted blocks |
+| multi-pole: S21 at 2.45 GHz (own row) | >= 10 dB | 10.48 dB (slow_hot) | 10.48 to 11.48 | met, drawn core extracted |
+| multi-pole: S21 under mismatch, 8 samples at slow_hot (own row) | >= 10 dB | 10.39 dB | 10.39 to 10.56 | met, drawn core extracted |
+| multi-pole: S21, fast_hot at 1.08 V (own row) | >= 10 dB | 10.22 dB | | met, drawn core extracted |
+| multi-pole: the same under mismatch, 8 samples (own row) | >= 10 dB | 10.13 dB | 10.13 to 10.34 | met, drawn core extracted |
+| multi-pole: worst S11, 2.400-2.4835 GHz (own row) | <= -8 dB | -16.75 dB (slow_cold) | -19.76 to -16.75 | met, drawn core extracted |
+| multi-pole: noise figure, lines' noise added (own row) | <= 5 dB | 4.57 dB (fast_hot) | 3.43 to 4.57 | met, drawn core extracted |
+| multi-pole: S21 at 2.45 less S21 at 2.0 GHz (own row) | >= 15 dB | 23.79 dB (fast_hot) | 23.79 to 24.51 | met, drawn core extracted |
+| multi-pole: S21 at 2.45 less S21 at 2.9 GHz (own row) | >= 15 dB | 15.76 dB (fast_hot) | 15.76 to 16.74 | met, drawn core extracted |
+| multi-pole: model S21 against the transistors (own row) | <= 0.05 dB | 0.0052 dB (slow_cold) | 0.0018 to 0.0052 | met, model from the extracted blocks |
 | poles of the network in the sparam and noise decks (own rows) | 3 for the multi-pole rows, 1 for the others | 3 and 1 | | met at all four corners |
 
 The lock keeps two more rows as stretch rows, which it prints and which gate nothing: the ESD gate
 peak (at most 4 V) and IP1dB (at least -20 dBm). The own rows above hold the same figures to the same
 limits, and they gate.
 
-The multi-pole's margins are thin: S21 keeps 0.28 dB over 10 dB at slow_hot (0.19 dB under
-mismatch), and the rejection at 2.9 GHz 0.81 dB over 15 dB at fast_hot. Both hold on the nominal
-board; the design script's tolerance table shows which board errors take them under (doc/datasheet.md,
-section The multi-pole network).
+The multi-pole's margins are thin. Its S21 is least in the run at fast_hot with vdd = vddd = 1.08 V,
+0.22 dB over 10 dB (0.13 dB under mismatch), against 0.48 dB at slow_hot (0.39 dB under mismatch),
+and the rejection at 2.9 GHz keeps 0.76 dB over 15 dB at fast_hot. Both hold on the nominal board;
+the design script's tolerance table shows which board errors take them under (doc/datasheet.md,
+section The multi-pole network). Slow transistors with fast passives at 85 C and 1.08 V, a pairing
+that no row judges, miss 10 dB behind the multi-pole (Crossings, section Beyond the crossings), and
+signoff/pending lists the case.
 
 The twelve planted faults of the models configuration were each caught in the run: R_F at half length
-drove the model's own S21 to 9.06 to 9.73 dB; the LNA's y12 left out of the model put it 1.85 to
-2.37 dB off the transistors, the RFOUT pad left out 0.159 to 0.176 dB, and the multi-pole's vias left
-out of the model's network 0.147 to 0.230 dB; the sparam deck left on the one-pole for the multi-pole
-rows printed 1 pole where 3 are due; the LNA's secondary clamp
-left unstrapped from M1's gate took that gate to 4.18 to 5.76 V under 1 A into RFIN; sel_det raised
-in BIAS failed 136 of the logic bench's checks; the power-on reset bypassed and the supply switch's
-reset hold left out each left TEST connected in the power-up bench; det_zero left out of the reset
-left unknown outputs; and the two measurement slips failed their tests.
+drove the model's own S21 to 9.37 to 10.01 dB, under 10 dB at slow_cold, slow_hot and fast_hot (tt
+kept 10.01 dB); the LNA's y12 left out of the model put it 1.88 to 2.43 dB off the transistors, the
+RFOUT pad left out 0.155 to 0.171 dB, and the multi-pole's vias left out of the model's network
+0.147 to 0.235 dB; the sparam deck left on the one-pole for the multi-pole rows printed 1 pole where
+3 are due; the LNA's secondary clamp left unstrapped from M1's gate took that gate to 4.18 to 5.75 V
+under 1 A into RFIN; sel_det raised in BIAS failed 136 of the logic bench's checks; the power-on reset
+bypassed and the supply switch's reset hold left out each left TEST connected in the power-up bench;
+det_zero left out of the reset left unknown outputs; and the two measurement slips failed their
+tests.
 
 The drawn blocks, each signed off by its own configuration in the same run (`signoff run
 signoff/BLOCK.toml`: the kit's DRC with zero errors, LVS matched, Magic's extraction, its row at tt,
@@ -137,16 +143,16 @@ slow_hot and fast_hot, all SIGNOFF PASS):
 
 | Block | Area | Own row (limit): worst |
 |---|---|---|
-| lna | 18200 um^2 | lna_gain (>= 0.5 dB): 1.72 dB |
+| lna | 18200 um^2 | lna_gain (>= 0.5 dB): 1.98 dB |
 | rfpad | 5026 um^2 | pad_cap (<= 150 fF): 148.65 fF |
 | clamp | 23199 um^2 | clamp_leak (<= 150 nA): 23.5 nA |
-| bias | 8538 um^2 | bias_vmon (0.41 to 0.61 V): 0.507 to 0.514 V |
-| detector | 3485 um^2 | detector_step (>= 6 mV): 9.02 mV |
+| bias | 8538 um^2 | bias_vmon (0.41 to 0.61 V): 0.505 to 0.513 V |
+| detector | 3484 um^2 | detector_step (>= 6 mV): 9.02 mV |
 
 layout/rules.py found no violation of LU.b, the wide-metal spacing or TV1.n on any of them in that run
-(worst tie distance 13.42 um, against 20 um), and the kit's antenna deck none. The crossings of the
-specification's ranges are in doc/crossings.md, run on an earlier commit. The detector's zero moves
-with the tone on by 3.3% (fast_hot) to 5.4% (slow_hot) of the step (at most 10%).
+(worst tie distance 14.71 um, in the bias block, against 20 um), and the kit's antenna deck none.
+The document Crossings gives the crossings of the specification's ranges, run at commit c9636a2. The
+detector's zero moves with the tone on by 3.3% (fast_hot) to 5.4% (slow_hot) of the step (at most 10%).
 
 ## Running it
 
@@ -281,7 +287,7 @@ extraction, so the slip now lives where a designer would make it, in the layout 
 - doc/flow.md: the controller through the OpenROAD flow, its timing at both corners, its DRC, its
   routed netlist and its supply switch.
 - doc/design_review.rst: every finding of the design reviews (R1 to R13, C1, F1 to F29, M1 to
-  M14), with its failing case, severity, fix and the test or run that shows it.
+  M15), with its failing case, severity, fix and the test or run that shows it.
 - doc/crossings.md: the crossings run, block by block.
 - doc/failures.md: each design failure met, with its symptom, cause and fix.
 - signoff/pending: every row, cell and fault not met or not built yet.

@@ -5,10 +5,10 @@
 Status: every figure here comes from simulation; no silicon exists. Only a sign-off run whose last
 line is `SIGNOFF PASS` is signed off, and the whole IP is not: its run ends `SIGNOFF OPEN`, with the
 three pads' ESD peaks over their 10 V rows (section ESD). The figures come from one whole run of
-`.ci/run` on a clean clone of main at commit b16e5bc with an empty HOME (2026-12-25, started
-06:26:10 UTC, 1562 s wall time on 8 cores), which ran `make test` and `signoff run` on
+`.ci/run` on a clean clone of main at commit ed3a383 with an empty HOME (2026-12-25, started
+16:22:39 UTC, 1751 s wall time on 8 cores), which ran `make test` and `signoff run` on
 signoff/nipmatchlna.toml and on each drawn block's configuration (called "the run" below). Each drawn
-block's configuration ended `SIGNOFF PASS`; signoff/nipmatchlna.toml ended `SIGNOFF OPEN`, 48 of its 51
+block's configuration ended `SIGNOFF PASS`; signoff/nipmatchlna.toml ended `SIGNOFF OPEN`, 50 of its 53
 rows met and the three pad rows missed, each listed in signoff/pending. This datasheet was written
 afterwards from the run's folder.
 
@@ -20,7 +20,7 @@ ripple, 2.44 GHz centre, 250 MHz band) made of one K-inverter (a shunt short-cir
 quarter-wave line, and a shortening of that line that cancels the pad's susceptance. For a radio
 beside LTE bands and 5 GHz Wi-Fi the board can carry instead a multi-pole variant of the same
 network, three poles of 0.1 dB ripple over 13%, which rejects at least 23.8 dB at 2.0 GHz and 15.8 dB
-at 2.9 GHz for 1.23 dB of S21 (section The multi-pole network). The die holds the RF pads with
+at 2.9 GHz for 1.23 to 1.24 dB of S21 (section The multi-pole network). The die holds the RF pads with
 dual-diode ESD, an RC-triggered rail clamp, the LNA, a bias mirror with power-down fed from a host
 reference, an RF power detector on the output, a test mux to a DC test pad, a power-on
 reset, and a serial test controller that steps the test mux through three states after a fixed key.
@@ -49,10 +49,10 @@ or 50 ohm; their switching thresholds were not characterised.
 
 | Pin | Direction | Function | Level | Load it sees, or presents |
 |---|---|---|---|---|
-| RFIN | in | RF input, from port 1 through the board network (section Board network) | DC 0 V (Cblk on die) | presents 2.05 mS in parallel with 509 fF at 2.44 GHz (tt; 1.76 to 2.29 mS and 504 to 518 fF over the corners), the admittance `make network` simulates on the extracted die, remade in the run |
+| RFIN | in | RF input, from port 1 through the board network (section Board network) | DC 0 V (Cblk on die) | presents 2.11 mS in parallel with 510 fF at 2.44 GHz (tt; 1.79 to 2.37 mS and 505 to 519 fF over the corners), the admittance `make network` simulates on the extracted die, remade in the run |
 | RFOUT | out | RF output | DC 0 V (Cout on die) | drives a 50 ohm load (port 2) |
 | TEST | out | DC test output: VMON in BIAS, the detector in DET_ZERO and DET_RF, undriven otherwise | 0 to VDD | the tester's probe, 1 Mohm in parallel with 10 pF |
-| VDD, VSS | supply | analog supply and ground | 1.08 to 1.32 V | 5.52 mA in normal mode (tt, the run's power bench) |
+| VDD, VSS | supply | analog supply and ground | 1.08 to 1.32 V | 6.06 mA in normal mode (tt, the run's power bench) |
 | VDDD | supply | the controller's, its supply switch's and the power-on reset's supply | equal to VDD | 3.09 uW at tt in normal mode, outside frames (the run's power bench) |
 | IREF | in (current) | the host's 20 uA reference, fed from VDD, into the bias block | the pin sits at 0.27 V (fast_hot) to 0.42 V (slow_cold) with 20 uA in it (0.34 V at tt): the host's source must hold 20 uA with 0.66 to 1.05 V across it | PD opens its path and pulls it to VDD |
 | PD | in | power-down, high = off | VDDD CMOS | an on-die pull-up to VDDD of 0.15 uA (slow_hot) to 0.35 uA (fast_hot), 0.29 uA at tt, into a host driver that holds it low; floating, PD powers the IP down |
@@ -69,7 +69,7 @@ protect.
 | Mode | PD | Controller state | LNA | Detector | TEST |
 |---|---|---|---|---|---|
 | Normal | 0 | NORMAL | on | off | isolated |
-| Bias test | 0 | BIAS | on | off | VMON, tracks the LNA current (1/118 of it into about 11 kohm) |
+| Bias test | 0 | BIAS | on | off | VMON, tracks the LNA current (1/118 of it into about 10 kohm) |
 | Detector zero | 0 | DET_ZERO | on | on, the tone on its gate shunted to VSS | the detector's zero |
 | Detector with RF | 0 | DET_RF | on | on, live | the zero plus the step |
 | Power-down | 1 | its rail off, reset on return | off | off | isolated |
@@ -168,61 +168,63 @@ is the specification's, or the project's own row where marked.
 
 | Parameter | Conditions | Least | Typical | Greatest | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| S21 | 2.45 GHz, 50 ohm ports, board lines included | 11.52 (slow_hot) | 12.40 | 12.40 (tt) | dB | at least 10 dB | extracted |
-| worst S11 | 2.400 to 2.4835 GHz | -18.56 (tt) | -18.56 | -16.08 (slow_cold) | dB | at most -8 dB | extracted |
-| S22 | 2.45 GHz | -8.27 (slow_cold) | -8.12 | -7.49 (slow_hot) | dB | | extracted |
-| S12 | 2.45 GHz, through the board network | -21.90 (slow_cold) | -21.39 | -21.13 (fast_hot) | dB | | extracted |
-| power-down isolation | S21 at 2.45 GHz with PD high | -25.17 (tt) | -25.17 | -24.35 (fast_hot) | dB | | model |
-| noise figure | 2.45 GHz, the lines' noise added | 2.34 (slow_cold) | 2.70 | 3.29 (fast_hot) | dB | at most 5 dB | extracted |
-| tone gain, whole circuit | 2.45 GHz, controller in NORMAL, 30 ns transient | 11.44 (slow_hot) | 12.35 | 12.35 (tt) | dB | at least 10 dB | extracted, controller RTL |
-| input 1 dB compression point | at port 1 | -18.17 (slow_cold) | -16.40 | -15.18 (fast_hot) | dBm | at least -20 dBm (own row; a stretch row of the lock) | model |
-| input 1 dB compression point | at port 1, whole die through the network's Thevenin equivalent (model bench) | -18.27 (slow_cold) | -16.56 | -15.32 (fast_hot) | dBm | | extracted |
-| input third-order intercept | at port 1, tones at 2.44 and 2.46 GHz, from -40 and -30 dBm a tone, the worse side, whole die through the network's Thevenin equivalent | -9.08 (slow_cold) | -7.16 | -5.82 (fast_hot) | dBm | at least -10 dBm (own row) | extracted |
-| input third-order intercept | the same, the model's own two-tone | -8.95 (slow_cold) | -7.04 | -5.83 (fast_hot) | dBm | within 0.3 dB of the whole die's (own row) | model |
-| supply current, normal mode | VDD, VDDD and the host reference (model bench's supply deck) | 4.59 (slow_cold) | 5.53 | 6.30 (fast_hot) | mA | | extracted |
-| supply power, normal mode | VDD and VDDD, from a transient; at tt only | | 6.63 | | mW | at most 10 mW | extracted |
+| S21 | 2.45 GHz, 50 ohm ports, board lines included | 11.71 (slow_hot) | 12.72 | 12.72 (tt) | dB | at least 10 dB | extracted |
+| worst S11 | 2.400 to 2.4835 GHz | -18.51 (tt) | -18.51 | -16.01 (slow_cold) | dB | at most -8 dB | extracted |
+| S22 | 2.45 GHz | -8.66 (slow_cold) | -8.38 | -7.88 (slow_hot) | dB | | extracted |
+| S12 | 2.45 GHz, through the board network | -22.17 (slow_cold) | -21.61 | -21.35 (fast_hot) | dB | | extracted |
+| power-down isolation | S21 at 2.45 GHz with PD high | -25.13 (tt) | -25.13 | -24.31 (fast_hot) | dB | | model |
+| noise figure | 2.45 GHz, the lines' noise added | 2.28 (slow_cold) | 2.63 | 3.22 (fast_hot) | dB | at most 5 dB | extracted |
+| tone gain, whole circuit | 2.45 GHz, controller in NORMAL, 30 ns transient | 11.64 (slow_hot) | 12.66 | 12.66 (tt) | dB | at least 10 dB | extracted, controller RTL |
+| input 1 dB compression point | at port 1 | -18.00 (slow_cold) | -16.10 | -14.85 (fast_hot) | dBm | at least -20 dBm (own row; a stretch row of the lock) | model |
+| input 1 dB compression point | at port 1, whole die through the network's Thevenin equivalent (model bench) | -18.09 (slow_cold) | -16.25 | -14.99 (fast_hot) | dBm | | extracted |
+| input third-order intercept | at port 1, tones at 2.44 and 2.46 GHz, from -40 and -30 dBm a tone, the worse side, whole die through the network's Thevenin equivalent | -8.96 (slow_cold) | -6.84 | -5.47 (fast_hot) | dBm | at least -10 dBm (own row) | extracted |
+| input third-order intercept | the same, the model's own two-tone | -8.81 (slow_cold) | -6.75 | -5.49 (fast_hot) | dBm | within 0.3 dB of the whole die's (own row) | model |
+| supply current, normal mode | VDD, VDDD and the host reference (model bench's supply deck) | 5.01 (slow_cold) | 6.06 | 6.92 (fast_hot) | mA | | extracted |
+| supply power, normal mode | VDD and VDDD, from a transient; at tt only | | 7.27 | | mW | at most 10 mW | extracted |
 | power-down current | VDD, VDDD and the host reference, ESD included; at fast_hot only | | | 0.365 (fast_hot) | uA | at most 2 uA | extracted, the controller's routed netlist |
-| detector step | DET_RF less DET_ZERO, -25 dBm tone, untrimmed | 8.56 (fast_hot) | 11.17 | 12.11 (slow_cold) | mV | at least 5 mV | extracted |
-| detector step under mismatch | 8 seeded samples at each corner | 8.33 (fast_hot, sample 8) | 10.90 to 11.65 | 12.60 (slow_cold, sample 6) | mV | at least 5 mV | extracted |
-| detector step, low supply | fast transistors, 85 C, 1.08 V | 7.05 | | | mV | at least 5 mV (own row) | extracted |
-| detector step, low supply, under mismatch | the same, 8 seeded samples | 6.89 (sample 8) | | 7.30 (sample 6) | mV | at least 5 mV (own row) | extracted |
-| detector zero | TEST in DET_ZERO (modes bench) | 198.6 (slow_cold) | 288.3 | 367.9 (fast_hot) | mV | | extracted, controller RTL |
+| detector step | DET_RF less DET_ZERO, -25 dBm tone, untrimmed | 9.19 (fast_hot) | 11.97 | 12.67 (slow_cold) | mV | at least 5 mV | extracted |
+| detector step under mismatch | 8 seeded samples at each corner | 8.84 (fast_hot, sample 8) | 11.50 to 12.41 | 13.11 (slow_cold, sample 6) | mV | at least 5 mV | extracted |
+| detector step, low supply | fast transistors, 85 C, 1.08 V | 7.50 | | | mV | at least 5 mV (own row) | extracted |
+| detector step, low supply, under mismatch | the same, 8 seeded samples | 7.23 (sample 8) | | 7.73 (sample 6) | mV | at least 5 mV (own row) | extracted |
+| detector zero | TEST in DET_ZERO (modes bench) | 198.5 (slow_cold) | 288.3 | 367.9 (fast_hot) | mV | | extracted, controller RTL |
 | zero's shift with the tone on | share of the step (detector bench) | 3.3 (fast_hot) | 3.5 | 5.4 (slow_hot) | % | at most 10% (design review) | extracted |
-| VMON on TEST | BIAS (modes bench) | 481.0 (slow_cold) | 507.4 | 514.2 (fast_hot) | mV | | extracted, controller RTL |
-| S21 under mismatch | 8 seeded samples at slow_hot and fast_hot | 11.43 (slow_hot, sample 8) | | 12.01 (fast_hot, sample 6) | dB | at least 10 dB (own row) | extracted |
-| start-up settling | from PD release or VDD at 98% (1 us and 10 us ramps), to 2% | 45.6 (fast_hot) | 64.6 | 336.9 (slow_hot) | ns | at most 1000 ns | extracted |
+| VMON on TEST | BIAS (modes bench) | 479.9 (slow_cold) | 506.3 | 513.3 (fast_hot) | mV | | extracted, controller RTL |
+| S21 under mismatch | 8 seeded samples at slow_hot and fast_hot | 11.62 (slow_hot, sample 8) | | 12.32 (fast_hot, sample 2) | dB | at least 10 dB (own row) | extracted |
+| start-up settling | from PD release or VDD at 98% (1 us and 10 us ramps), to 2% | 46.7 (fast_hot) | 62.1 | 335.2 (slow_hot) | ns | at most 1000 ns | extracted |
 | controller's reset after PD falls | PD falling to RSTC released, 8 seeded samples at each corner | 222.7 (fast_hot, sample 6) | 381.3 to 405.4 | 675.5 (slow_cold, sample 8) | ns | at most 980 ns (own row) | schematic, the flow's fillers and cells on the rail |
-| least mu, 0.1 to 20 GHz | die alone, each corner at -20 and 85 C and 1.08 and 1.32 V (16 points) | 1.022 (fast_hot, -20 C, 1.32 V) | 1.030 (tt, 27 C, 1.2 V) | 1.037 (slow process, -20 C, 1.08 V) | | at least 1 | extracted |
+| least mu, 0.1 to 20 GHz | die alone, each corner at -20 and 85 C and 1.08 and 1.32 V (16 points) | 1.021 (fast_hot, -20 C, 1.32 V) | 1.029 (tt, 27 C, 1.2 V) | 1.039 (slow process, 85 C, 1.08 V) | | at least 1 | extracted |
 | test modes | wrong TEST readings, wrong frames obeyed, test states left on | 0 | 0 | 0 | | 0 | extracted, controller RTL |
 | power-up, VDDD dip and PD release | TEST left connected after each | 0 | 0 | 0 | | 0 (own row) | extracted, controller RTL |
 | ESD: RFIN and RFOUT pads' peak | 1 A, 10 ns rise, die unpowered, larger of both polarities | 13.96 (fast_hot) | 14.73 | 15.85 (slow_cold) | V | at most 10 V (own rows): missed | extracted |
 | ESD: TEST pad's peak | the same | 13.91 (fast_hot) | 14.67 | 15.77 (slow_cold) | V | at most 10 V (own row): missed | extracted |
 | ESD: unpowered VDD's peak | the same, highest of the six pulses | 2.62 (fast_hot) | 2.78 | 3.10 (slow_hot) | V | | extracted |
 | ESD: LNA gate peak | 1 A into RFIN, both polarities | 2.06 (fast_hot) | 2.28 | 2.56 (slow_hot) | V | at most 4 V (own row; a stretch row of the lock) | extracted |
-| ESD: test mux's inner node | 1 A into TEST, both polarities | 2.56 (fast_hot) | 2.61 | 2.93 (slow_hot) | V | at most 4 V (own row) | extracted |
-| ESD: LNA's d2 | 1 A into RFOUT, both polarities | 3.14 (fast_hot) | 3.39 | 3.74 (slow_hot) | V | at most 4 V (own row) | extracted |
+| ESD: test mux's inner node | 1 A into TEST, both polarities | 2.56 (fast_hot) | 2.61 | 2.92 (slow_hot) | V | at most 4 V (own row) | extracted |
+| ESD: LNA's d2 | 1 A into RFOUT, both polarities | 3.13 (fast_hot) | 3.39 | 3.74 (slow_hot) | V | at most 4 V (own row) | extracted |
 | ESD: LNA's M2 gate to drain | 1 A into RFOUT, both polarities | 2.84 (fast_hot) | 3.10 | 3.44 (slow_hot) | V | at most 4 V (own row) | extracted |
 | ESD: detector's follower gate | 1 A into RFOUT, both polarities | 1.66 (fast_hot) | 1.95 | 2.20 (slow_cold) | V | at most 4 V (own row) | extracted |
-| rejection, one-pole | S21 at 2.45 GHz less S21 at 2.0 GHz / at 2.9 GHz | 4.51 / 3.34 (fast_hot) | 4.75 / 3.68 | 5.06 / 4.08 (slow_hot) | dB | | extracted |
-| S21, multi-pole network | 2.45 GHz, the multi-pole network in place of the one-pole | 10.28 (slow_hot) | 11.17 | 11.17 (tt) | dB | at least 10 dB (own row) | extracted |
-| S21 under mismatch, multi-pole network | 8 seeded samples at slow_hot | 10.19 (sample 8) | | 10.37 (sample 2) | dB | at least 10 dB (own row) | extracted |
-| worst S11, multi-pole network | 2.400 to 2.4835 GHz | -19.78 (tt) | -19.78 | -16.85 (slow_cold) | dB | at most -8 dB (own row) | extracted |
-| noise figure, multi-pole network | 2.45 GHz, the lines' noise added | 3.49 (slow_cold) | 3.95 | 4.64 (fast_hot) | dB | at most 5 dB (own row) | extracted |
-| rejection at 2.0 GHz, multi-pole network | S21 at 2.45 GHz less S21 at 2.0 GHz | 23.85 (fast_hot) | 24.13 | 24.51 (slow_hot) | dB | at least 15 dB (own row) | extracted |
-| rejection at 2.9 GHz, multi-pole network | S21 at 2.45 GHz less S21 at 2.9 GHz | 15.81 (fast_hot) | 16.25 | 16.75 (slow_cold) | dB | at least 15 dB (own row) | extracted |
+| rejection, one-pole | S21 at 2.45 GHz less S21 at 2.0 GHz / at 2.9 GHz | 4.47 / 3.29 (fast_hot) | 4.73 / 3.64 | 5.07 / 4.06 (slow_hot) | dB | | extracted |
+| S21, multi-pole network | 2.45 GHz, the multi-pole network in place of the one-pole | 10.48 (slow_hot) | 11.48 | 11.48 (tt) | dB | at least 10 dB (own row) | extracted |
+| S21 under mismatch, multi-pole network | 8 seeded samples at slow_hot | 10.39 (sample 8) | | 10.56 (sample 2) | dB | at least 10 dB (own row) | extracted |
+| S21, multi-pole network, low supply | fast transistors, 85 C, 1.08 V | 10.22 | | | dB | at least 10 dB (own row) | extracted |
+| S21, multi-pole network, low supply, under mismatch | the same, 8 seeded samples | 10.13 (sample 8) | | 10.34 (sample 2) | dB | at least 10 dB (own row) | extracted |
+| worst S11, multi-pole network | 2.400 to 2.4835 GHz | -19.76 (tt) | -19.76 | -16.75 (slow_cold) | dB | at most -8 dB (own row) | extracted |
+| noise figure, multi-pole network | 2.45 GHz, the lines' noise added | 3.43 (slow_cold) | 3.88 | 4.57 (fast_hot) | dB | at most 5 dB (own row) | extracted |
+| rejection at 2.0 GHz, multi-pole network | S21 at 2.45 GHz less S21 at 2.0 GHz | 23.79 (fast_hot) | 24.10 | 24.51 (slow_hot) | dB | at least 15 dB (own row) | extracted |
+| rejection at 2.9 GHz, multi-pole network | S21 at 2.45 GHz less S21 at 2.9 GHz | 15.76 (fast_hot) | 16.20 | 16.74 (slow_cold) | dB | at least 15 dB (own row) | extracted |
 
-Per corner at tt, slow_cold, slow_hot and fast_hot: S21 12.40, 12.15, 11.52 and 11.87 dB; worst S11
--18.56, -16.08, -16.63 and -17.02 dB; noise figure 2.70, 2.34, 3.15 and 3.29 dB; S22 -8.12, -8.27,
--7.49 and -7.87 dB; S12 -21.39, -21.90, -21.71 and -21.13 dB; power-down isolation -25.17, -25.05,
--24.45 and -24.35 dB; detector step 11.17, 12.11, 8.89 and 8.56 mV; the controller's reset released
+Per corner at tt, slow_cold, slow_hot and fast_hot: S21 12.72, 12.36, 11.71 and 12.19 dB; worst S11
+-18.51, -16.01, -16.47 and -16.99 dB; noise figure 2.63, 2.28, 3.08 and 3.22 dB; S22 -8.38, -8.66,
+-7.88 and -8.05 dB; S12 -21.61, -22.17, -21.98 and -21.35 dB; power-down isolation -25.13, -25.02,
+-24.42 and -24.31 dB; detector step 11.97, 12.67, 9.28 and 9.19 mV; the controller's reset released
 381 to 405, 635 to 675, 487 to 519 and 223 to 236 ns after PD falls. The detector's step under
-mismatch spread 10.90 to 11.65 mV at tt, 11.90 to 12.60 at slow_cold, 8.71 to 9.11 at slow_hot and
-8.33 to 8.88 at fast_hot; S21 under mismatch 11.43 to 11.60 dB at slow_hot and 11.76 to 12.01 dB at
+mismatch spread 11.50 to 12.41 mV at tt, 12.17 to 13.11 at slow_cold, 8.97 to 9.48 at slow_hot and
+8.84 to 9.49 at fast_hot; S21 under mismatch 11.62 to 11.79 dB at slow_hot and 12.08 to 12.32 dB at
 fast_hot. The multi-pole network's figures per corner are in its own section.
 
 The least mu lies at 0.1 GHz, the lossless limit of the AC-coupled ports, at the eight points of the
-typical and fast processes, and at 20 GHz, the sweep's top, at the eight points of the slow process
-(1.031 to 1.037).
+typical and fast processes and at the slow process's points at -20 C, and at 20 GHz, the sweep's top,
+at the slow process's points at 85 C (1.033 to 1.039).
 
 Under power-down at fast_hot the LNA's share is 245 nA of the 365 nA, the power-on reset's 31 nA, the
 bias block's 29 nA, the clamp's 23 nA, and the controller's 0.19 nA behind its supply switch (the
@@ -246,19 +248,19 @@ model's own two-tone goes through the same code. From the run:
 
 | Figure | tt | slow_cold | slow_hot | fast_hot | Row (limit) |
 |---|---|---|---|---|---|
-| input intercept, whole die, worse side | -7.16 dBm | -9.08 dBm | -8.17 dBm | -5.82 dBm | iip3 (at least -10 dBm) |
-| lower side / upper side | -7.15 / -7.16 dBm | -9.08 / -9.08 dBm | -8.17 / -8.15 dBm | -5.82 / -5.81 dBm | |
-| slope of the tone / of the product, -40 to -30 dBm | 0.988 / 3.006 | 0.981 / 2.985 | 0.985 / 2.987 | 0.991 / 3.018 | |
-| input intercept less the input 1 dB point, whole die | 9.40 dB | 9.19 dB | 9.18 dB | 9.50 dB | |
-| model's input intercept | -7.04 dBm | -8.95 dBm | -7.97 dBm | -5.83 dBm | |
-| model's slopes | 0.988 / 2.990 | 0.982 / 2.974 | 0.985 / 2.980 | 0.991 / 2.992 | |
-| model less the whole die | 0.115 dB | 0.129 dB | 0.205 dB | -0.008 dB | model_iip3 (at most 0.3 dB apart) |
-| the equivalent's error at the pad against the lines, 2.42 / 2.44 / 2.46 / 2.48 GHz | 0.018 / 0.001 / 0.005 / 0.028 dB | 0.000 / -0.006 / 0.011 / 0.050 dB | 0.006 / -0.004 / 0.010 / 0.046 dB | 0.029 / 0.005 / 0.000 / 0.013 dB | |
-| the equivalent's phase about 2.45 GHz, largest turn | 2.66 deg | 2.77 deg | 2.82 deg | 2.53 deg | |
+| input intercept, whole die, worse side | -6.84 dBm | -8.96 dBm | -8.04 dBm | -5.47 dBm | iip3 (at least -10 dBm) |
+| lower side / upper side | -6.84 / -6.83 dBm | -8.96 / -8.94 dBm | -8.04 / -8.01 dBm | -5.47 / -5.46 dBm | |
+| slope of the tone / of the product, -40 to -30 dBm | 0.989 / 3.006 | 0.982 / 2.980 | 0.985 / 2.984 | 0.992 / 3.023 | |
+| input intercept less the input 1 dB point, whole die | 9.41 dB | 9.13 dB | 9.14 dB | 9.52 dB | |
+| model's input intercept | -6.75 dBm | -8.81 dBm | -7.91 dBm | -5.49 dBm | |
+| model's slopes | 0.989 / 2.990 | 0.982 / 2.973 | 0.986 / 2.977 | 0.992 / 2.993 | |
+| model less the whole die | 0.090 dB | 0.149 dB | 0.127 dB | -0.022 dB | model_iip3 (at most 0.3 dB apart) |
+| the equivalent's error at the pad against the lines, 2.42 / 2.44 / 2.46 / 2.48 GHz | 0.018 / 0.001 / 0.004 / 0.028 dB | -0.001 / -0.006 / 0.012 / 0.051 dB | 0.005 / -0.004 / 0.010 / 0.047 dB | 0.029 / 0.005 / 0.000 / 0.012 dB | |
+| the equivalent's phase about 2.45 GHz, largest turn | 2.68 deg | 2.81 deg | 2.86 deg | 2.55 deg | |
 
-A pure third-order law puts the intercept 9.64 dB above the 1 dB point; the die sits 0.14 to 0.46 dB
+A pure third-order law puts the intercept 9.64 dB above the 1 dB point; the die sits 0.12 to 0.50 dB
 under that. For example, two interferers of -40 dBm each whose product falls in the channel put it
-at 3 x (-40) - 2 x (-9.08) = -101.8 dBm, referred to port 1, at slow_cold. The equivalent's error
+at 3 x (-40) - 2 x (-8.96) = -102.1 dBm, referred to port 1, at slow_cold. The equivalent's error
 is the ratio of the pad voltages behind it and behind the lines, each into its own copy of the die.
 The equivalent keeps only the magnitude of the network's open-circuit ratio, so its phase is off by a
 constant that no tone run sees. What two tones see is the turn about that constant. The plot is in
@@ -277,27 +279,28 @@ transistors of the same run (doc/model.md: the equations, each parameter's block
 
 | Figure | tt | slow_cold | slow_hot | fast_hot | Row (limit) |
 |---|---|---|---|---|---|
-| model S21 | 12.401 dB | 12.145 dB | 11.512 dB | 11.872 dB | model_gain (at least 10 dB) |
-| transistor S21 | 12.404 dB | 12.149 dB | 11.516 dB | 11.874 dB | |
-| difference | 0.0024 dB | 0.0043 dB | 0.0041 dB | 0.0017 dB | model_s21 (0.5 dB), model_agreement (0.05 dB) |
-| model S21, multi-pole network | 11.167 dB | 10.912 dB | 10.277 dB | 10.637 dB | |
-| transistor S21, multi-pole network | 11.169 dB | 10.916 dB | 10.281 dB | 10.639 dB | |
-| difference | 0.0024 dB | 0.0043 dB | 0.0041 dB | 0.0017 dB | model_multipole_agreement (0.05 dB) |
-| model noise figure | 2.698 dB | 2.340 dB | 3.148 dB | 3.292 dB | |
-| difference from the noise bench | 0.0006 dB | 0.0008 dB | 0.0009 dB | 0.0005 dB | model_nf (0.2 dB) |
-| model input 1 dB point | -16.40 dBm | -18.17 dBm | -17.20 dBm | -15.18 dBm | ip1db_gated (at least -20 dBm) |
-| difference from the whole die's | 0.161 dB | 0.098 dB | 0.157 dB | 0.136 dB | model_ip1db (0.3 dB) |
-| model input third-order intercept | -7.04 dBm | -8.95 dBm | -7.97 dBm | -5.83 dBm | |
-| difference from the whole die's | 0.115 dB | 0.129 dB | 0.205 dB | 0.008 dB | model_iip3 (0.3 dB) |
-| model step at -25 dBm | 11.41 mV | 12.45 mV | 9.08 mV | 8.69 mV | |
-| difference from the detector bench's | 2.21% | 2.79% | 2.15% | 1.51% | model_det_step (5%) |
+| model S21 | 12.713 dB | 12.351 dB | 11.705 dB | 12.189 dB | model_gain (at least 10 dB) |
+| transistor S21 | 12.716 dB | 12.357 dB | 11.710 dB | 12.191 dB | |
+| difference | 0.0028 dB | 0.0052 dB | 0.0050 dB | 0.0018 dB | model_s21 (0.5 dB), model_agreement (0.05 dB) |
+| model S21, multi-pole network | 11.478 dB | 11.118 dB | 10.471 dB | 10.954 dB | |
+| transistor S21, multi-pole network | 11.481 dB | 11.123 dB | 10.476 dB | 10.955 dB | |
+| difference | 0.0028 dB | 0.0052 dB | 0.0050 dB | 0.0018 dB | model_multipole_agreement (0.05 dB) |
+| model noise figure | 2.629 dB | 2.282 dB | 3.083 dB | 3.221 dB | |
+| difference from the noise bench | 0.0007 dB | 0.0009 dB | 0.0010 dB | 0.0005 dB | model_nf (0.2 dB) |
+| model input 1 dB point | -16.10 dBm | -18.00 dBm | -17.09 dBm | -14.85 dBm | ip1db_gated (at least -20 dBm) |
+| difference from the whole die's | 0.151 dB | 0.092 dB | 0.093 dB | 0.137 dB | model_ip1db (0.3 dB) |
+| model input third-order intercept | -6.75 dBm | -8.81 dBm | -7.91 dBm | -5.49 dBm | |
+| difference from the whole die's | 0.090 dB | 0.149 dB | 0.127 dB | 0.022 dB | model_iip3 (0.3 dB) |
+| model step at -25 dBm | 12.23 mV | 13.02 mV | 9.47 mV | 9.33 mV | |
+| difference from the detector bench's | 2.18% | 2.82% | 2.11% | 1.48% | model_det_step (5%) |
 
-The four planted slips were each caught at every corner: R_F at half length moved the model and the
-transistors together to 9.06 to 9.73 dB, under model_gain's 10 dB; the LNA's y12 left out of the
-model's input admittance put the model 1.85 to 2.37 dB off the transistors (model_s21); the RFOUT
-pad left out of the LNA's load put it 0.159 to 0.176 dB off (model_agreement); the multi-pole's
-vias left out of the model's network put it 0.147 to 0.230 dB off behind that network
-(model_multipole_agreement).
+The four planted slips were each caught. R_F at half length moved the model and the transistors
+together to 9.37 to 10.01 dB, under model_gain's 10 dB at slow_cold, slow_hot and fast_hot; at tt the
+model kept 10.01 dB, so that slip is caught at three corners, not four. The other three were caught at
+every corner: the LNA's y12 left out of the model's input admittance put the model 1.88 to 2.43 dB
+off the transistors (model_s21); the RFOUT pad left out of the LNA's load put it 0.155 to 0.171 dB
+off (model_agreement); the multi-pole's vias left out of the model's network put it 0.147 to
+0.235 dB off behind that network (model_multipole_agreement).
 
 ## Board network
 
@@ -309,11 +312,11 @@ board/match_values.inc (`make network`), sized for the centre of the four corner
 the extracted die; the run remade the file and found it equal to the committed one.
 
 ```
-                          Z1 = 56.77 ohm, 10.154 mm
+                          Z1 = 55.37 ohm, 10.191 mm
   port 1  o----+--------------------------------------------------o  RFIN pad (die)
   50 ohm       |   (tee at port 1's reference plane)     (far end: the pad; bond wire not modelled)
                |
-               |  stub: Z0 = 50.00 ohm, 4.129 mm
+               |  stub: Z0 = 50.00 ohm, 4.094 mm
                |
               via, 0.0826 nH
                |
@@ -324,13 +327,13 @@ the extracted die; the run remade the file and found it equal to the committed o
 |---|---|
 | substrate assumed | microstrip on the patch substrate, 0.508 mm thick, effective permittivity 2.7 (phase velocity 0.609 c; a quarter wave at 2.44 GHz is 18.693 mm) |
 | line loss assumed | 0.11 dB a matched quarter wave (5.88 dB/m), all in R' = 2 alpha Z (ngspice's LTRA takes no G with L and C) |
-| Z1 line | 56.77 ohm, 10.154 mm: R' 76.92 ohm/m, L' 311.16 nH/m, C' 96.55 pF/m |
-| shorted stub | 50 ohm, 4.129 mm: R' 67.75 ohm/m, L' 274.05 nH/m, C' 109.62 pF/m |
-| stub's via | 0.3 mm drill through the 0.508 mm board: 0.0826 nH (Goldfarb and Pucel), 1.27 ohm at 2.44 GHz; the stub and its via make 20.80 ohm |
-| prototype (0.5 dB ripple, one pole, 2.44 GHz, 250 MHz) | Z1 56.77 ohm, x1 44.59 ohm, K01 18.08 ohm, dl -5.292 mm; stub 4.389 mm and line 9.273 mm before the exact solve at f0 |
-| pad admittance it is sized for | 2.0279 mS in parallel with 510.9 fF at 2.44 GHz (centre of the corners: 1.7645 to 2.2913 mS, 504.0 to 517.8 fF) |
-| available loss from 50 ohm, 2.45 GHz | 0.463 dB |
-| Thevenin equivalent at the pad, 2.45 GHz, port 1's generator behind 50 ohm | 37.67 + j116.8 ohm (37.67 ohm and 7.59 nH), open-circuit voltage 0.8229 of the generator's EMF |
+| Z1 line | 55.37 ohm, 10.191 mm: R' 75.02 ohm/m, L' 303.46 nH/m, C' 99.00 pF/m |
+| shorted stub | 50 ohm, 4.094 mm: R' 67.75 ohm/m, L' 274.05 nH/m, C' 109.62 pF/m |
+| stub's via | 0.3 mm drill through the 0.508 mm board: 0.0826 nH (Goldfarb and Pucel), 1.27 ohm at 2.44 GHz; the stub and its via make 20.46 ohm |
+| prototype (0.5 dB ripple, one pole, 2.44 GHz, 250 MHz) | Z1 55.37 ohm, x1 43.48 ohm, K01 17.85 ohm, dl -5.174 mm; stub 4.321 mm and line 9.438 mm before the exact solve at f0 |
+| pad admittance it is sized for | 2.0793 mS in parallel with 512.2 fF at 2.44 GHz (centre of the corners: 1.7889 to 2.3698 mS, 505.4 to 519.1 fF) |
+| available loss from 50 ohm, 2.45 GHz | 0.460 dB |
+| Thevenin equivalent at the pad, 2.45 GHz, port 1's generator behind 50 ohm | 38.24 + j116.1 ohm (38.24 ohm and 7.54 nH), open-circuit voltage 0.8293 of the generator's EMF |
 
 S11's sensitivity to the board's tolerance (design/match.py's ABCD model of the lossy lines with each
 corner's simulated pad admittance; worst S11 from 2.400 to 2.4835 GHz over the four corners; limit
@@ -338,16 +341,16 @@ corner's simulated pad admittance; worst S11 from 2.400 to 2.4835 GHz over the f
 
 | Board | Worst in-band S11 |
 |---|---|
-| as designed | -16.08 dB |
-| Z1 line 2% long / short | -12.75 / -13.81 dB |
-| stub 2% long / short | -14.90 / -15.53 dB |
-| Z1 5% high / low | -15.28 / -15.98 dB |
-| stub's impedance 5% high / low | -13.69 / -13.90 dB |
-| via 0.1 nH more / less | -12.01 / -11.66 dB |
+| as designed | -16.01 dB |
+| Z1 line 2% long / short | -12.73 / -13.82 dB |
+| stub 2% long / short | -14.82 / -15.50 dB |
+| Z1 5% high / low | -15.40 / -15.81 dB |
+| stub's impedance 5% high / low | -13.60 / -13.86 dB |
+| via 0.1 nH more / less | -11.89 / -11.60 dB |
 
 The via and the line's length matter most: 0.1 nH is more than the via's own inductance, and 2% of
 the line is 0.2 mm. The as-designed figure of the line model equals the sparam bench's worst S11 of
-the run (-16.08 dB at slow_cold).
+the run (-16.01 dB at slow_cold).
 
 ## The multi-pole network
 
@@ -355,15 +358,15 @@ The one-pole network rejects little out of band: in the run, 4.5 to 5.1 dB at 2.
 4.1 dB at 2.9 GHz, where a patch radio meets LTE bands. The board can carry instead a three-pole
 version of the same filter-type match (board/multipole.cir, values generated by design/match.py into
 board/multipole_values.inc, remade in the run and equal to the committed file). The one-pole stays the
-network of every locked row; the multi-pole has rows of its own, judged at the four corners on the
-same extracted die.
+network of every locked row; the multi-pole has rows of its own, judged at the four corners, and its
+S21 also at fast_hot with 1.08 V, on the same extracted die.
 
 ```
-           res1: 50 ohm, 30.197 mm      res2: 50 ohm, 33.628 mm      pad line: 48.81 ohm, 12.712 mm
+           res1: 50 ohm, 30.197 mm      res2: 50 ohm, 33.648 mm      pad line: 47.60 ohm, 12.779 mm
  port 1 o---+------------------------+--------------------------+-----------------------------o RFIN pad
  50 ohm     |                        |                          |
           stub1                    stub2                      stub3        (each 50 ohm)
-          5.830 mm                 2.090 mm                   1.369 mm
+          5.830 mm                 2.090 mm                   1.354 mm
             |                        |                          |
           2 vias                   2 vias                     2 vias       (0.054 nH a pair)
             |                        |                          |
@@ -379,13 +382,13 @@ through line's centre to its vias' centre; the tee junctions are not modelled.
 | Item | Value |
 |---|---|
 | prototype | Chebyshev, 0.1 dB ripple, three poles, 2.44 GHz, 13% band; g 1.0316, 1.1474, 1.0316, 1.0000 |
-| inverters K01, K12, K23 | 22.25, 9.38, 6.56 ohm |
-| stubs, 50 ohm | 5.830, 2.090 and 1.369 mm; with their vias 27.74, 9.73 and 6.67 ohm at f0 |
-| resonators, 50 ohm | 30.197 and 33.628 mm (a half wave is 37.386 mm) |
-| pad line | 48.81 ohm, 12.712 mm |
-| vias | two a stub, 1 mm apart: 0.0539 nH a pair; each stub's line carries at least 7.1 times its vias' reactance |
+| inverters K01, K12, K23 | 22.25, 9.38, 6.47 ohm |
+| stubs, 50 ohm | 5.830, 2.090 and 1.354 mm; with their vias 27.74, 9.73 and 6.59 ohm at f0 |
+| resonators, 50 ohm | 30.197 and 33.648 mm (a half wave is 37.386 mm) |
+| pad line | 47.60 ohm, 12.779 mm |
+| vias | two a stub, 1 mm apart: 0.0539 nH a pair; each stub's line carries at least 7.0 times its vias' reactance |
 | line loss assumed | as the one-pole's |
-| available loss from 50 ohm, 2.45 GHz | 1.697 dB |
+| available loss from 50 ohm, 2.45 GHz | 1.695 dB |
 
 We use two vias a stub because the last inverter needs only about 6 ohm of stub reactance: a single
 via would carry a fifth of it, and its tolerance would move the coupling as much (design failures,
@@ -397,64 +400,77 @@ design/match.py computes each candidate on the line network with each corner's p
 the run's extracted die, the die's gain taken flat: the mismatch and dissipation at 2.45 GHz, S21's
 change from the one-pole, the available loss's change (which is NF's), the least rejection over the
 corners, the worst in-band S11 and the least ratio of a stub's line reactance to its vias'. The last
-column adds S21's change at slow_hot to the one-pole's 11.52 dB of the run.
+column adds S21's change at slow_hot to the one-pole's 11.71 dB of the run.
 
 | Poles, ripple, band | Mismatch (dB) | Dissipation (dB) | S21 change (dB) | NF change (dB) | Rejection at 2.0 / 2.2 / 2.7 / 2.9 GHz (dB) | Worst S11 (dB) | Stub to via | S21 at slow_hot (dB) |
 |---|---|---|---|---|---|---|---|---|
-| 3, 0.1 dB, 10% | 0.018 | 2.289 | -1.68 to -1.71 | +1.67 | 30.1 / 12.6 / 9.2 / 21.8 | -15.85 | 4.4 | 9.81 |
-| 3, 0.1 dB, 11% | 0.017 | 2.103 | -1.51 to -1.52 | +1.50 | 27.9 / 10.5 / 7.1 / 19.5 | -16.22 | 5.3 | 9.99 |
-| 3, 0.1 dB, 12% | 0.016 | 1.948 | -1.36 to -1.37 | +1.36 | 25.9 / 8.6 / 5.3 / 17.4 | -16.55 | 6.1 | 10.15 |
-| **3, 0.1 dB, 13%** | 0.016 | 1.817 | -1.23 | +1.23 | 24.1 / 7.0 / 3.8 / 15.5 | -16.85 | 7.1 | 10.28 |
-| 3, 0.1 dB, 14% | 0.015 | 1.704 | -1.12 to -1.13 | +1.13 | 22.4 / 5.6 / 2.6 / 13.7 | -17.12 | 8.0 | 10.39 |
-| 3, 0.1 dB, 15% | 0.015 | 1.608 | -1.03 to -1.04 | +1.04 | 20.8 / 4.5 / 1.7 / 12.0 | -17.36 | 9.1 | 10.49 |
-| 3, 0.5 dB, 13% | no design: the exact solve would move the last stub from 0.846 to 0.967 mm, past its 10% bound | | | | | | | |
-| 5, 0.1 dB, 15% | 0.016 | 3.388 | -2.75 to -2.81 | +2.71 | 47.4 / 15.3 / 9.0 / 32.9 | -15.72 | 7.2 | 8.71 |
+| 3, 0.1 dB, 10% | 0.019 | 2.294 | -1.68 to -1.71 | +1.67 | 30.0 / 12.6 / 9.2 / 21.7 | -15.71 | 4.3 | 10.00 |
+| 3, 0.1 dB, 11% | 0.018 | 2.108 | -1.51 to -1.52 | +1.50 | 27.8 / 10.5 / 7.1 / 19.5 | -16.12 | 5.2 | 10.19 |
+| 3, 0.1 dB, 12% | 0.017 | 1.952 | -1.36 to -1.37 | +1.36 | 25.8 / 8.6 / 5.3 / 17.4 | -16.45 | 6.1 | 10.34 |
+| **3, 0.1 dB, 13%** | 0.017 | 1.821 | -1.23 to -1.24 | +1.24 | 24.0 / 7.0 / 3.8 / 15.5 | -16.75 | 7.0 | 10.48 |
+| 3, 0.1 dB, 14% | 0.017 | 1.708 | -1.12 to -1.13 | +1.13 | 22.3 / 5.6 / 2.7 / 13.7 | -17.02 | 7.9 | 10.59 |
+| 3, 0.1 dB, 15% | 0.017 | 1.611 | -1.02 to -1.04 | +1.04 | 20.7 / 4.4 / 1.7 / 12.0 | -17.26 | 8.9 | 10.69 |
+| 3, 0.5 dB, 13% | no design: the exact solve would move the last stub from 0.833 to 0.954 mm, past its 10% bound | | | | | | | |
+| 5, 0.1 dB, 15% | 0.017 | 3.395 | -2.74 to -2.81 | +2.71 | 47.4 / 15.3 / 9.0 / 32.8 | -15.61 | 7.1 | 8.90 |
 
-We chose three poles at 0.1 dB over 13%: it is the one band that keeps both S21 over 10 dB at
-slow_hot and 15 dB of rejection at 2.9 GHz. A band 1% wider leaves 13.7 dB at 2.9 GHz, and 1%
-narrower takes 0.13 dB more of S21's thin margin at slow_hot. Five poles reject far more, but cost
-2.8 dB of S21. The line network's upper skirt is softer than the lumped prototype's, so the
-prototype's rejection figures overstate it at 2.9 GHz.
+We chose three poles at 0.1 dB over 13%: it is the widest band that keeps 15 dB of rejection at
+2.9 GHz, and so the one of those that costs the least S21 and noise figure. A band 1% wider leaves
+13.7 dB at 2.9 GHz, and 1% narrower takes 0.12 to 0.13 dB more of S21's thin margin; at 10% S21 at
+slow_hot would sit on the 10 dB limit. Five poles reject far more, but cost 2.7 to 2.8 dB of S21.
+The line network's upper skirt is softer than the lumped prototype's, so the prototype's rejection
+figures overstate it at 2.9 GHz.
 
 ### Figures of the run
 
 The run's sparam and noise benches with the multi-pole network in place of the one-pole, extracted
-core, at each corner; the margin is to the limit of the row:
+core, at each corner, and the sparam bench alone at fast_hot with vdd = vddd = 1.08 V (rows
+multipole_s21_low_supply and its mismatch twin); the margin is to the limit of the row:
 
 | Corner | S21 (dB) | margin | worst S11 (dB) | margin | NF (dB) | margin | S21 change from the one-pole (dB) | NF change (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11.17 | 1.17 | -19.78 | 11.78 | 3.95 | 1.05 | -1.23 | +1.25 |
-| slow_cold | 10.92 | 0.92 | -16.85 | 8.85 | 3.49 | 1.51 | -1.23 | +1.15 |
-| slow_hot | 10.28 | 0.28 | -17.00 | 9.00 | 4.50 | 0.50 | -1.23 | +1.35 |
-| fast_hot | 10.64 | 0.64 | -19.40 | 11.40 | 4.64 | 0.36 | -1.23 | +1.35 |
+| tt | 11.48 | 1.48 | -19.76 | 11.76 | 3.88 | 1.12 | -1.24 | +1.25 |
+| slow_cold | 11.12 | 1.12 | -16.75 | 8.75 | 3.43 | 1.57 | -1.23 | +1.15 |
+| slow_hot | 10.48 | 0.48 | -16.84 | 8.84 | 4.44 | 0.56 | -1.23 | +1.36 |
+| fast_hot | 10.96 | 0.96 | -19.44 | 11.44 | 4.57 | 0.43 | -1.24 | +1.35 |
+| fast_hot, 1.08 V | 10.22 | 0.22 | -19.47 | | not run | | not run | |
 
-Under the 8 mismatch samples at slow_hot S21 spreads from 10.19 to 10.37 dB, 0.19 dB over the limit
-at worst. S21's change from the one-pole is the design script's -1.23 dB at every corner, to the
-hundredth. The network's available loss in the noise bench is 1.697 dB against the one-pole's
-0.463 dB.
+At fast_hot with 1.08 V no row judges S11 (the bench printed it), and neither the noise bench nor the
+one-pole ran there. Under the 8 mismatch samples at slow_hot S21 spreads from 10.39 to 10.56 dB,
+0.39 dB over the limit at worst, and at fast_hot with 1.08 V from 10.13 to 10.34 dB, 0.13 dB over.
+That low-supply point, not slow_hot, holds the multi-pole's thinnest S21 margin: 0.22 dB on the
+nominal devices and 0.13 dB under mismatch, against 0.48 and 0.39 dB at slow_hot.
+
+Slow or typical transistors with the fast corner's passives at 85 C and 1.08 V miss 10 dB behind the
+multi-pole network: 9.60 and 9.93 dB (signoff sim at commit c9636a2, 2026-12-25 16:19 UTC, extracted
+core, outside the run). Neither the locked corners nor the crossings take that pairing, so no row
+judges it, and signoff/pending lists it (document Crossings, section Beyond the crossings).
+
+S21's change from the one-pole is the design script's at every corner, -1.23 to -1.24 dB, to the
+thousandth. The network's available loss in the noise bench is 1.695 dB against the one-pole's
+0.460 dB.
 
 Rejection, S21 at 2.45 GHz less S21 at each frequency, in dB (the rows hold 2.0 and 2.9 GHz to at
 least 15 dB; the others are printed):
 
 | Frequency | tt | slow_cold | slow_hot | fast_hot | one-pole, over the corners |
 |---|---|---|---|---|---|
-| 1.9 GHz | 30.22 | 30.49 | 30.66 | 29.89 | 5.94 to 6.60 |
-| 2.0 GHz | 24.13 | 24.33 | 24.51 | 23.85 | 4.51 to 5.06 |
-| 2.2 GHz | 7.03 | 6.86 | 7.00 | 7.10 | 1.73 to 1.95 |
-| 2.7 GHz | 4.10 | 4.30 | 4.16 | 4.01 | 1.46 to 1.95 |
-| 2.9 GHz | 16.25 | 16.75 | 16.72 | 15.81 | 3.34 to 4.08 |
-| 4.9 GHz | 12.30 | 12.75 | 12.90 | 11.79 | 11.35 to 12.46 |
-| 5.5 GHz | 21.31 | 21.77 | 21.94 | 20.79 | 11.73 to 12.86 |
-| 7.3 GHz | 7.27 | 7.69 | 7.90 | 6.80 | 10.93 to 12.12 |
-| highest S21 from 3 to 12 GHz, less S21 at 2.45 GHz | -5.57 at 8.09 GHz | -5.95 at 8.09 GHz | -6.16 at 8.10 GHz | -5.22 at 8.10 GHz | -4.22 to -5.04, at 3 GHz |
+| 1.9 GHz | 30.19 | 30.50 | 30.67 | 29.82 | 5.89 to 6.61 |
+| 2.0 GHz | 24.10 | 24.34 | 24.51 | 23.79 | 4.47 to 5.07 |
+| 2.2 GHz | 7.01 | 6.84 | 6.97 | 7.06 | 1.71 to 1.95 |
+| 2.7 GHz | 4.08 | 4.28 | 4.15 | 4.01 | 1.44 to 1.94 |
+| 2.9 GHz | 16.20 | 16.74 | 16.72 | 15.76 | 3.29 to 4.06 |
+| 4.9 GHz | 12.18 | 12.65 | 12.80 | 11.66 | 11.21 to 12.35 |
+| 5.5 GHz | 21.16 | 21.63 | 21.81 | 20.62 | 11.56 to 12.72 |
+| 7.3 GHz | 7.06 | 7.48 | 7.68 | 6.59 | 10.65 to 11.84 |
+| highest S21 from 3 to 12 GHz, less S21 at 2.45 GHz | -5.36 at 8.08 GHz | -5.71 at 8.07 GHz | -5.92 at 8.08 GHz | -5.04 at 8.08 GHz | -4.16 to -5.02, at 3 GHz |
 
 The resonators' spurious passbands near 4.85, 7.2 and 8.1 GHz leave the multi-pole network worse
-than the one-pole above 7 GHz: near 8.1 GHz S21 comes within 5.2 dB of the tone's. A receiver that
+than the one-pole above 7 GHz: near 8.1 GHz S21 comes within 5.0 dB of the tone's. A receiver that
 meets blockers there needs a low-pass beside the network, which we have not designed.
 
 We compare it with the external chip filter of a wireless LAN card, which loses 1.5 dB and rejects
-30 dB at 1.9 GHz. The multi-pole network's available loss is 1.70 dB, 0.20 dB more, and it rejects 29.89 to
-30.66 dB at 1.9 GHz in the run (30.1 dB at least in the design script's line model).
+30 dB at 1.9 GHz. The multi-pole network's available loss is 1.70 dB, 0.20 dB more, and it rejects 29.82 to
+30.67 dB at 1.9 GHz in the run (30.1 dB at least in the design script's line model).
 
 ### Board tolerance
 
@@ -464,24 +480,24 @@ and 2.9 GHz under each error (the die's gain taken flat):
 
 | Board | Worst S11 (dB) | S21's fall (dB) | Rejection at 2.0 GHz (dB) | Rejection at 2.9 GHz (dB) |
 |---|---|---|---|---|
-| as designed | -16.85 | 0.00 | 24.07 | 15.51 |
-| resonators 2% long / short | -15.25 / -16.99 | 0.07 / 0.05 | 22.63 / 25.29 | 17.20 / 13.50 |
-| pad line 2% long / short | -13.57 / -14.32 | 0.09 / 0.05 | 23.55 / 24.47 | 16.19 / 14.69 |
-| stubs 2% long / short | -15.82 / -17.18 | -0.01 / 0.03 | 23.40 / 24.73 | 15.40 / 15.63 |
-| resonators' impedance 5% high / low | -16.01 / -14.93 | 0.06 / -0.03 | 25.33 / 22.68 | 15.60 / 15.42 |
-| pad line's impedance 5% high / low | -15.68 / -15.48 | 0.02 / 0.05 | 23.90 / 24.18 | 15.98 / 15.00 |
-| stubs' impedance 5% high / low | -14.76 / -16.08 | -0.01 / 0.08 | 22.49 / 25.67 | 15.24 / 15.79 |
-| the two resonators 1% apart | -11.79 | 0.11 | 24.06 | 15.20 |
-| stubs 0.25 mm long | -12.73 | 0.00 | 20.08 | 14.67 |
-| effective permittivity 2% high / low | -14.98 / -16.02 | 0.03 / 0.02 | 22.80 / 25.26 | 16.70 / 14.21 |
-| each via 0.1 nH more / less | -13.59 / -18.04 | -0.04 / 0.21 | 21.17 / 26.96 | 14.92 / 16.13 |
+| as designed | -16.75 | 0.00 | 24.00 | 15.47 |
+| resonators 2% long / short | -15.09 / -16.80 | 0.07 / 0.05 | 22.57 / 25.23 | 17.16 / 13.46 |
+| pad line 2% long / short | -13.52 / -14.25 | 0.09 / 0.05 | 23.48 / 24.41 | 16.15 / 14.65 |
+| stubs 2% long / short | -15.71 / -17.05 | -0.01 / 0.03 | 23.34 / 24.67 | 15.36 / 15.58 |
+| resonators' impedance 5% high / low | -15.84 / -14.81 | 0.06 / -0.03 | 25.26 / 22.61 | 15.55 / 15.37 |
+| pad line's impedance 5% high / low | -15.72 / -15.43 | 0.02 / 0.05 | 23.84 / 24.11 | 15.92 / 14.97 |
+| stubs' impedance 5% high / low | -14.62 / -15.95 | -0.01 / 0.08 | 22.42 / 25.60 | 15.19 / 15.74 |
+| the two resonators 1% apart | -11.75 | 0.11 | 24.00 | 15.16 |
+| stubs 0.25 mm long | -12.57 | 0.01 | 19.99 | 14.63 |
+| effective permittivity 2% high / low | -14.85 / -15.87 | 0.03 / 0.02 | 22.74 / 25.19 | 16.65 / 14.17 |
+| each via 0.1 nH more / less | -13.42 / -17.85 | -0.03 / 0.21 | 21.09 / 26.91 | 14.88 / 16.08 |
 
 S11 stays under -8 dB in every case. The rejection at 2.9 GHz does not: resonators 2% short, the
-effective permittivity 2% low, the pad line 2% short, stubs 0.25 mm long or vias 0.1 nH more each
-take it under 15 dB. S21's margin is thin too: vias 0.1 nH less each cost 0.21 dB, more than the
-worst mismatch sample's 0.19 dB at slow_hot. The multi-pole rows therefore hold on the nominal board
-only. The board must keep the two resonators within 1% of each other and each stub's length to
-its vias' centre, and more gain in the die is the way to margin.
+effective permittivity 2% low, the pad line 2% short, stubs 0.25 mm long, vias 0.1 nH more each or the
+pad line's impedance 5% low take it under 15 dB. S21's margin is thin too: vias 0.1 nH less each cost
+0.21 dB, more than the worst mismatch sample's 0.13 dB at fast_hot with 1.08 V. The multi-pole rows
+therefore hold on the nominal board only. The board must keep the two resonators within 1% of each
+other and each stub's length to its vias' centre, and more gain in the die is the way to margin.
 
 Its S21 and S11 from 1.5 to 8 GHz, beside the one-pole's, are in section Plots.
 
@@ -510,10 +526,10 @@ polarities. Its peaks per pad and per corner, in V:
 | -1 A into TEST | -14.67 | -15.77 | -15.06 | -13.91 |
 | unpowered VDD, highest of the six | 2.78 | 2.97 | 3.10 | 2.62 |
 | M1's gate, larger of the RFIN pulses | 2.28 | 2.50 | 2.56 | 2.06 |
-| the test mux's inner node, larger of the TEST pulses | 2.61 | 2.76 | 2.93 | 2.56 |
-| the LNA's d2, larger of the RFOUT pulses | 3.39 | 3.63 | 3.74 | 3.14 |
+| the test mux's inner node, larger of the TEST pulses | 2.61 | 2.75 | 2.92 | 2.56 |
+| the LNA's d2, larger of the RFOUT pulses | 3.39 | 3.63 | 3.74 | 3.13 |
 | M2's gate to drain, the same | 3.10 | 3.34 | 3.44 | 2.84 |
-| the detector's follower gate, the same | 1.95 | 2.20 | 2.13 | 1.66 |
+| the detector's follower gate, the same | 1.95 | 2.20 | 2.12 | 1.66 |
 
 Every pad peaks at 13.9 to 15.9 V, over the project's 10 V rows (the drop of the kit's characterised
 2 kV diode at 1 A): meeting them takes about 260 um of NMOS and 450 um of PMOS diodes, some 200 fF,
@@ -522,8 +538,8 @@ failures, item 51). The nodes behind the pads stay within the 4 V of their own r
 
 Under a pulse into TEST the pad's own devices carry 994 mA of +1 A and 993 mA of -1 A at every
 corner. The 2 kohm series resistor passes 5.5 to 5.8 mA (+1 A) and 6.5 to 7.3 mA (-1 A), of which the
-mux's thin-oxide pass gates take, at most at any corner, 0.47 mA (XMmn), 0.69 mA (XMmp), 2.09 mA
-(XMdn) and 0.74 mA (XMdp) under +1 A, and 2.60 mA (XMmn) and 2.61 mA (XMdn) under -1 A, their PMOS
+mux's thin-oxide pass gates take, at most at any corner, 0.46 mA (XMmn), 0.69 mA (XMmp), 2.10 mA
+(XMdn) and 0.74 mA (XMdp) under +1 A, and 2.60 mA (XMmn) and 2.60 mA (XMdn) under -1 A, their PMOS
 then under 2 uA; the clamp on the inner node takes the rest.
 
 The pulse is an estimate of a charged discharge's current, not an HBM class: no HBM or CDM rating is
@@ -540,11 +556,11 @@ checks nor of the kit's antenna rules:
 
 | Block | Script | Size | Area | Own row in its configuration (worst in the run) |
 |---|---|---|---|---|
-| lna | layout/lna.py | 172.0 x 105.8 um | 18200 um^2 | lna_gain, at least 0.5 dB: 1.72 dB (slow_hot) |
+| lna | layout/lna.py | 172.0 x 105.8 um | 18200 um^2 | lna_gain, at least 0.5 dB: 1.98 dB (slow_hot) |
 | rfpad | layout/rfpad.py | 60.0 x 83.8 um | 5026 um^2 | pad_cap, at most 150 fF: 148.65 fF (slow_hot) |
 | clamp | layout/clamp.py | 111.0 x 209.0 um | 23199 um^2 | clamp_leak, at most 150 nA: 23.5 nA (fast_hot) |
-| bias | layout/bias.py | 177.5 x 48.1 um | 8538 um^2 | bias_vmon, 0.41 to 0.61 V: 0.507 to 0.514 V |
-| detector | layout/detector.py | 89.5 x 39.0 um | 3485 um^2 | detector_step, at least 6 mV: 9.02 mV (fast_hot) |
+| bias | layout/bias.py | 177.5 x 48.1 um | 8538 um^2 | bias_vmon, 0.41 to 0.61 V: 0.505 to 0.513 V |
+| detector | layout/detector.py | 89.5 x 39.0 um | 3484 um^2 | detector_step, at least 6 mV: 9.02 mV (fast_hot) |
 
 The test mux, the power-on reset, the controller's supply switch and the die top are not drawn. The
 controller was routed by the kit's stock OpenROAD flow in the run's flow bench (66 cells, 1092 um^2 of
@@ -602,14 +618,14 @@ supply ramps:
 ## What was run and what was not
 
 Run, in the run: the project's tests (`make test`, 483 passed and 1 listed miss, which signoff/pending
-names); the layouts, the project's own LU.b,
-wide-metal and TV1.n checks and the kit's antenna deck on every drawn block; each drawn block's
-configuration (the kit's DRC, LVS against the schematic, Magic's extraction, its own row at tt,
-slow_hot and fast_hot); the models configuration, every row at the four locked corners (stability on
-a grid of temperature and supply; with 8 mismatch samples, the detector's step at each corner, the
-controller's reset after PD falls at each corner, S21 at slow_hot and fast_hot, S21 behind the
-multi-pole network at slow_hot, and the low-supply step at fast_hot), the multi-pole network's rows at
-the four corners, its six generated files remade and compared, and its twelve planted faults, each
+names); the layouts, the project's own LU.b, wide-metal and TV1.n checks and the kit's antenna deck on
+every drawn block; each drawn block's configuration (the kit's DRC, LVS against the schematic, Magic's
+extraction, its own row at tt, slow_hot and fast_hot); the models configuration, every row at the four
+locked corners (stability on a grid of temperature and supply; with 8 mismatch samples, the detector's
+step at each corner, the controller's reset after PD falls at each corner, S21 at slow_hot and
+fast_hot, S21 behind the multi-pole network at slow_hot and at fast_hot with 1.08 V, and the
+low-supply step at fast_hot), the multi-pole network's rows at the four corners and its S21 at
+fast_hot with 1.08 V, its six generated files remade and compared, and its twelve planted faults, each
 caught: the power-on reset bypassed and the controller's reset not held by its supply switch
 (powerup_reset), det_zero left out of the controller's reset (logic_reset), sel_det also raised in
 BIAS (logic_bench, 136 checks failed), the LNA's secondary clamp left unstrapped from M1's gate
@@ -617,11 +633,10 @@ BIAS (logic_bench, 136 checks failed), the LNA's secondary clamp left unstrapped
 the RFOUT pad left out of the model (model_agreement), the multi-pole's vias left out of the model
 (model_multipole_agreement), the sparam deck left on the one-pole for the multi-pole rows
 (multipole_poles_sparam), and two slips in the measurement code (their tests); and the lna
-configuration's layout fault (R_F's end on the cascode node, caught by LVS). Besides the run, M1's
-and M2's V_DS
-margins under mismatch were read on the schematic (look-only deck devices_op, 8 samples, commit
-6cb3204, 2026-12-24 19:02 UTC): 59.2 to 68.6 mV and 247 to 260 mV at slow_hot, 84.0 to 98.1 mV and
-78.1 to 99.1 mV at fast_hot, each over the 50 mV the design keeps.
+configuration's layout fault (R_F's end on the cascode node, caught by LVS). Besides the run, M1's and
+M2's V_DS margins under mismatch were read on the schematic (look-only deck devices_op, 8 samples,
+commit 6cd0947, 2026-12-25 15:19 UTC): 56.7 to 65.6 mV and 254 to 265 mV at slow_hot, 89.3 to 103.0 mV
+and 75.4 to 96.3 mV at fast_hot, each over the 50 mV the design keeps.
 
 Not run or not modelled:
 
@@ -646,12 +661,13 @@ Not run or not modelled:
   routed netlist with the flow's decap fillers (21.6 pF on its rail); in the whole-circuit benches it
   is its RTL, with the fillers and its cells (inputs at VSS) loading its rail.
 - Of the waits between PD falling and the first frame, only 1 us and 10 us were simulated.
-- Mismatch is run on the detector's step (at each corner and at low supply), on S21, on the
-  controller's reset after PD falls and on the cascode's headroom; the other rows are at the nominal
-  device.
+- Mismatch is run on the detector's step (at each corner and at low supply), on S21 (behind the
+  multi-pole network also at low supply), on the controller's reset after PD falls and on the
+  cascode's headroom; the other rows are at the nominal device.
 - The detector bench reads its step about 1% low or more: at tt it read 11.14 mV with a 10 ps time
   step, and 11.23 mV with 5 ps (the same deck of commit 40dbba1, before the stub's via was modelled,
   with its step edited, run once outside CI on 2026-12-24 at about 23:13 UTC, core extracted; design
   failures, item 67).
-- The crossings of the supply, temperature and process ranges are run outside CI (doc/crossings.md,
-  from an earlier commit); power-offs shorter than 25 us were not simulated.
+- The crossings of the supply, temperature and process ranges, the multi-pole rows among them, are
+  run outside CI (document Crossings, at commit c9636a2, not this run); power-offs shorter than 25 us
+  were not simulated.

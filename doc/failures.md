@@ -390,3 +390,27 @@ simulations (ngspice, the kit's models) at the corner named.
     of b16e5bc the model's intercept lies 0.008 dB below to 0.205 dB above the whole die's at the four
     corners (row model_iip3). Its output peaks near the sweep's last amplitude (q < 1) and is held
     there beyond.
+
+## The die's gain at the low supply
+
+73. **The multi-pole's S21 fell under 10 dB with fast transistors at 85 C and 1.08 V.** Symptom:
+    behind the multi-pole network, S21 read 9.95 dB there (9.85 to 10.08 dB over 8 mismatch samples;
+    signoff sim at commit af62d4a, extracted core), while slow_hot, the least of the locked corners,
+    read 10.28 dB. The crossings had shown the one-pole's 11.2 dB at that point but never ran the
+    multi-pole there, which costs 1.23 dB. Cause: the PMOS load (L = 0.2 um) loses current as its
+    V_SD falls. From 1.32 to 1.08 V at fast_hot its V_SD went from 0.69 to 0.47 V against the VBP
+    diode's 0.63 V, and the LNA's current from 6.1 to 5.4 mA (schematic), while the fast corner's
+    passives, R_F among them, lower the gain further. Attempt 1, not kept: a 3.7 kohm rppd between
+    the VBP diode's drain and gate, so that the diode sits nearer the load's V_SD, gained 0.11 dB
+    there (schematic and extraction edited, board not re-sized). Attempt 2, kept: the mirror into the
+    VBP diode from 9 to 10 units (50 uA a load finger), and VMON's resistor from 42 to 38 squares to
+    keep VMON at 0.51 V. In the clean-clone run of ed3a383 (16:22:39 UTC) the multi-pole's S21 there
+    is 10.22 dB (10.13 dB at the worst of 8 samples), and supply power at tt 7.27 mW. The same
+    current leaves slow transistors with fast passives at 85 C and 1.08 V at 9.60 dB, and 12 units
+    (extraction edited) only reach 9.79 dB there (Crossings, section Beyond the crossings).
+74. **The model bench refused its tone deck at slow_cold after the bias block was redrawn.** Symptom:
+    ngspice logged "singular matrix: check node vrefd" before each tone run's operating point, and the
+    bench stopped on it. Cause: with the detector off, its output and gate network hang on off-state
+    leakage alone, and at -20 C the first Newton step of the operating point met a zero pivot; gmin
+    stepping then found the same point as before. Fix: the tone deck gives every node 1 Tohm to
+    ground (rshunt), and its tone runs equal those without it to 1 uV.

@@ -115,50 +115,50 @@ model_multipole_agreement.
 ## Results
 
 The model, model_detector and model_twotone benches of one whole run of `.ci/run` on a clean clone of
-main at commit b16e5bc with an empty HOME (2026-12-25, started 06:26:10 UTC), at the four locked
+main at commit ed3a383 with an empty HOME (2026-12-25, started 16:22:39 UTC), at the four locked
 corners (lna, bias, rfpad, clamp and detector extracted; testmux, por and ctrlpwr schematics; the controller's routed
 netlist in the power-down decks).
 
 | corner | model S21 | transistor S21 | error | model NF | transistor NF | error | model IP1dB | transistor IP1dB | error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 12.401 dB | 12.404 dB | 0.0024 dB | 2.698 dB | 2.698 dB | 0.0006 dB | -16.40 dBm | -16.56 dBm | 0.161 dB |
-| slow_cold | 12.145 dB | 12.149 dB | 0.0043 dB | 2.340 dB | 2.339 dB | 0.0008 dB | -18.17 dBm | -18.27 dBm | 0.098 dB |
-| slow_hot | 11.512 dB | 11.516 dB | 0.0041 dB | 3.148 dB | 3.147 dB | 0.0009 dB | -17.20 dBm | -17.36 dBm | 0.157 dB |
-| fast_hot | 11.872 dB | 11.874 dB | 0.0017 dB | 3.292 dB | 3.292 dB | 0.0005 dB | -15.18 dBm | -15.32 dBm | 0.136 dB |
+| tt | 12.713 dB | 12.716 dB | 0.0028 dB | 2.629 dB | 2.628 dB | 0.0007 dB | -16.10 dBm | -16.25 dBm | 0.151 dB |
+| slow_cold | 12.351 dB | 12.357 dB | 0.0052 dB | 2.282 dB | 2.281 dB | 0.0009 dB | -18.00 dBm | -18.09 dBm | 0.092 dB |
+| slow_hot | 11.705 dB | 11.710 dB | 0.0050 dB | 3.083 dB | 3.082 dB | 0.0010 dB | -17.09 dBm | -17.18 dBm | 0.093 dB |
+| fast_hot | 12.189 dB | 12.191 dB | 0.0018 dB | 3.221 dB | 3.220 dB | 0.0005 dB | -14.85 dBm | -14.99 dBm | 0.137 dB |
 
 The compression law fitted to each corner's tone sweep, and the input third-order intercept from
 -40 and -30 dBm a tone (bench model_twotone), the whole die's the worse of its two sides:
 
 | corner | A_1dB at IN | q | worst misfit | model IIP3 | its slopes | whole die's IIP3 | its slopes | model less the die |
 |---|---|---|---|---|---|---|---|---|
-| tt | 127.44 mV | 0.591 | 0.013 dB | -7.04 dBm | 0.988 / 2.990 | -7.16 dBm | 0.988 / 3.006 | 0.115 dB |
-| slow_cold | 110.09 mV | 0.782 | 0.022 dB | -8.95 dBm | 0.982 / 2.974 | -9.08 dBm | 0.981 / 2.985 | 0.129 dB |
-| slow_hot | 126.06 mV | 0.727 | 0.009 dB | -7.97 dBm | 0.985 / 2.980 | -8.17 dBm | 0.985 / 2.987 | 0.205 dB |
-| fast_hot | 138.76 mV | 0.599 | 0.037 dB | -5.83 dBm | 0.991 / 2.992 | -5.82 dBm | 0.991 / 3.018 | -0.008 dB |
+| tt | 129.82 mV | 0.608 | 0.010 dB | -6.75 dBm | 0.989 / 2.990 | -6.84 dBm | 0.989 / 3.006 | 0.090 dB |
+| slow_cold | 111.20 mV | 0.840 | 0.016 dB | -8.81 dBm | 0.982 / 2.973 | -8.96 dBm | 0.982 / 2.980 | 0.149 dB |
+| slow_hot | 126.42 mV | 0.837 | 0.025 dB | -7.91 dBm | 0.986 / 2.977 | -8.04 dBm | 0.985 / 2.984 | 0.127 dB |
+| fast_hot | 141.41 mV | 0.606 | 0.034 dB | -5.49 dBm | 0.992 / 2.993 | -5.47 dBm | 0.992 / 3.023 | -0.022 dB |
 
 Behind the multi-pole network:
 
 | corner | model S21 | transistor S21 | error |
 |---|---|---|---|
-| tt | 11.167 dB | 11.169 dB | 0.0024 dB |
-| slow_cold | 10.912 dB | 10.916 dB | 0.0043 dB |
-| slow_hot | 10.277 dB | 10.281 dB | 0.0041 dB |
-| fast_hot | 10.637 dB | 10.639 dB | 0.0017 dB |
+| tt | 11.478 dB | 11.481 dB | 0.0028 dB |
+| slow_cold | 11.118 dB | 11.123 dB | 0.0052 dB |
+| slow_hot | 10.471 dB | 10.476 dB | 0.0050 dB |
+| fast_hot | 10.954 dB | 10.955 dB | 0.0018 dB |
 
 | corner | LNA NF_min | R_n | Y_opt | model step, -25 dBm | detector bench's step | error | zero law's gain (step's) | TEST in BIAS | supply | under PD | controller's share | power-down S21 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.07 dB | 58.8 ohm | 3.95 - j5.80 mS | 11.41 mV | 11.17 mV | 2.21% | 0.072 (0.390) | 0.508 V | 5.527 mA | 0.0056 uA | 0.0009 nA | -25.17 dB |
-| slow_cold | 1.80 dB | 52.2 ohm | 3.74 - j5.77 mS | 12.45 mV | 12.11 mV | 2.79% | 0.082 (0.392) | 0.482 V | 4.593 mA | 0.0002 uA | under 0.0001 nA | -25.05 dB |
-| slow_hot | 2.51 dB | 82.1 ohm | 3.58 - j5.61 mS | 9.08 mV | 8.89 mV | 2.15% | 0.104 (0.446) | 0.508 V | 4.873 mA | 0.0155 uA | 0.019 nA | -24.45 dB |
-| fast_hot | 2.57 dB | 73.4 ohm | 4.11 - j5.86 mS | 8.69 mV | 8.56 mV | 1.51% | 0.070 (0.390) | 0.515 V | 6.299 mA | 0.365 uA | 0.19 nA | -24.35 dB |
+| tt | 2.01 dB | 55.5 ohm | 4.05 - j5.84 mS | 12.23 mV | 11.97 mV | 2.18% | 0.072 (0.390) | 0.507 V | 6.061 mA | 0.0056 uA | 0.0009 nA | -25.13 dB |
+| slow_cold | 1.75 dB | 49.8 ohm | 3.81 - j5.80 mS | 13.02 mV | 12.67 mV | 2.82% | 0.082 (0.392) | 0.481 V | 5.012 mA | 0.0002 uA | under 0.0001 nA | -25.02 dB |
+| slow_hot | 2.46 dB | 78.7 ohm | 3.65 - j5.64 mS | 9.47 mV | 9.28 mV | 2.11% | 0.104 (0.446) | 0.506 V | 5.311 mA | 0.0155 uA | 0.019 nA | -24.42 dB |
+| fast_hot | 2.50 dB | 69.1 ohm | 4.24 - j5.91 mS | 9.33 mV | 9.19 mV | 1.48% | 0.070 (0.390) | 0.514 V | 6.917 mA | 0.365 uA | 0.19 nA | -24.31 dB |
 
 The small-signal equations are exact for linear blocks, so S21 agrees within a few mdB. The five
 noise runs of each corner fall within 0.1% of one set of noise parameters (the fit's own check): the
 LNA behaves as one linear noisy two-port, so its noise figure from another source admittance follows
-from the same parameters. The composed NF then agrees with the noise bench's within 0.001 dB on the
+from the same parameters. The composed NF then agrees with the noise bench's within 0.0011 dB on the
 one-pole network; the model's NF behind the multi-pole network was not compared with the noise
-bench's. The model's input 1 dB point lies 0.10 to 0.16 dB above the transistor chain's, as it follows only the tone's fundamental and holds y11 and the
-pads linear. Its input third-order intercept lies 0.01 dB below to 0.20 dB above the whole die's: the
+bench's. The model's input 1 dB point lies 0.09 to 0.15 dB above the transistor chain's, as it follows only the tone's fundamental and holds y11 and the
+pads linear. Its input third-order intercept lies 0.02 dB below to 0.15 dB above the whole die's: the
 law's a^2 term comes from the LNA alone, driven hard at IN, and the chain composes it with the input's
 feedback. The model's step, with its zero taken with the tone on, lies 1.5 to 2.8% above the
 detector bench's. Part of that is the bench's own: its transient reads the step about 1% low or more
@@ -167,13 +167,14 @@ detector alone, driven by an ideal tone at RFOUT with the detector's own bias, n
 top). The power-down current holds the controller behind its supply switch, as the pdown bench counts
 it.
 
-Faults, in the same run, each on a patched copy of the tree: model_y12_left_out put the model 2.30
-(tt), 2.01 (slow_cold), 1.85 (slow_hot) and 2.37 dB (fast_hot) off the transistors, failing model_s21
-at every corner; model_rfout_pad_left_out put it 0.164, 0.159, 0.176 and 0.172 dB off, failing
-model_agreement at every corner; model_multipole_no_vias put the model 0.192, 0.147, 0.148 and
-0.230 dB off behind the multi-pole network, failing model_multipole_agreement at every corner, while
-behind the one-pole it stayed within 0.005 dB; model_rf_half moved the model and the transistors
-together to 9.70, 9.73, 9.14 and 9.06 dB, failing model_gain at every corner.
+Faults, in the same run, each on a patched copy of the tree: model_y12_left_out put the model 2.36
+(tt), 2.04 (slow_cold), 1.88 (slow_hot) and 2.43 dB (fast_hot) off the transistors, failing model_s21
+at every corner; model_rfout_pad_left_out put it 0.162, 0.155, 0.171 and 0.170 dB off, failing
+model_agreement at every corner; model_multipole_no_vias put the model 0.196, 0.147, 0.147 and
+0.235 dB off behind the multi-pole network, failing model_multipole_agreement at every corner, while
+behind the one-pole it stayed as in the clean run (0.0052 dB at most); model_rf_half moved the model
+and the transistors together, the model's own S21 to 10.01, 9.97, 9.37 and 9.37 dB, failing
+model_gain at slow_cold, slow_hot and fast_hot but not at tt.
 
 ## The logic bench
 
@@ -194,9 +195,9 @@ promises:
   change of the key and of the command (16 words) from each of the four states, each leaving NORMAL;
   15, 17 and 0 bits; a frame whose 16th SCLK edge comes as CSN rises; RSTN and PD in each state.
 
-Run: `signoff sim signoff/nipmatchlna.toml logic`, 2026-12-24 07:59 UTC: 1468 checks, none failed;
+Run: the clean-clone run of commit ed3a383 above (2026-12-25, started 16:22:39 UTC), on the
+parameter file from the model bench's tt run of commit ab4a6cc: 1468 checks, none failed;
 unknown_outputs 0. On a copy patched with the fault logic_sel_det_in_bias (sel_det also raised in
-BIAS), 136 of the 1468 checks failed (the outputs against the state table and sel_error in BIAS); the
-clean-clone run of commit 15c630c (23:53:59 UTC) printed the same two counts. On a
-copy whose receiver ignored bit 7 of the frame (not planted; tried once outside CI), 15 failed (the
-frames with bit 8 of the word changed, the key's bit 4, obeyed).
+BIAS), 136 of the 1468 checks failed in the same run (the outputs against the state table and
+sel_error in BIAS). On a copy whose receiver ignored bit 7 of the frame (not planted; tried once
+outside CI), 15 failed (the frames with bit 8 of the word changed, the key's bit 4, obeyed).
