@@ -5,9 +5,10 @@ The design had six readings before and between its deliveries: the plan (R1 to R
 reading of the plan (C1), the first cut (F1 to F11), the signed-off specification (F12 to F25), the
 repairs (F26 to F29) and the multi-pole network's plan (M1 to M4 from a first reader, M5 to M14 from
 two more, who had the requirements and the plan only and computed each case on the plan's own line
-equations). M15 came later, from the multi-pole rows run at the crossings. Each reader broke the
-design with a concrete case. This is the project's one record of them: the failing case, how bad it
-was, what we changed (or why nothing), and the test or run that shows the change holds.
+equations). M15 came later, from the multi-pole rows run at the crossings, and D1 from the
+datasheet read against the LNA's ground. Each reader broke the design with a concrete case. This is
+the project's one record of them: the failing case, how bad it was, what we changed (or why
+nothing), and the test or run that shows the change holds.
 
 Severity: **high** means a locked row, the ESD protection or the test function would fail on silicon
 or in the sign-off; **medium** means a figure left unguarded, judged on the wrong netlist or published
@@ -371,6 +372,12 @@ the README's Results, with the drawn blocks extracted.
      - high
      - a tenth mirror unit holds the LNA's current at the low supply: 10.22 dB
      - rows multipole_s21_low_supply and its mismatch twin
+   * - D1
+     - VSS bonded through ordinary wires degenerates M1, failing S21 and S11; the datasheet never said
+       what ground the RF figures assume
+     - high
+     - the datasheet states it and asks for flip-chip or many short down-bonds
+     - the datasheet
 
 Known limit of C1: after a power-off shorter than about 25 us the power-on reset's RC node keeps a
 diode drop of charge, and the reset then releases earlier in the next ramp (at about 0.6 V of VDDD at

@@ -287,7 +287,7 @@ extraction, so the slip now lives where a designer would make it, in the layout 
 - doc/flow.md: the controller through the OpenROAD flow, its timing at both corners, its DRC, its
   routed netlist and its supply switch.
 - doc/design_review.rst: every finding of the design reviews (R1 to R13, C1, F1 to F29, M1 to
-  M15), with its failing case, severity, fix and the test or run that shows it.
+  M15, D1), with its failing case, severity, fix and the test or run that shows it.
 - doc/crossings.md: the crossings run, block by block.
 - doc/failures.md: each design failure met, with its symptom, cause and fix.
 - signoff/pending: every row, cell and fault not met or not built yet.
