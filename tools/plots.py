@@ -210,10 +210,7 @@ def plot_s_params(run, corners, rows, out):
 def multipole_dir(run, corner):
     """The sparam bench's run at a corner with multipole = 1 and nothing else set: CORNER_multipole_1.
     The rows that also set the supply, and the mismatch samples, run in folders with longer names."""
-    d = run.folder / "spec" / "sparam" / f"{corner}_multipole_1"
-    if not d.is_dir():
-        raise PlotError(f"{d}: missing, the multi-pole network's run at {corner}")
-    return d
+    return run.dir("sparam", f"{corner}_multipole_1")
 
 
 def plot_networks(run, corners, rows, out):
